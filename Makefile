@@ -1,0 +1,32 @@
+# Recipes call the package from this tree, never an installed script, because signoff plants
+# its faults in a copy of the tree and rebuilds there.
+PYTHON ?= python3
+BORTUNE = PYTHONPATH=. $(PYTHON) -m bortune
+BLOCKS = vref500
+
+.PHONY: all views check test emit lock $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
+
+all: signoff-vref500
+
+views: $(addprefix views-,$(BLOCKS))
+
+$(addprefix views-,$(BLOCKS)): views-%:
+	$(BORTUNE) build designs/$*
+
+$(addprefix signoff-,$(BLOCKS)): signoff-%: views-%
+	signoff run signoff/$*.toml
+
+test:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; for block in $(BLOCKS); do \
+		$(MAKE) --no-print-directory signoff-$$block || status=1; \
+	done; exit $$status
+
+# committed views, refreshed from the sizings
+emit:
+	for block in $(BLOCKS); do $(BORTUNE) emit designs/$$block || exit 1; done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,1 @@
+"""Bortune: least-gate-area sizing of a start-up-free MOS-only SKY130 voltage reference."""

@@ -1,0 +1,5 @@
+import sys
+
+from bortune.cli import main
+
+sys.exit(main())

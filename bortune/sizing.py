@@ -1,0 +1,169 @@
+"""Reading and checking a sizing file."""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, W_MIN_UM, Kit
+
+DEVICES = ("M1", "M2", "M2C", "M3", "M4", "M5", "M6", "M6C", "M7", "M8")
+STACKS = ("R1", "R2", "RREF")
+SCHEMES = ("supply", "node_d")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def on_grid(value_um):
+    steps = value_um / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def grid_steps(value_um):
+    return int(round(value_um / GRID_UM))
+
+
+def check_width(name, w_um):
+    if not isinstance(w_um, (int, float)) or isinstance(w_um, bool) or not math.isfinite(w_um):
+        raise SizingError(f"{name}: width must be a number, got {w_um!r}")
+    if w_um < W_MIN_UM - 1e-9:
+        raise SizingError(f"{name}: width {w_um} um is below the kit's {W_MIN_UM} um")
+    if not on_grid(w_um):
+        raise SizingError(f"{name}: width {w_um} um is off the {GRID_UM * 1000:.0f} nm grid")
+
+
+def check_length(name, l_um):
+    if not isinstance(l_um, (int, float)) or isinstance(l_um, bool) or not math.isfinite(l_um):
+        raise SizingError(f"{name}: length must be a number, got {l_um!r}")
+    if l_um < L_MIN_UM - 1e-9 or l_um > L_MAX_UM + 1e-9:
+        raise SizingError(f"{name}: length {l_um} um is outside {L_MIN_UM} to {L_MAX_UM} um")
+    if not on_grid(l_um):
+        raise SizingError(f"{name}: length {l_um} um is off the {GRID_UM * 1000:.0f} nm grid")
+
+
+def stack_segments(total_um, l_max_um=L_MAX_UM):
+    """Segment count and segment length of a triode stack of the given total length."""
+    if not isinstance(total_um, (int, float)) or isinstance(total_um, bool) or total_um <= 0:
+        raise SizingError(f"stack length must be a positive number, got {total_um!r}")
+    total = grid_steps(total_um)
+    if not on_grid(total_um):
+        raise SizingError(f"stack length {total_um} um is off the {GRID_UM * 1000:.0f} nm grid")
+    count = -(-total // grid_steps(l_max_um))
+    if total % count:
+        raise SizingError(
+            f"stack length {total_um} um does not split into {count} equal segments on the grid")
+    return count, total // count * GRID_UM
+
+
+@dataclass
+class Fet:
+    name: str
+    w: float
+    l: float
+    nf: int = 1
+
+    @property
+    def finger_w(self):
+        return self.w / self.nf
+
+
+@dataclass
+class Stack:
+    name: str
+    w: float
+    length: float
+    segments: int = 0
+    segment_l: float = 0.0
+
+
+@dataclass
+class Sizing:
+    cell: str
+    scheme: str
+    kit: str
+    devices: dict = field(default_factory=dict)
+    stacks: dict = field(default_factory=dict)
+    path: Path = None
+
+    @property
+    def m_ratio(self):
+        m2, m3 = self.devices["M2"], self.devices["M3"]
+        return (m2.w / m2.l) / (m3.w / m3.l)
+
+
+def _fet(name, entry):
+    if not isinstance(entry, dict):
+        raise SizingError(f"{name}: expected an object with w, l and nf")
+    unknown = set(entry) - {"w", "l", "nf"}
+    if unknown:
+        raise SizingError(f"{name}: unknown keys {sorted(unknown)}")
+    for key in ("w", "l"):
+        if key not in entry:
+            raise SizingError(f"{name}: '{key}' is missing")
+    nf = entry.get("nf", 1)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise SizingError(f"{name}: nf must be a whole number of at least 1, got {nf!r}")
+    check_length(name, entry["l"])
+    check_width(name, entry["w"])
+    fet = Fet(name, float(entry["w"]), float(entry["l"]), nf)
+    check_width(f"{name} finger", fet.finger_w)
+    return fet
+
+
+def _stack(name, entry):
+    if not isinstance(entry, dict) or set(entry) != {"w", "length"}:
+        raise SizingError(f"{name}: expected an object with exactly w and length")
+    check_width(name, entry["w"])
+    count, segment_l = stack_segments(entry["length"])
+    check_length(f"{name} segment", segment_l)
+    return Stack(name, float(entry["w"]), float(entry["length"]), count, segment_l)
+
+
+def parse(data, path=None):
+    if not isinstance(data, dict):
+        raise SizingError("the sizing must be a JSON object")
+    for key in ("cell", "scheme", "devices", "stacks"):
+        if key not in data:
+            raise SizingError(f"'{key}' is missing")
+    unknown = set(data) - {"cell", "scheme", "kit", "devices", "stacks", "note"}
+    if unknown:
+        raise SizingError(f"unknown keys {sorted(unknown)}")
+    kit = data.get("kit", "sky130A")
+    Kit(kit)
+    if data["scheme"] not in SCHEMES:
+        raise SizingError(f"unknown stack-gate scheme '{data['scheme']}': expected one of {SCHEMES}")
+    devices, stacks = data["devices"], data["stacks"]
+    if not isinstance(devices, dict) or not isinstance(stacks, dict):
+        raise SizingError("'devices' and 'stacks' must be objects")
+    for group, names in ((devices, DEVICES), (stacks, STACKS)):
+        missing = [n for n in names if n not in group]
+        extra = [n for n in group if n not in names]
+        if missing or extra:
+            raise SizingError(f"devices missing {missing}, unknown {extra}")
+    return Sizing(
+        cell=str(data["cell"]), scheme=data["scheme"], kit=kit,
+        devices={n: _fet(n, devices[n]) for n in DEVICES},
+        stacks={n: _stack(n, stacks[n]) for n in STACKS},
+        path=path)
+
+
+def load(path):
+    path = Path(path)
+    if path.is_dir():
+        path = path / "sizing.json"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    if not text.strip():
+        raise SizingError(f"{path} is empty")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    try:
+        return parse(data, path)
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from None
