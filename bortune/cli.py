@@ -30,7 +30,7 @@ def emit(design, out):
     xschem.netlist(staging / f"{sizing.cell}.sch", staging / f"{sizing.cell}.spice", kit)
     xschem.check_netlist(staging / f"{sizing.cell}.spice", reference.devices(sizing))
     geometries = probe.probe(layout.shapes(sizing), kit, Path("build") / "probe" / sizing.cell)
-    plan = layout.build(sizing, geometries)
+    plan = layout.smallest(sizing, geometries)
     source = Path(design) / "sizing.json"
     (staging / f"{sizing.cell}.tcl").write_text(layout.tcl(plan, source.as_posix()))
     out.mkdir(parents=True, exist_ok=True)

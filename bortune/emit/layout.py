@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 from bortune import reference
 from bortune.emit.probe import FetShape, units
-from bortune.kit import NFET, PFET
+from bortune.kit import NFET, PFET, UNIT_UM as UNIT
 
 PITCH = 100      # track, vertical and lead pitch (0.5 um)
 WIRE = 40        # met1 and met2 wire width (0.2 um)
@@ -93,23 +93,26 @@ def chunk_item(name, segments):
 
 
 def floorplan(sizing, row_width_um=None):
-    """Rows of items, top to bottom, each tagged with its well."""
+    """Rows of items, top to bottom, each tagged with its well.
+
+    Matched groups (the mirror, the sensing pair, each row of stack segments) keep a dummy at
+    each end. Groups fill rows first-fit, in order, up to the width of the widest group.
+    """
     devices = {d.name: d for d in reference.devices(sizing)}
     item = {name: fet_item(devices[name]) for name in reference.CORE}
     item["M4"].strap = True
 
     mirror = [dummy_item("DM4L", item["M4"]), item["M5"], item["M4"], item["M6"],
               dummy_item("DM4R", item["M4"])]
-    cascodes = [item["M6C"], item["M8"]]
     pair = [dummy_item("DM3L", item["M3"]), item["M3"], item["M2"], dummy_item("DM3R", item["M3"])]
-    singles = [item["M1"], item["M2C"], item["M7"]]
-    rows = [("p", mirror), ("p", cascodes), ("n", pair), ("n", singles)]
+    groups = {"p": [mirror, [item["M6C"]], [item["M8"]]],
+              "n": [pair, [item["M1"]], [item["M2C"]], [item["M7"]]]}
+    widest = max(row_width(group) for well in groups.values() for group in well)
+    if row_width_um:
+        widest = units(row_width_um)
 
     segments = [d for d in reference.devices(sizing) if d.stack]
     pitch = units(segments[0].l) + 58
-    widest = max(row_width(items) for _, items in rows)
-    if row_width_um:
-        widest = units(row_width_um)
     per_row = max(1, (widest - 2 * (pitch + 3 * PITCH)) // (pitch + PITCH // 2))
     runs, run = [], []
     for segment in segments:
@@ -121,15 +124,29 @@ def floorplan(sizing, row_width_um=None):
     row, count = [], 0
     for chunk in runs:
         if row and count + len(chunk) > per_row:
-            rows.append(("n", stack_row(row, len(rows))))
+            groups["n"].append(stack_group(row, len(groups["n"])))
             row, count = [], 0
         row.append(chunk)
         count += len(chunk)
-    rows.append(("n", stack_row(row, len(rows))))
+    groups["n"].append(stack_group(row, len(groups["n"])))
+
+    rows = []
+    for well in ("p", "n"):
+        filled = []
+        for group in groups[well]:
+            width = row_width(group)
+            for row in filled:
+                if row[0] + width <= widest:
+                    row[0] += width
+                    row[1].extend(group)
+                    break
+            else:
+                filled.append([width, list(group)])
+        rows += [(well, items) for _, items in filled]
     return rows
 
 
-def stack_row(chunks, index):
+def stack_group(chunks, index):
     items = [chunk_item(f"{chunk[0].name}_{chunk[-1].name.rsplit('_', 1)[1]}", chunk)
              for chunk in chunks]
     like = chunk_item("like", chunks[0][:1])
@@ -141,7 +158,10 @@ def row_width(items):
     total = 0
     for item in items:
         shape = item.shape
-        total += 3 * PITCH + DEVICE_GAP + shape.nf * (units(shape.l) + 58) + 116
+        well = 72 if shape.model == PFET else 0
+        verticals = len(vertical_nets(item)) + item.strap
+        total += (verticals * PITCH + DEVICE_GAP + PAD // 2 + shape.nf * (units(shape.l) + 58)
+                  + 58 + well + PITCH)
     return total
 
 
@@ -303,7 +323,7 @@ def build(sizing, geometries, row_width_um=None):
     rungs = {name: [c["rung"] for c in channels if c["well"] == side][:-1]
              for name, side in (("p", "n"), ("n", "p"))}
     layout = Layout(sizing.cell, placed, trunks, channels, rings, well, ports, rungs)
-    x0 = min(well[0], rings["p"][0] - RING // 2)
+    x0 = min(well[0], rings["p"][0] - RING // 2, min(t[0] for t in trunks.values()) - PAD // 2)
     layout.bbox = (x0, rings["p"][1] - RING // 2, well[2], well[3])
     return layout
 
@@ -430,7 +450,10 @@ def tcl(layout, source):
         x, y0, y1 = layout.ports[net]
         out.append(f"port_label {net} {index} {x} {y1} m1")
 
-    out += ["\nresumeall", "drc on", "select top cell", "cd build/mag", "writeall force",
+    bbox = " ".join(str(v) for v in layout.bbox)
+    out += ["\nresumeall", "select top cell",
+            f"puts \"BORTUNE-BBOX [box values] planned {bbox}\"",
+            "drc on", "cd build/mag", "writeall force",
             f"gds write ../gds/{layout.cell}.gds", "quit -noprompt"]
     return "\n".join(out) + "\n"
 
@@ -470,9 +493,30 @@ def item_routes(item, channel):
     return out
 
 
+WIDTH_STEPS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
+
+
+def widths(sizing):
+    """Row widths the floorplan tries, in um, as multiples of the widest device group."""
+    base = max(row_width(items) for _, items in floorplan(sizing)[:1]) * UNIT
+    return [round(base * step, 1) for step in WIDTH_STEPS]
+
+
 def shapes(sizing):
     seen = {}
-    for _, items in floorplan(sizing):
-        for item in items:
-            seen[item.shape.key] = item.shape
+    for width in widths(sizing):
+        for _, items in floorplan(sizing, width):
+            for item in items:
+                seen[item.shape.key] = item.shape
     return [seen[key] for key in sorted(seen)]
+
+
+def smallest(sizing, geometries):
+    """The floorplan of least bounding box over the tried row widths."""
+    best = None
+    for width in widths(sizing):
+        plan = build(sizing, geometries, width)
+        area = (plan.bbox[2] - plan.bbox[0]) * (plan.bbox[3] - plan.bbox[1])
+        if best is None or area < best[0]:
+            best = (area, plan)
+    return best[1]
