@@ -1,11 +1,12 @@
 """Floorplan and routing of the reference block, written out as a Magic Tcl script.
 
 Devices are drawn by the kit's Magic generator and placed in rows, pMOS rows in one n-well and
-nMOS rows in the p-substrate. Each device brings its terminals out on met2 leads to met1
-verticals in a side channel at its left, and the verticals drop onto met2 tracks in a channel
-under the row. Nets that reach more than one channel, and the ports, run on met1 trunks at the
-left edge. A p+ ring around the nMOS rows and an n+ ring around the pMOS rows are the only body
-and well ties, and each ring meets its supply trunk along its left side.
+nMOS rows in the p-substrate. A matched group (with its dummies) sits at the least device
+spacing. Source and drain stripes drop on met1 straight into a channel of met2 tracks under the
+row; gates leave on met2 leads above the group to met1 verticals in a side channel at the group's
+left, which drop onto the same tracks. Nets that reach more than one channel, and the ports, run
+on met1 trunks at the left edge. A p+ ring around the nMOS rows and an n+ ring around the pMOS
+rows are the only body and well ties, and each ring meets its supply trunk along its left side.
 """
 
 from dataclasses import dataclass, field
@@ -17,13 +18,12 @@ from bortune.kit import NFET, PFET, UNIT_UM as UNIT
 PITCH = 100      # track, vertical and lead pitch (0.5 um)
 WIRE = 40        # met1 and met2 wire width (0.2 um)
 PAD = 64         # via1 landing pad on met1 and met2 (0.32 um)
-VIA = 52         # via1 as Magic paints it (0.26 um)
-MCON = 34        # li to met1 contact (0.17 um)
-RING = 58        # tap diffusion width of a guard ring (0.29 um)
-DEVICE_GAP = 80  # nearest vertical's centre to a device's edge
-ROW_GAP = 120    # lowest track of a channel to the top of the row under it
+GROUP_GAP = 60   # between the cells of a matched group (0.3 um)
+DEVICE_GAP = 80  # nearest vertical's pad to a group's first cell
+ROW_GAP = 120    # lowest device edge of a row to its first track, and last track to the next row
 RING_GAP = 240   # ring centre line to anything it surrounds
 WELL_GAP = 400   # n-well edge to the p+ ring's diffusion
+RING = 58        # tap diffusion width of a guard ring (0.29 um)
 WELL_OVER = 36   # n-well beyond the n+ ring's diffusion
 SUPPLY = {NFET: "VSS", PFET: "VDD"}
 
@@ -34,9 +34,9 @@ class LayoutError(RuntimeError):
 
 @dataclass
 class Lead:
+    """Stripes of one net, each dropped on met1 to that net's track."""
     net: str
     stripes: list
-    y: int = 0
 
 
 @dataclass
@@ -49,7 +49,8 @@ class Item:
     geometry: object = None
     x: int = 0
     y: int = 0
-    verticals: list = field(default_factory=list)
+    gate_y: int = 0
+    riser_x: int = 0
 
     def at(self, rect):
         dx, dy = self.x - self.geometry.bbox[0], self.y - self.geometry.bbox[1]
@@ -65,9 +66,6 @@ class Vertical:
     net: str
     x: int
     top: int
-    vias: list
-    gate: bool = False
-    track: bool = True
 
 
 def fet_item(device, name=None):
@@ -138,11 +136,11 @@ def floorplan(sizing, row_width_um=None):
             for row in filled:
                 if row[0] + width <= widest:
                     row[0] += width
-                    row[1].extend(group)
+                    row[1].append(group)
                     break
             else:
-                filled.append([width, list(group)])
-        rows += [(well, items) for _, items in filled]
+                filled.append([width, [group]])
+        rows += [(well, row_groups) for _, row_groups in filled]
     return rows
 
 
@@ -153,55 +151,52 @@ def stack_group(chunks, index):
     return [dummy_item(f"DR{index}L", like)] + items + [dummy_item(f"DR{index}R", like)]
 
 
-def row_width(items):
-    """Rough width of a row before probing, for choosing how many stack segments fit."""
-    total = 0
-    for item in items:
+def row_width(group):
+    """Rough width of a group before probing, for filling rows."""
+    total = (len(gate_nets(group)) * PITCH + DEVICE_GAP + PAD // 2 + PITCH
+             + GROUP_GAP * (len(group) - 1))
+    for item in group:
         shape = item.shape
         well = 72 if shape.model == PFET else 0
-        verticals = len(vertical_nets(item)) + item.strap
-        total += (verticals * PITCH + DEVICE_GAP + PAD // 2 + shape.nf * (units(shape.l) + 58)
-                  + 58 + well + PITCH)
+        total += shape.nf * (units(shape.l) + 58) + 58 + well
     return total
 
 
-def vertical_nets(item):
-    nets = [item.gate] if not item.strap else []
-    for lead in item.leads:
-        if lead.net not in nets:
-            nets.append(lead.net)
+def gate_nets(group):
+    nets = []
+    for item in group:
+        if not item.strap and item.gate not in nets:
+            nets.append(item.gate)
     return nets
 
 
-def place_row(items, x_start, y_bottom):
-    """Places a row's items left to right; returns the row's right edge and top."""
-    x, top = x_start, y_bottom
-    for item in items:
-        geometry = item.geometry
-        nets = vertical_nets(item)
-        count = len(nets) + (1 if item.strap else 0)
-        nearest = x + (count - 1) * PITCH + PITCH // 2
-        item.x = nearest + DEVICE_GAP + PAD // 2
-        item.y = y_bottom
-        stripe_top = item.at(geometry.stripes[0])[3]
-        for level, lead in enumerate(item.leads):
-            lead.y = stripe_top + PAD // 2 + 40 + level * PITCH
-        gate_y = item.at(geometry.gate_pads[0])
-        gate_y = (gate_y[1] + gate_y[3]) // 2
-        xs = [nearest - k * PITCH for k in range(count)]
-        item.verticals = []
-        if item.strap:
-            drain = [lead for lead in item.leads if lead.net == item.gate][0]
-            item.verticals.append(Vertical(item.gate, xs.pop(0), drain.y, [drain.y],
-                                           gate=True, track=False))
-        for net in nets:
-            ys = [lead.y for lead in item.leads if lead.net == net]
-            is_gate = net == item.gate and not item.strap
-            item.verticals.append(Vertical(net, xs.pop(0), max(ys + [gate_y]) if ys else gate_y,
-                                           ys, gate=is_gate))
-        x = item.placed_bbox[2] + PITCH
-        top = max(top, max(lead.y for lead in item.leads) + PAD // 2, item.placed_bbox[3])
-    return x, top
+def place_row(groups, x_start, top):
+    """Places a row's groups left to right with their cells' tops at top.
+
+    Returns the side-channel verticals and the row's right edge and highest lead.
+    """
+    x, verticals, lead_top = x_start, [], top
+    for group in groups:
+        nets = gate_nets(group)
+        xs = {net: x + PITCH // 2 + k * PITCH for k, net in enumerate(nets)}
+        x = x + PITCH // 2 + (len(nets) - 1) * PITCH + PAD // 2 + DEVICE_GAP
+        tops = {}
+        level = 0
+        for item in group:
+            bbox = item.geometry.bbox
+            item.x, item.y = x, top - (bbox[3] - bbox[1])
+            x = item.placed_bbox[2] + GROUP_GAP
+            pad = item.at(item.geometry.gate_pads[0])
+            item.riser_x = pad[0] + PAD // 2
+            if item.strap:
+                continue
+            item.gate_y = max(item.at(p)[3] for p in item.geometry.gate_pads) + 72 + level * PITCH
+            level += 1
+            tops[item.gate] = max(tops.get(item.gate, item.gate_y), item.gate_y)
+            lead_top = max(lead_top, item.gate_y + PAD // 2)
+        verticals.append({net: Vertical(net, xs[net], tops[net]) for net in nets})
+        x += PITCH - GROUP_GAP
+    return verticals, x, lead_top
 
 
 def pack_tracks(spans):
@@ -222,9 +217,8 @@ def pack_tracks(spans):
 @dataclass
 class Layout:
     cell: str
-    rows: list
-    trunks: dict
     channels: list
+    trunks: dict
     rings: dict
     well: tuple
     ports: dict
@@ -232,63 +226,67 @@ class Layout:
     bbox: tuple = None
 
 
+def drops(item):
+    """(net, x) of every stripe that drops to the channel."""
+    out = []
+    for lead in item.leads:
+        for k in lead.stripes:
+            stripe = item.at(item.geometry.stripes[k])
+            out.append((lead.net, (stripe[0] + stripe[2]) // 2))
+    return out
+
+
 def build(sizing, geometries, row_width_um=None):
     rows = floorplan(sizing, row_width_um)
-    for _, items in rows:
-        for item in items:
-            item.geometry = geometries[item.shape.key]
+    for _, groups in rows:
+        for group in groups:
+            for item in group:
+                item.geometry = geometries[item.shape.key]
     port_nets = list(reference.PORTS)
 
-    # channel nets, to find which need trunks
-    def row_nets(items):
-        return {v for item in items for v in vertical_nets(item)}
-
+    # nets of each row's channel, to find which need trunks
     seen = {}
-    for index, (_, items) in enumerate(rows):
-        for net in row_nets(items):
-            seen.setdefault(net, set()).add(index)
+    for index, (_, groups) in enumerate(rows):
+        for group in groups:
+            nets = gate_nets(group) + [net for item in group for net, _ in drops(item)]
+            for net in nets:
+                seen.setdefault(net, set()).add(index)
     trunk_nets = ["VSS", "VDD"] + sorted(n for n in seen if n not in ("VSS", "VDD")
                                          and (len(seen[n]) > 1 or n in port_nets))
     trunk_x = {net: index * PITCH for index, net in enumerate(trunk_nets)}
     x_rows = len(trunk_nets) * PITCH + RING_GAP
 
-    # rows top to bottom, channels under each row
+    # rows top to bottom, a channel under each row
     channels, y, right = [], 0, 0
-    placed = []
-    for index, (well, items) in enumerate(rows):
+    for index, (well, groups) in enumerate(rows):
         if index > 0 and well != rows[index - 1][0]:
             y -= 2 * RING_GAP + WELL_GAP + RING
-        x_end, top = place_row(items, x_rows, 0)
-        row_top = top
-        # shift the row so that its top sits at y
-        shift = y - row_top
+        verticals, x_end, lead_top = place_row(groups, x_rows, 0)
+        shift = y - lead_top
+        items = [item for group in groups for item in group]
         for item in items:
             item.y += shift
-            for lead in item.leads:
-                lead.y += shift
-            for vertical in item.verticals:
-                vertical.top += shift
-                vertical.vias = [v + shift for v in vertical.vias]
+            item.gate_y += shift
+        for vertical in (v for group in verticals for v in group.values()):
+            vertical.top += shift
         bottom = min(item.placed_bbox[1] for item in items)
-        gate_low = min(item.at(item.geometry.gate_pads[0])[1] for item in items)
-        bottom = min(bottom, gate_low)
         right = max(right, x_end)
         spans = {}
-        for item in items:
-            for vertical in item.verticals:
-                if not vertical.track:
-                    continue
-                x0 = trunk_x.get(vertical.net, vertical.x)
-                lo, hi = spans.get(vertical.net, (x0, vertical.x))
-                spans[vertical.net] = (min(lo, x0, vertical.x), max(hi, vertical.x))
+        points = [(v.net, v.x) for group in verticals for v in group.values()]
+        points += [d for item in items for d in drops(item)]
+        for net, x in points:
+            x0 = trunk_x.get(net, x)
+            lo, hi = spans.get(net, (x0, x))
+            spans[net] = (min(lo, x0, x), max(hi, x))
         slot, count = pack_tracks([(net, lo, hi) for net, (lo, hi) in spans.items()])
         first = bottom - ROW_GAP - PAD // 2
         track_y = {net: first - slot[net] * PITCH for net in slot}
-        rung = first - (count - 1) * PITCH - PAD // 2 - ROW_GAP // 2
-        channels.append({"spans": spans, "y": track_y, "well": well, "top": y, "rung": rung})
-        placed.append((well, items))
-        y = first - (count - 1) * PITCH - PAD // 2 - ROW_GAP
-    # trunk extents
+        last = first - (count - 1) * PITCH
+        channels.append({"spans": spans, "y": track_y, "well": well, "top": y,
+                         "rung": last - PAD // 2 - ROW_GAP // 2, "groups": groups,
+                         "verticals": verticals})
+        y = last - PAD // 2 - ROW_GAP
+
     trunks = {}
     for net in trunk_nets:
         ys = [channel["y"][net] for channel in channels if net in channel["y"]]
@@ -315,14 +313,14 @@ def build(sizing, geometries, row_width_um=None):
         raise LayoutError("the n-well comes too close to the p+ ring")
 
     # the supply trunks run the whole height of their rings, where they tie them
-    for net, well_name in (("VSS", "p"), ("VDD", "n")):
-        x0, lo, hi = trunks.get(net, (trunk_x[net], rings[well_name][3], rings[well_name][3]))
-        ring = rings[well_name]
+    for net, side in (("VSS", "p"), ("VDD", "n")):
+        ring = rings[side]
+        x0, lo, hi = trunks.get(net, (trunk_x[net], ring[3], ring[3]))
         trunks[net] = (x0, min(lo, ring[1] + PITCH), max(hi, ring[3] - PITCH))
     ports = {net: trunks[net] for net in port_nets}
     rungs = {name: [c["rung"] for c in channels if c["well"] == side][:-1]
              for name, side in (("p", "n"), ("n", "p"))}
-    layout = Layout(sizing.cell, placed, trunks, channels, rings, well, ports, rungs)
+    layout = Layout(sizing.cell, channels, trunks, rings, well, ports, rungs)
     x0 = min(well[0], rings["p"][0] - RING // 2, min(t[0] for t in trunks.values()) - PAD // 2)
     layout.bbox = (x0, rings["p"][1] - RING // 2, well[2], well[3])
     return layout
@@ -387,9 +385,10 @@ proc ring_tie {x y0 y1} {
     }
 }
 
-# The drain-to-gate strap of a diode-connected device.
+# The drain-to-gate strap of a diode-connected device, on met2 over one drain stripe.
 proc diode_strap {x y_gate y_drain} {
-    rect m1 [expr {$x - 20}] $y_gate [expr {$x + 20}] $y_drain
+    via12 $x $y_gate
+    rect m2 [expr {$x - 20}] $y_drain [expr {$x + 20}] $y_gate
     via12 $x $y_drain
 }
 
@@ -410,17 +409,23 @@ def tcl(layout, source):
     out.append(PROCS.strip())
 
     out.append("\n# devices")
-    for _, items in layout.rows:
-        for item in items:
-            bbox = " ".join(str(v) for v in item.placed_bbox)
-            out.append(f"fet {item.shape.model} {item.name} "
-                       f"{item.x} {item.y} {{{bbox}}} {{{item.shape.params()}}}")
+    for channel in layout.channels:
+        for group in channel["groups"]:
+            for item in group:
+                bbox = " ".join(str(v) for v in item.placed_bbox)
+                out.append(f"fet {item.shape.model} {item.name} {item.x} {item.y} {{{bbox}}} "
+                           f"{{{item.shape.params()}}}")
 
-    out.append("\n# leads, gate bars and side-channel verticals")
-    for index, (_, items) in enumerate(layout.rows):
-        channel = layout.channels[index]
-        for item in items:
-            out.extend(item_routes(item, channel))
+    out.append("\n# gate bars and leads, stripe drops, side-channel verticals")
+    for channel in layout.channels:
+        for group, verticals in zip(channel["groups"], channel["verticals"]):
+            for item in group:
+                out.extend(item_routes(item, channel, verticals))
+        for vertical in (v for group in channel["verticals"] for v in group.values()):
+            bottom = channel["y"][vertical.net]
+            out.append(f"rect m1 {vertical.x - WIRE // 2} {bottom} {vertical.x + WIRE // 2} "
+                       f"{vertical.top}")
+            out.append(f"via12 {vertical.x} {bottom}")
 
     out.append("\n# channel tracks")
     for channel in layout.channels:
@@ -458,38 +463,34 @@ def tcl(layout, source):
     return "\n".join(out) + "\n"
 
 
-def item_routes(item, channel):
+def item_routes(item, channel, verticals):
     out = []
-    stripes = [item.at(rect) for rect in item.geometry.stripes]
     pads = [item.at(rect) for rect in item.geometry.gate_pads]
-    bbox = item.placed_bbox
+    bar = (pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
 
-    # gate bar under the fingers, out to the nearest vertical
-    gate_vertical = item.verticals[0]
-    y0, y1 = pads[0][1], pads[0][3]
-    out.append(f"rect m1 {gate_vertical.x - WIRE // 2} {y0} {pads[-1][2]} {y1}")
+    # gate bar over the fingers' contacts
+    out.append(f"rect m1 {bar[0]} {bar[1]} {bar[2]} {bar[3]}")
+    if item.strap:
+        drain = [lead for lead in item.leads if lead.net == item.gate][0]
+        stripe = item.at(item.geometry.stripes[drain.stripes[0]])
+        x = (stripe[0] + stripe[2]) // 2
+        out.append(f"diode_strap {x} {(bar[1] + bar[3]) // 2} {stripe[1] - 60}")
+    else:
+        vertical = verticals[item.gate]
+        out.append(f"rect m1 {item.riser_x - WIRE // 2} {bar[1]} {item.riser_x + WIRE // 2} "
+                   f"{item.gate_y}")
+        out.append(f"via12 {item.riser_x} {item.gate_y}")
+        out.append(f"rect m2 {vertical.x} {item.gate_y - WIRE // 2} {item.riser_x} "
+                   f"{item.gate_y + WIRE // 2}")
+        out.append(f"via12 {vertical.x} {item.gate_y}")
 
-    # stripes up to their lead, lead out to its vertical
+    # stripes dropped to their tracks
     for lead in item.leads:
-        vertical = [v for v in item.verticals
-                    if v.track and v.net == lead.net and lead.y in v.vias][0]
+        track = channel["y"][lead.net]
         for k in lead.stripes:
-            sx0, _, sx1, stop = stripes[k]
-            out.append(f"rect m1 {sx0} {stop} {sx1} {lead.y}")
-            out.append(f"via12 {(sx0 + sx1) // 2} {lead.y}")
-        far = max((sx0 + sx1) // 2 for sx0, _, sx1, _ in (stripes[k] for k in lead.stripes))
-        out.append(f"rect m2 {vertical.x} {lead.y - WIRE // 2} {far} {lead.y + WIRE // 2}")
-
-    for vertical in item.verticals:
-        if not vertical.track:
-            gate_y = (y0 + y1) // 2
-            out.append(f"diode_strap {vertical.x} {gate_y} {vertical.top}")
-            continue
-        bottom = channel["y"][vertical.net]
-        out.append(f"rect m1 {vertical.x - WIRE // 2} {bottom} {vertical.x + WIRE // 2} "
-                   f"{vertical.top}")
-        for y in vertical.vias + [bottom]:
-            out.append(f"via12 {vertical.x} {y}")
+            stripe = item.at(item.geometry.stripes[k])
+            out.append(f"rect m1 {stripe[0]} {track} {stripe[2]} {stripe[1]}")
+            out.append(f"via12 {(stripe[0] + stripe[2]) // 2} {track}")
     return out
 
 
@@ -498,15 +499,15 @@ WIDTH_STEPS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
 
 def widths(sizing):
     """Row widths the floorplan tries, in um, as multiples of the widest device group."""
-    base = max(row_width(items) for _, items in floorplan(sizing)[:1]) * UNIT
+    base = max(row_width(group) for _, groups in floorplan(sizing) for group in groups) * UNIT
     return [round(base * step, 1) for step in WIDTH_STEPS]
 
 
 def shapes(sizing):
     seen = {}
     for width in widths(sizing):
-        for _, items in floorplan(sizing, width):
-            for item in items:
+        for _, groups in floorplan(sizing, width):
+            for item in (item for group in groups for item in group):
                 seen[item.shape.key] = item.shape
     return [seen[key] for key in sorted(seen)]
 

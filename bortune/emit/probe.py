@@ -32,7 +32,7 @@ class FetShape:
         return f"{kind}_{units(self.finger_w)}_{units(self.l)}_{self.nf}"
 
     def params(self):
-        return (f"w {self.finger_w:g} l {self.l:g} nf {self.nf} guard 0 topc 0 botc 1 "
+        return (f"w {self.finger_w:g} l {self.l:g} nf {self.nf} guard 0 topc 1 botc 0 "
                 f"full_metal 1")
 
 

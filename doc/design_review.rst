@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan of the reference block was read by three reviewers before any code existed, and a
+second review added four cases later. Each finding is kept here with the case that shows it,
+its severity, what the project does about it, and the test or run that covers it. "Not yet
+covered" means that no test or run of this project holds the finding yet, usually because the
+part it concerns is not built.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A slope model taken as a partial derivative misses the drift of I3/I2 (M5 feeds the
+       whole sum into M3), the body effect of M2 and the drift of R_ref/R2. A design zeroed
+       with it lands near 810 ppm/C at tt.
+     - blocks tc
+     - The slope model is the total derivative of the solved operating point, each term named,
+       and Vref(T) is integrated from it. V(B) is checked against a two-device ngspice run.
+     - Not yet covered: the solver is not built (pending row bortune:solver).
+   * - 2
+     - Line sensitivity scales with VREF, so the first cut's figures become 22, 14 and
+       12.5 mV/V at 500 mV even with an ideal stack gate, and the thesis's laws carry no drain
+       term that would let a search see it.
+     - blocks line
+     - M6 is cascoded (M6C, biased by M7 and M8), M4 and M5 are long, a fitted drain term
+       enters the model, and line sensitivity is a search constraint at -40, 27 and 125 C.
+     - Partly: M6C is in the netlist and the layout. The line bench and the fits are not
+       built yet (pending rows vref500:spec:line, bortune:fits).
+   * - 3
+     - No stack-gate bias holds both temperature ends. A clamp that serves line at -40 C leaves
+       0.13 to -0.02 V of overdrive on R_ref's top segment at ff and 125 C.
+     - blocks vref_high, tc or line
+     - A tracking scheme is offered to the search, and the top-segment overdrive and the feed
+       headroom are constraints at both extreme corners.
+     - Not yet covered: the tc bench and the scheme study are not built (pending rows
+       vref500:spec:tc, bortune:scheme_study).
+   * - 4
+     - A 10 % TC agreement budgeted on levels is too loose: a 1 % error in the PTAT slope
+       already moves TC by about 15 %.
+     - blocks tc_prediction
+     - The fit budget is set on slopes (dVgs/dT within 3 uV/K, n within 0.3 %, TC of
+       R_ref/R2 within 1.5 %), and the slope-sign fault is held against vref_prediction.
+     - Not yet covered (pending rows bortune:fits, bortune:fault:ptat_slope_sign).
+   * - 5
+     - A ring stage delay that counts one edge predicts the frequency about twice too high.
+     - blocks freq_prediction
+     - T = C Vsw / Ip + C (VDD - Vsw) / In and F = 1 / (n T), as in the ring paper's
+       equations 8 and 11.
+     - Not yet covered: ringosc is not built (pending row ringosc:block).
+   * - 6
+     - With M2C's gate on node D, M2's leakage path is shut in the zero state and node D rests
+       at 2 to 3 VT, so the block does not start.
+     - blocks startup, dc_start
+     - The start-up criterion is k5 (I1 + I2) > 3 I_M3 at V(A) = V(B) = 0, and M2C's gate is on
+       VG, never on D.
+     - Partly: M2C's gate is on VG in the netlist (bortune/reference.py) and the layout. The
+       criterion and the benches are not built yet.
+   * - 7
+     - ngspice's default gmin feeds more current into node D at -40 C than M3 leaks, so the
+       simulator starts a block that silicon would not; a failed sweep point is restarted from
+       scratch.
+     - dc_start rows could not fail at -40 C
+     - Start-up benches run with gmin = 1e-15 and must agree at 1e-12; a restart after the
+       first point fails the run. The stack gates on node D are a fault that must fail
+       dc_start_vref.
+     - Not yet covered: the benches are not built (pending rows vref500:spec:dc_start_vref,
+       bortune:fault:stack_gates_node_d). The sizing already accepts the scheme node_d that
+       the fault needs.
+   * - 8
+     - A settle time clamped at zero against a final value taken from the same transient lets a
+       dead block score 0.
+     - blocks startup, or passes a dead block
+     - settle_us = max(0, t - t_ramp) against a separate DC solution reached by upward
+       continuation, with a failing value when that solution lies outside the window or the
+       transient never enters the band.
+     - Not yet covered: the startup bench is not built (pending row vref500:spec:startup).
+   * - 9
+     - Halving M3 also halves M2 when M2 is built from M3's unit; doubling each segment's
+       length passes the 20 um model limit; a patch to the package is ignored by an installed
+       console script.
+     - faults fail in CI
+     - M2's width is stored on its own. R_ref doubles by segment count. Every recipe calls
+       ``python3 -m bortune`` with PYTHONPATH at the tree being built, and the venv holds only
+       the dependencies.
+     - tests/test_sizing.py (M2 keeps its width when M3 changes); tests/test_faults.py applies
+       each layout fault's patch to a copy and checks the emitted script lost exactly its call;
+       signoff's faults check on guard_ring_left_out and mirror_strap_open in CI.
+   * - 10
+     - The CI budget left out make, the fits, the search and the faults' reruns.
+     - blocks landing
+     - Every stage is timed in doc/ci_time.md; the search screens at tt and is limited by count.
+     - doc/ci_time.md, renewed on every landing.
+   * - 11
+     - The reference current falls with temperature as the stacks warm, and the 1/VDD term
+       alone uses most of the 0.8 to 1.2 MHz window, so no mix of I_CTAT and I_PTAT keeps the
+       ring flat.
+     - degrades stretch rows
+     - The ring's starving current may rise with VDD, and the ring's sizing owns that choice.
+     - Not yet covered (pending row ringosc:block).
