@@ -103,15 +103,16 @@ def test_m2_keeps_its_own_width_when_m3_changes(tmp_path):
 
 
 def test_gate_area_of_first_cut_matches_hand_sum():
-    # M1 2x2, M2 640x1, M2C 10x1, M3 80x1, M4..M6 and M6C 200x2 each, M7 20x1, M8 1x10,
-    # stacks 0.42 wide and 180 + 54 + 180 um long in all
-    hand = 4 + 640 + 10 + 80 + 4 * 400 + 20 + 10 + 0.42 * (180 + 54 + 180)
+    # M1 2x4, M2 320x1, M2C 4x1, M3 10x1, M4 200x2, M5 400x2, M6 200x2, M6C 100x1, M7 2.5x1,
+    # M8 0.42x18, stacks 0.5 wide and 360 + 229.8 + 229.2 um long in all
+    hand = 8 + 320 + 4 + 10 + 400 + 800 + 400 + 100 + 2.5 + 7.56 + 0.5 * (360 + 229.8 + 229.2)
     assert reference.gate_area(sizing.load(DESIGN)) == pytest.approx(hand, rel=1e-9)
 
 
 def test_stack_segments_are_separate_devices_in_series():
     devices = [d for d in reference.devices(sizing.load(DESIGN)) if d.stack == "R2"]
-    assert len(devices) == 3
+    assert len(devices) == 12
+    assert all(d.l == pytest.approx(19.15) for d in devices)
     assert devices[0].d == "B" and devices[-1].s == "VSS"
     for upper, lower in zip(devices, devices[1:]):
         assert upper.s == lower.d

@@ -20,7 +20,8 @@ WIRE = 40        # met1 and met2 wire width (0.2 um)
 PAD = 64         # via1 landing pad on met1 and met2 (0.32 um)
 GROUP_GAP = 60   # between the cells of a matched group (0.3 um)
 DEVICE_GAP = 80  # nearest vertical's pad to a group's first cell
-ROW_GAP = 120    # lowest device edge of a row to its first track, and last track to the next row
+ROW_GAP = 120    # lowest device edge of a row to its first track
+CHANNEL_GAP = 60 # last track of a channel to the next row's highest lead
 RING_GAP = 240   # ring centre line to anything it surrounds
 WELL_GAP = 400   # n-well edge to the p+ ring's diffusion
 RING = 58        # tap diffusion width of a guard ring (0.29 um)
@@ -46,6 +47,7 @@ class Item:
     gate: str
     leads: list
     strap: bool = False
+    tie: bool = False
     geometry: object = None
     x: int = 0
     y: int = 0
@@ -79,7 +81,7 @@ def fet_item(device, name=None):
 def dummy_item(name, like):
     rail = SUPPLY[like.shape.model]
     shape = FetShape(like.shape.model, like.shape.finger_w, like.shape.l, 1)
-    return Item(name, shape, rail, [Lead(rail, [0]), Lead(rail, [1])])
+    return Item(name, shape, rail, [Lead(rail, [0, 1])], tie=True)
 
 
 def chunk_item(name, segments):
@@ -163,9 +165,10 @@ def row_width(group):
 
 
 def gate_nets(group):
+    """Gate nets that a group brings out on leads; straps and dummy ties stay local."""
     nets = []
     for item in group:
-        if not item.strap and item.gate not in nets:
+        if not (item.strap or item.tie) and item.gate not in nets:
             nets.append(item.gate)
     return nets
 
@@ -181,17 +184,16 @@ def place_row(groups, x_start, top):
         xs = {net: x + PITCH // 2 + k * PITCH for k, net in enumerate(nets)}
         x = x + PITCH // 2 + (len(nets) - 1) * PITCH + PAD // 2 + DEVICE_GAP
         tops = {}
-        level = 0
         for item in group:
             bbox = item.geometry.bbox
             item.x, item.y = x, top - (bbox[3] - bbox[1])
             x = item.placed_bbox[2] + GROUP_GAP
             pad = item.at(item.geometry.gate_pads[0])
             item.riser_x = pad[0] + PAD // 2
-            if item.strap:
+            if item.gate not in nets or item.strap or item.tie:
                 continue
-            item.gate_y = max(item.at(p)[3] for p in item.geometry.gate_pads) + 72 + level * PITCH
-            level += 1
+            bar_top = max(item.at(p)[3] for p in item.geometry.gate_pads)
+            item.gate_y = bar_top + 110 + nets.index(item.gate) * PITCH
             tops[item.gate] = max(tops.get(item.gate, item.gate_y), item.gate_y)
             lead_top = max(lead_top, item.gate_y + PAD // 2)
         verticals.append({net: Vertical(net, xs[net], tops[net]) for net in nets})
@@ -283,9 +285,9 @@ def build(sizing, geometries, row_width_um=None):
         track_y = {net: first - slot[net] * PITCH for net in slot}
         last = first - (count - 1) * PITCH
         channels.append({"spans": spans, "y": track_y, "well": well, "top": y,
-                         "rung": last - PAD // 2 - ROW_GAP // 2, "groups": groups,
+                         "rung": last - PAD // 2 - CHANNEL_GAP // 2, "groups": groups,
                          "verticals": verticals})
-        y = last - PAD // 2 - ROW_GAP
+        y = last - PAD // 2 - CHANNEL_GAP
 
     trunks = {}
     for net in trunk_nets:
@@ -385,11 +387,21 @@ proc ring_tie {x y0 y1} {
     }
 }
 
-# The drain-to-gate strap of a diode-connected device, on met2 over one drain stripe.
-proc diode_strap {x y_gate y_drain} {
+# Gate bar to a stripe below the fingers, on met2 over that stripe.
+proc gate_to_stripe {x y_gate y_stripe} {
     via12 $x $y_gate
-    rect m2 [expr {$x - 20}] $y_drain [expr {$x + 20}] $y_gate
-    via12 $x $y_drain
+    rect m2 [expr {$x - 20}] $y_stripe [expr {$x + 20}] $y_gate
+    via12 $x $y_stripe
+}
+
+# The drain-to-gate strap of a diode-connected device.
+proc diode_strap {x y_gate y_drain} {
+    gate_to_stripe $x $y_gate $y_drain
+}
+
+# A dummy's gate held on its own rail.
+proc tie_gate {x y_gate y_rail} {
+    gate_to_stripe $x $y_gate $y_rail
 }
 
 proc port_label {name index x y layer} {
@@ -468,14 +480,21 @@ def item_routes(item, channel, verticals):
     pads = [item.at(rect) for rect in item.geometry.gate_pads]
     bar = (pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
 
-    # gate bar over the fingers' contacts
-    out.append(f"rect m1 {bar[0]} {bar[1]} {bar[2]} {bar[3]}")
-    if item.strap:
+    # gate bar over the fingers' contacts; a strap or tie lands on it over its stripe, with
+    # its pad lifted so that it keeps met1 spacing to the stripe's end below
+    if item.strap or item.tie:
         drain = [lead for lead in item.leads if lead.net == item.gate][0]
         stripe = item.at(item.geometry.stripes[drain.stripes[0]])
         x = (stripe[0] + stripe[2]) // 2
-        out.append(f"diode_strap {x} {(bar[1] + bar[3]) // 2} {stripe[1] - 60}")
+        bar = (min(bar[0], x - PAD // 2), bar[1], max(bar[2], x + PAD // 2), bar[3])
+        out.append(f"rect m1 {bar[0]} {bar[1]} {bar[2]} {bar[3]}")
+        lifted = bar[3] + PAD // 2 - 23
+        if item.strap:
+            out.append(f"diode_strap {x} {lifted} {stripe[1] - 60}")
+        else:
+            out.append(f"tie_gate {x} {lifted} {stripe[1] - 60}")
     else:
+        out.append(f"rect m1 {bar[0]} {bar[1]} {bar[2]} {bar[3]}")
         vertical = verticals[item.gate]
         out.append(f"rect m1 {item.riser_x - WIRE // 2} {bar[1]} {item.riser_x + WIRE // 2} "
                    f"{item.gate_y}")
