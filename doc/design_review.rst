@@ -107,3 +107,57 @@ Plan review
      - degrades stretch rows
      - The ring's starving current may rise with VDD, and the ring's sizing owns that choice.
      - Not yet covered (pending row ringosc:block).
+
+Second review
+-------------
+
+Four cases came from a second reading of the plan. Cases 2 and 3 were simulated on the schematic
+netlist of the hand-sized first cut (ngspice, combined models; the runs are described in
+designs/vref500/sizing.md). The other two concern parts that are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The core inside ringosc may never start: a ring bench that starts from an operating point
+       lets ngspice supply the working state, and freq_prediction, the only gating row, passes
+       while silicon would have no clock.
+     - blocks a true ringosc verdict
+     - Not built yet. Every ring run will start from all nodes at 0 V with gmin = 1e-15 and
+       both a 1 us and a 1000 us ramp, and fail unless it reaches steady oscillation.
+     - Not yet covered; the rule stands in the pending row ringosc:block.
+   * - R2
+     - The search has no mismatch term and TC is never checked with mismatch. M6 shares the
+       gate voltage of M4 in weak inversion, so an offset moves its current by dV / (n VT).
+     - degrades vref_sigma and tc over mismatch
+     - Simulated on the first cut at tt, 1.8 V: 1 mV in series with M6's gate moves VREF by
+       -13.7 and +14.3 mV (about 2.8 % a millivolt) and the box TC from 161.0 to 151.7 and
+       170.9 ppm/C. The VREF shift holds as stated; the TC shift is about a tenth of the
+       93 ppm/C the case estimated. The search is not built yet. It will bound the mismatch
+       spread of VREF and TC, and the tc bench will run on mismatch samples before the vref500
+       layout is closed.
+     - Not yet covered (pending rows bortune:search, bortune:montecarlo).
+   * - R3
+     - M2C cannot saturate with its gate on VG, since its drain G must sit above VG - Vth.
+     - degrades line, blocks the saturation constraints of the search
+     - Simulated on the first cut with VG = VDD: M2C is in triode at every corner checked, with
+       0.26 mV across it at ss, -40 C, 1.62 V (Vdsat 173 mV) and 46 mV at ff, 125 C, 1.98 V
+       (Vdsat 67 mV). The case holds, and it does not depend on VREF. Still open: M2C needs a
+       gate bias of its own that lies below V(G) + Vth at ss, -40 C, 1.62 V and is still lifted
+       in the zero state, and that choice needs the start-up transients of the next issue.
+     - Not yet covered; pending row bortune:case:m2c_saturation.
+   * - R4
+     - The search's start-up constraint is static and cannot tell a sizing that starts on the
+       1 us ramp from one that does not.
+     - blocks startup on the search's sizings
+     - Not built yet. The search will run the startup transients in ngspice on its ranked
+       finalists, with estimated layout capacitance, and return the smallest that passes,
+       counting those runs in its time budget. The first cut shows the case: it starts on the
+       1000 us ramp at tt and not on the 1 us ramp at -40 and 27 C.
+     - Not yet covered (pending row bortune:search).
