@@ -32,16 +32,26 @@ internal-node scheme has a stable zero state, the tracking scheme did not start 
 and the tracking scheme with a pull-up kept a second stable state, so the supply scheme is the
 one to carry the first layout. It is known to miss the line row.
 
-What the hand-sizing runs showed, to be confirmed by the benches:
+The hand-sizing decks gave the kit's devices no junction areas. The xschem netlist (whose kit
+symbols carry ad, as, pd and ps) and the extracted netlist agree with each other to 0.5 mV at tt
+and 1.8 V, and both sit about 13 mV above the hand-sizing runs at 125 C, where junction leakage
+counts. The figures below therefore come from a quick DC look at the extracted netlist that
+`signoff run` leaves in `build/signoff/vref500/netlists/` (ngspice with the combined models,
+temperature in 5 C steps, VDD in 10 mV steps, at every corner), made once outside CI on the
+commit that carries this note. Its deck is not committed; the testbenches of the next issue
+measure every row on the extracted block and replace these figures.
 
-| Row | Worst figure | Where |
-|---|---|---|
-| VREF window | 461.5 to 527.6 mV | sf 1.98 V 125 C, fs 1.62 V |
-| TC | 288 ppm/C (161 at tt, 1.8 V) | fs, 1.62 V |
-| supply current | 1.70 uA | ff, 1.98 V, -40 C |
-| line | 33.0 mV/V (24.3, 11.7, 20.0 at tt) | fs, 125 C |
-| startup | no start on the 1 us ramp | -40 and 27 C, at tt, ss and ff |
-| startup, 125 C | 232 us after the ramp | ss, 1.62 V, 1 us ramp |
+| Row | Worst figure | Where | At tt |
+|---|---|---|---|
+| VREF window | 469.5 to 537.4 mV | sf 1.98 V, fs 1.62 V | 488.7 to 508.5 mV |
+| TC | 414 ppm/C | fs, 1.62 V | 77, 239 and 98 ppm/C at 1.8, 1.62 and 1.98 V |
+| supply current | 1.70 uA | ff, 1.98 V | 1.52 uA at 1.98 V |
+| line | 54.4 mV/V | fs, 125 C | 24.2, 11.8 and 37.3 mV/V at -40, 27 and 125 C |
+
+VREF at tt, 27 C and 1.8 V is 499.5 mV on the extracted netlist. Start-up was only looked at in the
+hand-sizing runs (schematic netlist, gmin 1e-15): the block starts on the 1000 us ramp at every
+temperature at tt, does not start on the 1 us ramp at -40 and 27 C at tt, ss and ff, and at
+125 C settles up to 232 us after the 1 us ramp (ss, 1.62 V).
 
 On the 1 us ramp, node A overshoots to about 0.7 V while the ramp couples D up, then M3 pulls D
 to ground while the mirror's gate capacitance still holds G near VDD, and only leakage is left to
