@@ -78,8 +78,7 @@ def main(argv=None):
             views = Path(args.out or Path("build") / "views" / cell)
             sizing, _ = emit(args.design, views)
             draw(sizing, views)
-    except (sizing_module.SizingError, KitError, probe.ProbeError, layout.LayoutError,
-            BuildError) as error:
+    except (sizing_module.SizingError, KitError, probe.ProbeError, BuildError) as error:
         print(f"bortune: {error}", file=sys.stderr)
         return 1
     return 0

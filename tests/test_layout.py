@@ -99,3 +99,4 @@ def test_planned_bounding_box_is_magics(tmp_path):
     assert len(lines) == 1
     measured, planned = lines[0][:4], lines[0][5:]
     assert measured == planned
+

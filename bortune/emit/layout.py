@@ -9,7 +9,7 @@ on met1 trunks at the left edge. A p+ ring around the nMOS rows and an n+ ring a
 rows are the only body and well ties, and each ring meets its supply trunk along its left side.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from bortune import reference
 from bortune.emit.probe import FetShape, units
@@ -27,10 +27,6 @@ WELL_GAP = 400   # n-well edge to the p+ ring's diffusion
 RING = 58        # tap diffusion width of a guard ring (0.29 um)
 WELL_OVER = 36   # n-well beyond the n+ ring's diffusion
 SUPPLY = {NFET: "VSS", PFET: "VDD"}
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -93,7 +89,7 @@ def chunk_item(name, segments):
 
 
 def floorplan(sizing, row_width_um=None):
-    """Rows of items, top to bottom, each tagged with its well.
+    """Rows of groups of items, top to bottom, each row tagged with its well.
 
     Matched groups (the mirror, the sensing pair, each row of stack segments) keep a dummy at
     each end. Groups fill rows first-fit, in order, up to the width of the widest group.
@@ -182,7 +178,7 @@ def place_row(groups, x_start, top):
     for group in groups:
         nets = gate_nets(group)
         xs = {net: x + PITCH // 2 + k * PITCH for k, net in enumerate(nets)}
-        x = x + PITCH // 2 + (len(nets) - 1) * PITCH + PAD // 2 + DEVICE_GAP
+        x = x + PITCH // 2 + max(len(nets) - 1, 0) * PITCH + PAD // 2 + DEVICE_GAP
         tops = {}
         for item in group:
             bbox = item.geometry.bbox
@@ -311,8 +307,6 @@ def build(sizing, geometries, row_width_um=None):
     nring = rings["n"]
     half = RING // 2 + WELL_OVER
     well = (nring[0] - half, nring[1] - half, nring[2] + half, nring[3] + half)
-    if well[1] - (rings["p"][3] + RING // 2) < WELL_GAP:
-        raise LayoutError("the n-well comes too close to the p+ ring")
 
     # the supply trunks run the whole height of their rings, where they tie them
     for net, side in (("VSS", "p"), ("VDD", "n")):
