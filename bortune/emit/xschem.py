@@ -21,10 +21,6 @@ PINS = {
 }
 PIN_ORDER = ("D", "G", "S", "B")
 
-PITCH_X = 320
-PITCH_Y = 200
-COLUMNS = 5
-
 PORT_SYMBOLS = {"VDD": "iopin", "VSS": "iopin", "VREF": "opin"}
 
 
@@ -44,23 +40,28 @@ def decimal(value):
 
 # schematic
 
-def rows(items):
-    """Devices grouped into rows: PMOS, core NMOS, then one row a stack."""
-    groups = {}
+# Core devices drawn as the circuit reads: the mirror on top with M6C under M6, the core nMOS
+# below with M2 under its cascode, and each stack as a chain whose segments share their pins.
+CORE_PLACES = {
+    "M8": (-400, -300), "M4": (-200, -300), "M5": (0, -300), "M6": (200, -300),
+    "M6C": (200, -240),
+    "M7": (-400, -60), "M1": (-200, -60), "M3": (0, -60), "M2C": (200, -60), "M2": (200, 0),
+}
+STACK_COLUMNS = {"R1": -200, "R2": 200, "RREF": 400}
+STACK_TOP = 120
+CHAIN_PITCH = 60
+
+
+def places(items):
+    out = {}
+    rank = {}
     for device in items:
         if device.stack:
-            key = device.stack
-        elif device.model == NFET:
-            key = "nmos"
+            index = rank.get(device.stack, 0)
+            rank[device.stack] = index + 1
+            out[device.name] = (STACK_COLUMNS[device.stack], STACK_TOP + index * CHAIN_PITCH)
         else:
-            key = "pmos"
-        groups.setdefault(key, []).append(device)
-    order = ["pmos", "nmos"] + [key for key in groups if key not in ("pmos", "nmos")]
-    out = []
-    for key in order:
-        group = groups.get(key, [])
-        for start in range(0, len(group), COLUMNS):
-            out.append(group[start:start + COLUMNS])
+            out[device.name] = CORE_PLACES[device.name]
     return out
 
 
@@ -69,22 +70,19 @@ def schematic_text(sizing):
     gate = STACK_GATE[sizing.scheme]
     lines = [HEADER + "G {}\nK {}\nV {}\nS {}\nE {}"]
     lines.append(f"T {{{sizing.cell}: MOS-only voltage reference, stack gates on {gate}}} "
-                 f"-280 -160 0 0 0.5 0.5 {{}}")
+                 f"-440 -440 0 0 0.5 0.5 {{}}")
 
     # ports
     for index, port in enumerate(PORTS):
         kind = PORT_SYMBOLS[port]
-        lines.append(f"C {{devices/{kind}.sym}} -280 {index * 40} 0 0 "
+        lines.append(f"C {{devices/{kind}.sym}} -640 {index * 40 - 300} 0 0 "
                      f"{{name=p{index + 1} lab={port}}}")
 
-    # Devices go in netlist order, so the netlist keeps it, and sit on the grid by row.
-    places = {}
-    for row, group in enumerate(rows(items)):
-        for column, device in enumerate(group):
-            places[device.name] = (column * PITCH_X, row * PITCH_Y)
-    label = 0
+    # Devices go in netlist order, so the netlist keeps it.
+    where = places(items)
+    label, labelled = 0, set()
     for device in items:
-        x, y = places[device.name]
+        x, y = where[device.name]
         model = device.model.removeprefix(KIT_PREFIX)
         lines.append(
             f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={device.name}\n"
@@ -95,6 +93,10 @@ def schematic_text(sizing):
         nets = dict(zip(PIN_ORDER, (device.d, device.g, device.s, device.b)))
         for pin in PIN_ORDER:
             dx, dy = PINS[model][pin]
+            point = (x + dx, y + dy, nets[pin])
+            if point in labelled:
+                continue
+            labelled.add(point)
             label += 1
             flip = 0 if dx < 0 else 1
             lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
