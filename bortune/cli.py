@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from bortune import reference, sizing as sizing_module
-from bortune.emit import layout, probe
+from bortune.emit import benches, layout, probe
 from bortune.kit import Kit, KitError
 
 
@@ -33,9 +33,12 @@ def emit(design, out):
     plan = layout.smallest(sizing, geometries)
     source = Path(design) / "sizing.json"
     (staging / f"{sizing.cell}.tcl").write_text(layout.tcl(plan, source.as_posix()))
+    benches.write(sizing, staging / "benches", source.as_posix())
     out.mkdir(parents=True, exist_ok=True)
-    for name in (f"{sizing.cell}.sch", f"{sizing.cell}.sym", f"{sizing.cell}.spice",
-                 f"{sizing.cell}.tcl"):
+    names = [f"{sizing.cell}.sch", f"{sizing.cell}.sym", f"{sizing.cell}.spice",
+             f"{sizing.cell}.tcl"] + [f"benches/{bench}.sp" for bench in benches.BENCHES]
+    (out / "benches").mkdir(exist_ok=True)
+    for name in names:
         shutil.copyfile(staging / name, out / name)
     return sizing, plan
 
@@ -60,6 +63,10 @@ def draw(sizing, views):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["measure"]:
+        from bortune import measure
+        return measure.main(argv[1:])
     parser = argparse.ArgumentParser(prog="bortune")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("emit", "build", "area"):

@@ -1,0 +1,247 @@
+"""Figures of the testbenches, computed from what their ngspice runs wrote.
+
+Each bench deck writes its vectors with wrdata into its run folder; `python3 -m bortune measure
+BENCH` reads them there and prints the bench's figures as `name = number`, the form signoff
+judges. A missing, empty or garbled file, or a run whose log shows a forbidden restart, makes
+the command fail instead of printing a figure.
+"""
+
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+T_REFERENCE = 27.0
+T_RANGE = (-40.0, 125.0)
+T_STEP_MAX = 5.0
+VDD_RANGE = (1.62, 1.98)
+VDD_STEP_MAX = 0.01
+BAND = 0.05
+NOT_SETTLED_US = 1e6
+FREQUENCY_PSRR = 1e4
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    if len(names) != columns:
+        raise MeasureError(f"{path}: expected {columns} columns, found {len(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number in '{line.strip()}'") from None
+        if len(values) != columns or not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}, line {number}: expected {columns} finite numbers")
+        rows.append(values)
+    return np.array(rows).T
+
+
+def check_sweep(x, low, high, step, what):
+    if x[0] > low + 1e-9 or x[-1] < high - 1e-9:
+        raise MeasureError(f"the {what} sweep covers {x[0]:g} to {x[-1]:g}, not {low:g} to {high:g}")
+    if np.any(np.diff(x) <= 0) or np.max(np.diff(x)) > step + 1e-9:
+        raise MeasureError(f"the {what} sweep is not rising in steps of at most {step:g}")
+
+
+def box_tc(temps, vref):
+    """Box-method TC in ppm/C against VREF at 27 C (thesis, section 3.4.1, equation 3.24)."""
+    temps, vref = np.asarray(temps, float), np.asarray(vref, float)
+    check_sweep(temps, *T_RANGE, T_STEP_MAX, "temperature")
+    inside = (temps >= T_RANGE[0] - 1e-9) & (temps <= T_RANGE[1] + 1e-9)
+    low, high = vref[inside].min(), vref[inside].max()
+    at_reference = float(np.interp(T_REFERENCE, temps, vref))
+    if at_reference <= 0:
+        raise MeasureError(f"VREF at 27 C is {at_reference:g} V, so the TC has no meaning")
+    span = T_RANGE[1] - T_RANGE[0]
+    return low, high, (high - low) / (at_reference * span) * 1e6
+
+
+def line_sensitivity(vdd, vref):
+    """(VREF max - VREF min) over VDD from 1.62 to 1.98 V, in mV/V."""
+    vdd, vref = np.asarray(vdd, float), np.asarray(vref, float)
+    check_sweep(vdd, *VDD_RANGE, VDD_STEP_MAX, "supply")
+    inside = (vdd >= VDD_RANGE[0] - 1e-9) & (vdd <= VDD_RANGE[1] + 1e-9)
+    window = vref[inside]
+    return (window.max() - window.min()) / (VDD_RANGE[1] - VDD_RANGE[0]) * 1e3
+
+
+def supply_window(vdd, values):
+    vdd = np.asarray(vdd, float)
+    inside = (vdd >= VDD_RANGE[0] - 1e-9) & (vdd <= VDD_RANGE[1] + 1e-9)
+    if not inside.any():
+        raise MeasureError("the supply sweep has no point between 1.62 and 1.98 V")
+    return np.asarray(values, float)[inside]
+
+
+def settle_time_us(time, vref, ramp_us, vref_dc, window):
+    """Time after the ramp's end until VREF stays within 5 % of its DC value, in us.
+
+    Gives NOT_SETTLED_US when the DC value lies outside the output window or when VREF is not
+    inside the band at the end of the run, so that a block that stays dead can never score 0.
+    """
+    time, vref = np.asarray(time, float), np.asarray(vref, float)
+    low, high = window
+    if not low <= vref_dc <= high:
+        return NOT_SETTLED_US
+    inside = np.abs(vref - vref_dc) <= BAND * abs(vref_dc)
+    if not inside[-1]:
+        return NOT_SETTLED_US
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        entered = time[0]
+    else:
+        last = outside[-1]
+        # linear crossing into the band between the last sample outside and the next one
+        t0, t1 = time[last], time[last + 1]
+        e0 = abs(vref[last] - vref_dc) - BAND * abs(vref_dc)
+        e1 = abs(vref[last + 1] - vref_dc) - BAND * abs(vref_dc)
+        entered = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return max(0.0, entered * 1e6 - ramp_us)
+
+
+def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
+    """-20 log10 |VREF / VDD| at 10 kHz, from an AC run with VDD as the only source."""
+    frequency = np.asarray(frequency, float)
+    if frequency[0] > FREQUENCY_PSRR or frequency[-1] < FREQUENCY_PSRR:
+        raise MeasureError("the AC run does not reach 10 kHz")
+    magnitude = float(np.exp(np.interp(np.log(FREQUENCY_PSRR), np.log(frequency),
+                                       np.log(np.asarray(vref_magnitude, float)))))
+    if magnitude <= 0:
+        raise MeasureError("VREF's AC magnitude is not positive")
+    return -20 * math.log10(magnitude / vdd_magnitude)
+
+
+STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
+DYNAMIC = "Starting dynamic gmin stepping"
+SWEEP_MARK = "bortune: upward sweep starts"
+
+
+def sweep_restarts(log_text):
+    """Operating-point restarts of a DC sweep after its first point.
+
+    The deck solves the first point once on its own (with any stepping it needs), prints the
+    mark, then sweeps from that same point. The sweep's first point repeats exactly the
+    stepping of that lone solution, so any stepping beyond it came at a later point.
+    """
+    if SWEEP_MARK not in log_text:
+        raise MeasureError("the sweep's log has no start mark")
+    before, after = log_text.split(SWEEP_MARK, 1)
+    first = before.count(DYNAMIC)
+    later = after.count(DYNAMIC) - first
+    if first == 0 and STEPPING.search(after):
+        later = max(later, 1)
+    return max(later, 0)
+
+
+def environment_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {value!r}") from None
+
+
+def figures(bench, folder, window):
+    """The figures of one run of a bench, from the files in its run folder."""
+    folder = Path(folder)
+    if bench == "tc":
+        temps, vref, current, gate, source, vth = read_table(folder / "tc.txt", 6)
+        low, high, tc = box_tc(temps, vref)
+        overdrive = gate - source - vth
+        return {"vref_min_mv": low * 1e3, "vref_max_mv": high * 1e3, "tc_ppm": tc,
+                "idd_max_ua": float(np.max(-current)) * 1e6,
+                "rref_top_overdrive_cold_v": float(overdrive[0]),
+                "rref_top_overdrive_hot_v": float(overdrive[-1])}
+    if bench == "line":
+        vdd, vref = read_table(folder / "line.txt", 2)
+        return {"line_mv_per_v": line_sensitivity(vdd, vref)}
+    if bench == "dcsweep":
+        restarts = sweep_restarts(read_log(folder))
+        if restarts:
+            raise MeasureError(f"the upward sweep restarted {restarts} time(s) after its first "
+                               "point (gmin or source stepping), so it is no continuation")
+        vdd, vref, current = read_table(folder / "dcsweep.txt", 3)
+        check_sweep(vdd, 0.0, VDD_RANGE[1], VDD_STEP_MAX, "supply")
+        if vdd[0] > 1e-9:
+            raise MeasureError("the upward sweep does not start at 0 V")
+        return {"idd_min_ua": float(np.min(-supply_window(vdd, current))) * 1e6,
+                "vref_min_mv": float(np.min(supply_window(vdd, vref))) * 1e3}
+    if bench == "startup":
+        vdd, vref_sweep = read_table(folder / "startup_dc.txt", 2)
+        check_sweep(vdd, 0.0, vdd[-1], VDD_STEP_MAX, "supply")
+        time, vref = read_table(folder / "startup_tran.txt", 2)
+        ramp_us = parameter("ramp_us")
+        if time[-1] * 1e6 < ramp_us:
+            raise MeasureError("the transient ends before the ramp does")
+        settle = settle_time_us(time, vref, ramp_us, float(vref_sweep[-1]), window)
+        return {"settle_us": settle, "vref_dc_mv": float(vref_sweep[-1]) * 1e3,
+                "vref_end_mv": float(vref[-1]) * 1e3}
+    if bench == "psrr":
+        frequency, magnitude = read_table(folder / "psrr.txt", 2)
+        return {"psrr_10k_db": psrr_db(frequency, magnitude)}
+    raise MeasureError(f"unknown bench '{bench}'")
+
+
+def read_log(folder):
+    path = Path(folder) / "run.log"
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def output_window(cell, root="."):
+    """VREF's window in V, from the cell's locked limits (rows vref_low and vref_high)."""
+    path = Path(root) / "signoff" / f"{cell}.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the output window from {path}: {error}") from None
+    rows = {row.get("name"): row for row in limits.get("spec", [])}
+    try:
+        return rows["vref_low"]["min"] / 1e3, rows["vref_high"]["max"] / 1e3
+    except KeyError:
+        raise MeasureError(f"{path} has no vref_low min and vref_high max") from None
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m bortune measure BENCH CELL", file=sys.stderr)
+        return 2
+    bench, cell = argv
+    try:
+        values = figures(bench, environment_folder(), output_window(cell))
+    except MeasureError as error:
+        print(f"bortune measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,18 @@
+vref500 startup bench: all nodes at 0 V, VDD ramped from 0 V in ramp_us; written by bortune emit from designs/vref500/sizing.json
+Xdut VDD 0 VREF vref500
+.option gmin=1e-15
+.csparam ramp = {ramp_us}
+.csparam vfinal = {vdd}
+VSUP VDD 0 dc {vdd} pwl(0 0 {ramp_us * 1e-6} {vdd})
+CL VREF 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+* the DC value that VREF must settle to, reached by upward continuation
+dc VSUP 0 $&vfinal 0.01
+wrdata startup_dc.txt v(VREF)
+let tstop = (ramp + 300) * 1e-6
+tran 10n $&tstop 0 1u uic
+wrdata startup_tran.txt v(VREF)
+.endc
+.end
