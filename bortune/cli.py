@@ -67,6 +67,12 @@ def main(argv=None):
     if argv[:1] == ["measure"]:
         from bortune import measure
         return measure.main(argv[1:])
+    if argv[:1] == ["plot"]:
+        from bortune import plot
+        return plot.main(argv[1:])
+    if argv[:1] == ["continuation"]:
+        from bortune import continuation
+        return continuation.main(argv[1:])
     parser = argparse.ArgumentParser(prog="bortune")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("emit", "build", "area"):

@@ -73,9 +73,11 @@ Plan review
      - Start-up benches run with gmin = 1e-15 and must agree at 1e-12; a restart after the
        first point fails the run. The stack gates on node D are a fault that must fail
        dc_start_vref.
-     - Not yet covered: the benches are not built (pending rows vref500:spec:dc_start_vref,
-       bortune:fault:stack_gates_node_d). The sizing already accepts the scheme node_d that
-       the fault needs.
+     - The dcsweep and startup benches run at gmin = 1e-15 and refuse a sweep that restarts
+       after its first point (tests/test_measure.py). The 1e-12 comparison is in
+       doc/gmin_check.md: the start-up verdicts agree, the default-mode sweep at -40 C does not.
+       The dead-state copy (doc/dead_state.md) fails every start-up case. The fault itself is
+       not added yet (pending row bortune:fault:stack_gates_node_d).
    * - 8
      - A settle time clamped at zero against a final value taken from the same transient lets a
        dead block score 0.
@@ -83,7 +85,9 @@ Plan review
      - settle_us = max(0, t - t_ramp) against a separate DC solution reached by upward
        continuation, with a failing value when that solution lies outside the window or the
        transient never enters the band.
-     - Not yet covered: the startup bench is not built (pending row vref500:spec:startup).
+     - The startup bench measures against a DC solution from its own upward sweep and prints
+       1e6 us when that value is outside the window or VREF is not in the band at the end;
+       tests/test_measure.py holds both cases and the one that settles before the ramp ends.
    * - 9
      - Halving M3 also halves M2 when M2 is built from M3's unit; doubling each segment's
        length passes the 20 um model limit; a patch to the package is ignored by an installed
@@ -161,3 +165,33 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
        counting those runs in its time budget. The first cut shows the case: it starts on the
        1000 us ramp at tt and not on the 1 us ramp at -40 and 27 C.
      - Not yet covered (pending row bortune:search).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - With the stack gates on node D, the dead block's VREF is pulled up towards VDD by the
+       junction leakage of M6C's drain while R_ref is open, so it meets dc_start_vref, which has
+       a lower bound only. The fault planned against dc_start_vref would not be caught there.
+     - a planned fault would pass
+     - The fault is to be held against dc_start_current or startup, which both fail on the
+       dead-state copy. Not added yet.
+     - doc/dead_state.md (a run outside CI); pending row bortune:fault:stack_gates_node_d.
+   * - B2
+     - Under signoff's ngspice start-up file (ngbehavior=hsa), the upward sweep restarts with
+       gmin stepping at most points between 1.3 and 1.98 V, so the sweep rule refuses every
+       dcsweep run and the dc_start rows can't be judged.
+     - dc_start rows not judged
+     - A stand-in runs the same deck in ngspice's default mode on signoff's extracted netlist
+       (``python3 -m bortune continuation``, run by make check). The rows stay open with a
+       'tool:' reason.
+     - tests/test_continuation.py; the stand-in's rows in signoff/pending.

@@ -60,12 +60,17 @@ def deck(sizing, bench, source):
         return head(sizing, bench, "VDD swept upward from 0 V, each point from the last",
                     source) + [
             ".option gmin=1e-15",
+            ".csparam vcorner = {vdd}",
             "VSUP VDD 0 0", load] + control([
                 "* the first point alone, so that its stepping is told apart from later restarts",
                 "op",
                 'echo "bortune: upward sweep starts"',
                 "dc VSUP 0 1.98 0.01",
-                "wrdata dcsweep.txt v(VREF) i(VSUP)"])
+                "wrdata dcsweep.txt v(VREF) i(VSUP)",
+                "* VREF that the continuation reaches at the corner's own supply",
+                "meas dc vref_corner find v(VREF) at=$&vcorner",
+                "let vref_corner_mv = vref_corner * 1000",
+                'echo "vref_corner_mv = $&vref_corner_mv"'])
     if bench == "startup":
         return head(sizing, bench, "all nodes at 0 V, VDD ramped from 0 V in ramp_us",
                     source) + [

@@ -15,5 +15,10 @@ xschem and the sky130A kit under `$PDK_ROOT`. A block is signed off only when th
 its `signoff run` says SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints at the end.
 
+Each block's testbenches are ngspice decks that `bortune emit` writes next to its views
+(`designs/vref500/benches/`); `python3 -m bortune measure` turns what they wrote into the figures
+that `signoff` judges. `make check` also runs `python3 -m bortune continuation`, an own run of
+the upward DC sweep that stands in for the rows signoff can't judge (see `signoff/pending`).
+
 `make emit` refreshes the committed views in `designs/` from the sizings, and `make lock` copies
 the locked specification into `signoff/`.
