@@ -1,16 +1,20 @@
 # CI time
 
 Measured by `bash .ci/run` on a clean clone of main with an empty HOME, on this 8-core machine,
-at the commit "Companion note of the first cut, second-review cases, CI stage times". The whole
-run took 53 s of wall time; CI's limit is 60 minutes, on a machine that may have only 2 cores.
+at the commit "Benches in sign-off: pending misses with figures, upward-sweep stand-in, gmin,
+dead-state and crossing runs, first-cut datasheet". The whole run took 3 min 32 s of wall time
+and 20.5 min of CPU time. CI's limit is 60 minutes, on a machine that may have only 2 cores.
 
 | Stage | Time | Source |
 |---|---|---|
-| venv and pip install (NumPy, SciPy, Matplotlib, pytest) | 23 s | `CI time` line of `.ci/run` |
-| unit tests (32) | 7.4 s | pytest's closing line |
-| `bortune build designs/vref500` (emit, xschem netlist, Magic probe and layout) | about 3 s | make's recipe, timed by hand |
-| `signoff run signoff/vref500.toml` | about 20 s | drc 9 s, lvs 3 s, pex 2 s, faults 10 s, as signoff prints them |
-| `make check` in all | 30 s | `CI time` line of `.ci/run` |
+| venv and pip install (NumPy, SciPy, Matplotlib, pytest) | 20 s | `CI time` line of `.ci/run` |
+| unit tests (60) | 6.3 s | pytest's closing line |
+| `bortune build designs/vref500` (emit, xschem netlist, Magic probe and layout, benches) | about 3 s | make's recipe, timed by hand |
+| `signoff run signoff/vref500.toml`, checks other than spec | drc 6 s, lvs 2 s, pex 2 s, faults 9 s | as signoff prints them |
+| `signoff run`, spec (165 bench runs at five corners, 30 mismatch samples) | 150 s | as signoff prints it |
+| `signoff extract` and the upward-sweep stand-in (15 ngspice runs) | about 30 s | timed by hand before this run |
+| `make check` in all | 193 s | `CI time` line of `.ci/run` |
 
-No bench runs yet. The plan's estimate for the benches of the three blocks is about 360 ngspice
-runs of 4 to 6 s each, which is what this table must make room for.
+The spec check is nearly all of it, and the startup bench's 60 transient runs are most of that.
+signoff spreads the runs over the cores, so on 2 cores the spec check should take about four
+times as long, near 10 minutes, which leaves room for the other two blocks.
