@@ -196,7 +196,10 @@ def figures(bench, folder, window):
                 "vref_min_mv": float(np.min(supply_window(vdd, vref))) * 1e3}
     if bench == "startup":
         vdd, vref_sweep = read_table(folder / "startup_dc.txt", 2)
-        check_sweep(vdd, 0.0, vdd[-1], VDD_STEP_MAX, "supply")
+        final = parameter("vdd")
+        check_sweep(vdd, 0.0, final, VDD_STEP_MAX, "supply")
+        if abs(vdd[-1] - final) > 1e-3:
+            raise MeasureError(f"the DC sweep ends at {vdd[-1]:g} V, not at the run's {final:g} V")
         time, vref = read_table(folder / "startup_tran.txt", 2)
         ramp_us = parameter("ramp_us")
         if time[-1] * 1e6 < ramp_us:

@@ -189,3 +189,25 @@ def test_dcsweep_with_a_later_restart_fails(tmp_path):
                 measure.SWEEP_MARK + "\n" + LOG_FIRST)
     with pytest.raises(measure.MeasureError, match="restarted 1"):
         measure.figures("dcsweep", tmp_path, (0.4, 0.6))
+
+
+def startup_files(tmp_path, dc_end, monkeypatch):
+    vdd = np.round(np.arange(0.0, dc_end + 1e-9, 0.01), 6)
+    write(tmp_path / "startup_dc.txt", ["v-sweep", "v(vref)"], [[v, 0.5] for v in vdd])
+    time, vref = ramp_wave(100.0, end_us=301.0)
+    write(tmp_path / "startup_tran.txt", ["time", "v(vref)"], list(zip(time, vref)))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "1")
+
+
+def test_startup_figures_from_written_files(tmp_path, monkeypatch):
+    startup_files(tmp_path, 1.8, monkeypatch)
+    values = measure.figures("startup", tmp_path, (0.4, 0.6))
+    assert values["settle_us"] == pytest.approx(99, abs=1)
+    assert values["vref_dc_mv"] == pytest.approx(500)
+
+
+def test_startup_with_a_dc_sweep_that_stops_short_fails(tmp_path, monkeypatch):
+    startup_files(tmp_path, 1.62, monkeypatch)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.figures("startup", tmp_path, (0.4, 0.6))
