@@ -43,14 +43,23 @@ def check_length(name, l_um):
         raise SizingError(f"{name}: length {l_um} um is off the {GRID_UM * 1000:.0f} nm grid")
 
 
-def stack_segments(total_um, l_max_um=L_MAX_UM):
-    """Segment count and segment length of a triode stack of the given total length."""
+def stack_segments(total_um, count=None, l_max_um=L_MAX_UM):
+    """Segment count and segment length of a triode stack of the given total length.
+
+    The count is the least that keeps every segment within the model's length, unless the
+    sizing names a larger one.
+    """
     if not isinstance(total_um, (int, float)) or isinstance(total_um, bool) or total_um <= 0:
         raise SizingError(f"stack length must be a positive number, got {total_um!r}")
     total = grid_steps(total_um)
     if not on_grid(total_um):
         raise SizingError(f"stack length {total_um} um is off the {GRID_UM * 1000:.0f} nm grid")
-    count = -(-total // grid_steps(l_max_um))
+    least = -(-total // grid_steps(l_max_um))
+    if count is None:
+        count = least
+    elif not isinstance(count, int) or isinstance(count, bool) or count < least:
+        raise SizingError(f"a stack of {total_um} um needs at least {least} segments, "
+                          f"got {count!r}")
     if total % count:
         raise SizingError(
             f"stack length {total_um} um does not split into {count} equal segments on the grid")
@@ -113,10 +122,11 @@ def _fet(name, entry):
 
 
 def _stack(name, entry):
-    if not isinstance(entry, dict) or set(entry) != {"w", "length"}:
-        raise SizingError(f"{name}: expected an object with exactly w and length")
+    if not isinstance(entry, dict) or not {"w", "length"} <= set(entry) <= {"w", "length",
+                                                                           "segments"}:
+        raise SizingError(f"{name}: expected an object with w, length and optionally segments")
     check_width(name, entry["w"])
-    count, segment_l = stack_segments(entry["length"])
+    count, segment_l = stack_segments(entry["length"], entry.get("segments"))
     check_length(f"{name} segment", segment_l)
     return Stack(name, float(entry["w"]), float(entry["length"]), count, segment_l)
 

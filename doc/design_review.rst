@@ -42,8 +42,10 @@ Plan review
      - blocks vref_high, tc or line
      - A tracking scheme is offered to the search, and the top-segment overdrive and the feed
        headroom are constraints at both extreme corners.
-     - Not yet covered: the tc bench and the scheme study are not built (pending rows
-       vref500:spec:tc, bortune:scheme_study).
+     - The tc bench prints the overdrive of R_ref's top segment at VREF at both ends of the
+       sweep. The scheme study (doc/scheme_study.md) ran the tracking scheme and a two-diode
+       clamp: the clamp's VG fell 1.9 mV/K and pinched the top segment off above about 105 C,
+       as the case said. No scheme holds both rows yet (pending row bortune:scheme_study).
    * - 4
      - A 10 % TC agreement budgeted on levels is too loose: a 1 % error in the PTAT slope
        already moves TC by about 15 %.
@@ -97,8 +99,10 @@ Plan review
        ``python3 -m bortune`` with PYTHONPATH at the tree being built, and the venv holds only
        the dependencies.
      - tests/test_sizing.py (M2 keeps its width when M3 changes); tests/test_faults.py applies
-       each layout fault's patch to a copy and checks the emitted script lost exactly its call;
-       signoff's faults check on guard_ring_left_out and mirror_strap_open in CI.
+       each layout fault's patch to a copy and checks the emitted script lost exactly its call,
+       and checks that rref_double gives R_ref twice its segments at the same length (a
+       stack may name its segment count, so the count doubles without passing 20 um);
+       signoff's faults check on guard_ring_left_out, mirror_strap_open and rref_double in CI.
    * - 10
      - The CI budget left out make, the fits, the search and the faults' reruns.
      - blocks landing
@@ -154,7 +158,9 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
        0.26 mV across it at ss, -40 C, 1.62 V (Vdsat 173 mV) and 46 mV at ff, 125 C, 1.98 V
        (Vdsat 67 mV). The case holds, and it does not depend on VREF. Still open: M2C needs a
        gate bias of its own that lies below V(G) + Vth at ss, -40 C, 1.62 V and is still lifted
-       in the zero state, and that choice needs the start-up transients of the next issue.
+       in the zero state. The scheme study found no node of the supply scheme but D (which is
+       excluded) that would hold it in saturation; with an ideal gate near 0.9 V it would take
+       about 4 mV/V off the line figure at -40 C.
      - Not yet covered; pending row bortune:case:m2c_saturation.
    * - R4
      - The search's start-up constraint is static and cannot tell a sizing that starts on the

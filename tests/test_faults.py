@@ -50,3 +50,19 @@ def test_layout_fault_removes_exactly_its_call(tmp_path, clean_script, patch, re
     added = [line for line in faulty if line not in clean_script]
     assert len(gone) == 1 and gone[0].strip().startswith(removed)
     assert added == []
+
+
+def test_rref_double_gives_twice_the_segments_of_the_same_length(tmp_path):
+    from bortune import sizing
+    tree = copy_tree(tmp_path)
+    text = (ROOT / "tests" / "faults" / "rref_double.patch").read_text()
+    assert text.lower().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "--forward", "--silent"], input=text, cwd=tree,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    clean = sizing.load(ROOT / "designs" / "vref500").stacks["RREF"]
+    faulty = sizing.load(tree / "designs" / "vref500").stacks["RREF"]
+    assert faulty.segments == 2 * clean.segments
+    assert faulty.segment_l == clean.segment_l
+    others = sizing.load(tree / "designs" / "vref500")
+    assert others.devices == sizing.load(ROOT / "designs" / "vref500").devices

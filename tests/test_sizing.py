@@ -116,3 +116,14 @@ def test_stack_segments_are_separate_devices_in_series():
     assert devices[0].d == "B" and devices[-1].s == "VSS"
     for upper, lower in zip(devices, devices[1:]):
         assert upper.s == lower.d
+
+
+def test_stack_may_name_more_segments_than_it_needs():
+    assert sizing.stack_segments(458.4, 24) == (24, pytest.approx(19.1))
+
+
+def test_stack_with_too_few_segments_or_an_off_grid_split_fails():
+    with pytest.raises(sizing.SizingError, match="at least 23"):
+        sizing.stack_segments(458.4, 22)
+    with pytest.raises(sizing.SizingError, match="equal segments"):
+        sizing.stack_segments(458.4, 23)

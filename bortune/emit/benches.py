@@ -42,9 +42,10 @@ def deck(sizing, bench, source):
         return head(sizing, bench, "VREF, supply current and R_ref's top segment from -40 to "
                     "125 C", source) + [
             "VSUP VDD 0 {vdd}", load,
-            "* R_ref's top segment copied at its gate and source voltage, for its threshold",
+            "* R_ref's top segment copied at its gate voltage and with its source at VREF, the",
+            "* end where it would pinch off first, for its threshold there",
             f"ETOPG top_gate 0 {gate} 0 1",
-            "ETOPS top_source 0 xdut.rref_1 0 1",
+            "ETOPS top_source 0 VREF 0 1",
             "VTOPD top_drain top_source 0.05",
             f"XTOP top_drain top_gate top_source 0 {NFET} W={top.w:g} L={top.segment_l:g} nf=1",
         ] + control([
