@@ -147,10 +147,12 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
      - Simulated on the first cut at tt, 1.8 V: 1 mV in series with M6's gate moves VREF by
        -13.7 and +14.3 mV (about 2.8 % a millivolt) and the box TC from 161.0 to 151.7 and
        170.9 ppm/C. The VREF shift holds as stated; the TC shift is about a tenth of the
-       93 ppm/C the case estimated. The search is not built yet. It will bound the mismatch
-       spread of VREF and TC, and the tc bench will run on mismatch samples before the vref500
-       layout is closed.
-     - Not yet covered (pending rows bortune:search, bortune:montecarlo).
+       93 ppm/C the case estimated. The tc bench on 30 mismatch samples of the extracted first
+       cut at tt, 1.8 V (signoff sim, outside CI) gave TC 69.7 to 90.5 ppm/C (sigma 5.1) against
+       76.9 nominal, and signoff's op bench gives VREF's sigma/mean as 0.0125. The search is
+       not built yet; it will bound the mismatch spread of VREF and TC.
+     - signoff's vref_sigma row (stretch, in CI); pending rows bortune:search and
+       bortune:montecarlo for the rest.
    * - R3
      - M2C cannot saturate with its gate on VG, since its drain G must sit above VG - Vth.
      - degrades line, blocks the saturation constraints of the search
