@@ -4,8 +4,8 @@
 first cut of the plan and was tuned in ngspice on the schematic netlist (combined models, all
 five corners) until VREF came to 499.3 mV at tt, 27 C and 1.8 V with the slope of VREF(T) near
 zero at 27 C (+7.6 uV/K). Those hand-sizing runs were made outside the project's flow and their
-decks are not committed; the testbenches of the next issue measure every row again on the
-extracted block, and their figures replace the ones below.
+decks are not committed. The block's measured figures, from its testbenches on the extracted
+netlist, are in `README.md` beside this file.
 
 | Device | W/L (um) | nf | Role |
 |---|---|---|---|
@@ -30,28 +30,13 @@ The stack gates and the gate of M2C are on VDD (the supply scheme). Of the schem
 studied, this is the only one that started in most ramp cases on the first cut. The
 internal-node scheme has a stable zero state, the tracking scheme did not start from all-zero,
 and the tracking scheme with a pull-up kept a second stable state, so the supply scheme is the
-one to carry the first layout. It is known to miss the line row.
+one to carry the first layout. It is known to miss the line row. The scheme study in
+`doc/scheme_study.md` set three other candidates against it, and it stays.
 
-The hand-sizing decks gave the kit's devices no junction areas. The xschem netlist (whose kit
-symbols carry ad, as, pd and ps) and the extracted netlist agree with each other to 0.5 mV at tt
+The hand-sizing decks gave the kit's devices no junction areas. The xschem netlist, whose kit
+symbols carry ad, as, pd and ps, and the extracted netlist agree with each other to 0.5 mV at tt
 and 1.8 V, and both sit about 13 mV above the hand-sizing runs at 125 C, where junction leakage
-counts. The figures below therefore come from a quick DC look at the extracted netlist that
-`signoff run` leaves in `build/signoff/vref500/netlists/` (ngspice with the combined models,
-temperature in 5 C steps, VDD in 10 mV steps, at every corner), made once outside CI on the
-commit that carries this note. Its deck is not committed; the testbenches of the next issue
-measure every row on the extracted block and replace these figures.
-
-| Row | Worst figure | Where | At tt |
-|---|---|---|---|
-| VREF window | 469.5 to 537.4 mV | sf 1.98 V, fs 1.62 V | 488.7 to 508.5 mV |
-| TC | 414 ppm/C | fs, 1.62 V | 77, 239 and 98 ppm/C at 1.8, 1.62 and 1.98 V |
-| supply current | 1.70 uA | ff, 1.98 V | 1.52 uA at 1.98 V |
-| line | 54.4 mV/V | fs, 125 C | 24.2, 11.8 and 37.3 mV/V at -40, 27 and 125 C |
-
-VREF at tt, 27 C and 1.8 V is 499.5 mV on the extracted netlist. Start-up was only looked at in the
-hand-sizing runs (schematic netlist, gmin 1e-15): the block starts on the 1000 us ramp at every
-temperature at tt, does not start on the 1 us ramp at -40 and 27 C at tt, ss and ff, and at
-125 C settles up to 232 us after the 1 us ramp (ss, 1.62 V).
+counts.
 
 On the 1 us ramp, node A overshoots to about 0.7 V while the ramp couples D up, then M3 pulls D
 to ground while the mirror's gate capacitance still holds G near VDD, and only leakage is left to
