@@ -1,13 +1,14 @@
 """Command line: python3 -m bortune COMMAND DESIGN."""
 
 import argparse
+import importlib
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from bortune import reference, sizing as sizing_module
-from bortune.emit import benches, layout, probe
+from bortune.emit import benches, layout, probe, xschem
 from bortune.kit import Kit, KitError
 
 
@@ -16,9 +17,7 @@ class BuildError(RuntimeError):
 
 
 def emit(design, out):
-    """Schematic, symbol, netlist and layout script of one design, written into out."""
-    from bortune.emit import xschem
-
+    """Schematic, symbol, netlist, layout script and benches of one design, written into out."""
     sizing = sizing_module.load(design)
     kit = Kit(sizing.kit)
     out = Path(out)
@@ -62,17 +61,15 @@ def draw(sizing, views):
     return gds
 
 
+# commands that parse their own arguments
+OWN_PARSERS = ("measure", "fit", "plot", "continuation")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["measure"]:
-        from bortune import measure
-        return measure.main(argv[1:])
-    if argv[:1] == ["plot"]:
-        from bortune import plot
-        return plot.main(argv[1:])
-    if argv[:1] == ["continuation"]:
-        from bortune import continuation
-        return continuation.main(argv[1:])
+    if argv[:1] and argv[0] in OWN_PARSERS:
+        module = importlib.import_module(f"bortune.{argv[0]}")
+        return module.main(argv[1:])
     parser = argparse.ArgumentParser(prog="bortune")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("emit", "build", "area"):
@@ -91,7 +88,8 @@ def main(argv=None):
             views = Path(args.out or Path("build") / "views" / cell)
             sizing, _ = emit(args.design, views)
             draw(sizing, views)
-    except (sizing_module.SizingError, KitError, probe.ProbeError, BuildError) as error:
+    except (sizing_module.SizingError, KitError, probe.ProbeError, xschem.XschemError,
+            xschem.NetlistError, BuildError) as error:
         print(f"bortune: {error}", file=sys.stderr)
         return 1
     return 0
