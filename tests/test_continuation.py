@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bortune import continuation, plot, measure
@@ -42,3 +43,16 @@ def test_pending_keys_skip_comments_and_blank_lines(tmp_path):
 def test_plot_without_runs_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="cannot read"):
         plot.tc_curves("vref500", 1.8, tmp_path)
+
+
+def test_plot_draws_the_five_corners(tmp_path):
+    temps = np.arange(-40.0, 125.1, 5.0)
+    for corner in plot.CORNERS:
+        folder = tmp_path / "build" / "signoff" / "vref500" / "spec" / "tc" / f"{corner}_vdd_1.8"
+        folder.mkdir(parents=True)
+        rows = [[t, 0.5 + 1e-5 * t, -1e-6, 1.8, 0.5, 0.6] for t in temps]
+        (folder / "tc.txt").write_text("temp v(vref) i(vsup) v(g) v(s) vth\n" + "\n".join(
+            " ".join(str(v) for v in row) for row in rows) + "\n")
+    out = tmp_path / "tc.png"
+    plot.draw("vref500", out, root=tmp_path)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
