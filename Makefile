@@ -4,7 +4,7 @@ PYTHON ?= python3
 BORTUNE = PYTHONPATH=. $(PYTHON) -m bortune
 BLOCKS = vref500
 
-.PHONY: all views check test emit lock $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
+.PHONY: all views check test emit lock fit fits $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
 
 all: signoff-vref500
 
@@ -15,10 +15,17 @@ $(addprefix views-,$(BLOCKS)): views-%:
 
 # The upward-sweep rows can't be judged under signoff's ngspice settings (signoff/pending), so
 # an own run of the same deck in ngspice's default mode stands in for them.
-$(addprefix signoff-,$(BLOCKS)): signoff-%: views-%
+$(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits
 	signoff run signoff/$*.toml
 	signoff extract signoff/$*.toml
 	$(BORTUNE) continuation $*
+
+# device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits)
+fit: views-vref500
+	$(BORTUNE) fit --biases
+
+fits: views-vref500
+	$(BORTUNE) fit --biases --out build/fits
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -34,8 +34,9 @@ Plan review
      - blocks line
      - M6 is cascoded (M6C, biased by M7 and M8), M4 and M5 are long, a fitted drain term
        enters the model, and line sensitivity is a search constraint at -40, 27 and 125 C.
-     - Partly: M6C is in the netlist and the layout. The line bench and the fits are not
-       built yet (pending rows vref500:spec:line, bortune:fits).
+     - Partly: M6C is in the netlist and the layout, the line bench measures the row at every
+       corner (pending row vref500:spec:line), and the fits carry a drain term for both devices
+       (data/fits, doc/fits.md). The search is not built yet.
    * - 3
      - No stack-gate bias holds both temperature ends. A clamp that serves line at -40 C leaves
        0.13 to -0.02 V of overdrive on R_ref's top segment at ff and 125 C.
@@ -52,7 +53,10 @@ Plan review
      - blocks tc_prediction
      - The fit budget is set on slopes (dVgs/dT within 3 uV/K, n within 0.3 %, TC of
        R_ref/R2 within 1.5 %), and the slope-sign fault is held against vref_prediction.
-     - Not yet covered (pending rows bortune:fits, bortune:fault:ptat_slope_sign).
+     - tests/test_models.py holds that a 2 mV tilt of Vth(T) and a 1 % change of n each move a
+       box-method TC by more than 10 %. The fits measure the slope budgets at each device's own
+       bias and miss them (doc/fits.md; pending rows bortune:fits:*). The slope-sign fault waits
+       for the solver (bortune:fault:ptat_slope_sign).
    * - 5
      - A ring stage delay that counts one edge predicts the frequency about twice too high.
      - blocks freq_prediction

@@ -1,0 +1,156 @@
+"""Fits of the thesis's device laws to ngspice sweeps of the kit, per corner."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+from bortune.fit.spice import FitError
+
+GENERATOR = "python3 -m bortune fit (generated, do not edit)"
+DIGITS = 6
+
+
+def rounded(value, digits=DIGITS):
+    if isinstance(value, bool) or value is None or isinstance(value, str):
+        return value
+    if isinstance(value, int):
+        return value
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise FitError(f"a fitted figure is not finite: {value}")
+        return float(f"{value:.{digits}g}")
+    if isinstance(value, dict):
+        return {str(key): rounded(value[key], digits) for key in sorted(value, key=str)}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    if hasattr(value, "tolist"):
+        return rounded(value.tolist(), digits)
+    raise FitError(f"cannot write {type(value).__name__} into a fit file")
+
+
+def write_json(path, data, digits=DIGITS, compact=False):
+    """Generator first, every other key sorted, numbers rounded to the given digits."""
+    body = rounded({key: value for key, value in data.items() if key != "generator"}, digits)
+    ordered = {"generator": data["generator"], **body}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(ordered, separators=(",", ":")) if compact else json.dumps(ordered, indent=1)
+    path.write_text(text + "\n")
+    return path
+
+
+def read_json(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"cannot read fit file {path}: {error.strerror}") from None
+    if not text.strip():
+        raise FitError(f"fit file {path} is empty")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FitError(f"fit file {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or "generator" not in data:
+        raise FitError(f"fit file {path} has no generator key, so it was not written by the fit")
+    return data
+
+
+def fit_corner(corner, grid_result, own_result, biases, plan):
+    """The nfet and pfet fit files of one corner, as dictionaries."""
+    from bortune.fit import fitting, sweeps
+
+    scale, values, instances = grid_result
+    table = sweeps.grid_table(scale, values, instances)
+    records = sweeps.own_table(*own_result, biases, corner, plan)
+    devices = biases["devices"]
+    regions = {name: entry["region"] for name, entry in biases["corners"][corner]["devices"].items()}
+    files = {kind: {"generator": GENERATOR, "corner": corner, "kind": kind,
+                    "model": sweeps.spice.model_name(kind), "lengths": fitting.grid_fits(
+                        kind, table, instances), "vref500": {}} for kind in ("nfet", "pfet")}
+    mid = len(sweeps.OWN_TEMPS) // 2
+    for name in sorted(devices):
+        if "_" in name:
+            continue
+        device, record = devices[name], records[name]
+        lifted = abs(record["vsb"][mid]) > sweeps.LIFTED
+        p = fitting.own_fit({name: record}, devices, regions[name], lifted)
+        p.update(w=device["w"], l=device["l"], nf=device["nf"],
+                 budgets=fitting.budgets(p, record, device))
+        files[device["kind"]]["vref500"][name] = p
+    stacks = sorted({name.rsplit("_", 1)[0] for name in devices if "_" in name})
+    for stack in stacks:
+        members = {name: records[name] for name in devices if name.rsplit("_", 1)[0] == stack}
+        p = fitting.own_fit(members, devices, "triode", True)
+        figures = {name: fitting.budgets(p, members[name], devices[name]) for name in members}
+        top = devices[f"{stack}_1"]
+        p.update(w=top["w"], l=top["l"], segments=len(members),
+                 budgets={budget: value for budget, (_, value) in fitting.worst(figures).items()},
+                 stack_current_percent=fitting.stack_check(p, stack, members, devices, biases,
+                                                           corner))
+        files["nfet"]["vref500"][stack] = p
+    return files
+
+
+def summary(files):
+    """Each budget's worst figure and the device that gave it, per corner."""
+    from bortune.fit import fitting
+
+    out = {}
+    for corner, kinds in files.items():
+        figures = {name: entry["budgets"] for kind in kinds.values()
+                   for name, entry in kind["vref500"].items()}
+        out[corner] = fitting.worst(figures)
+    return out
+
+
+def main(argv):
+    import argparse
+    import tempfile
+    import time
+
+    from bortune.fit import bias, spice, sweeps
+    from bortune.kit import CORNERS, Kit
+
+    parser = argparse.ArgumentParser(prog="python3 -m bortune fit")
+    parser.add_argument("--out", default="data/fits")
+    parser.add_argument("--biases", action="store_true",
+                        help="regenerate the own biases from build/views/vref500/vref500.spice "
+                             "into the output folder and fit on them")
+    parser.add_argument("--keep", default=None, help="keep the run folders here")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        kit = Kit()
+        with tempfile.TemporaryDirectory(prefix="bortune-fit-") as scratch:
+            folder = args.keep or scratch
+            bias_file = bias.BIAS_FILE
+            if args.biases:
+                bias_file = Path(args.out) / bias.BIAS_FILE.name
+                print(f"wrote {bias.generate(out=bias_file, folder=folder, kit=kit)}")
+            biases = bias.load(bias_file)
+            jobs, plans, grids = [], [], []
+            for corner in CORNERS:
+                job, instances = sweeps.grid_job(corner, kit.models, folder)
+                jobs.append(job)
+                grids.append(instances)
+                job, plan = sweeps.own_job(corner, kit.models, folder, biases)
+                jobs.append(job)
+                plans.append(plan)
+            results = spice.run_all(jobs)
+        files = {}
+        for k, corner in enumerate(CORNERS):
+            grid, own = results[2 * k], results[2 * k + 1]
+            files[corner] = fit_corner(corner, (*grid, grids[k]), own, biases, plans[k])
+        for corner, kinds in files.items():
+            for kind, data in kinds.items():
+                write_json(Path(args.out) / corner / f"{kind}.json", data)
+    except (FitError, OSError) as error:
+        print(f"bortune fit: {error}", file=sys.stderr)
+        return 1
+    for corner, figures in summary(files).items():
+        print(corner, "  ".join(f"{budget} {value:.3g} ({name})"
+                                for budget, (name, value) in sorted(figures.items())))
+    print(f"fit took {time.monotonic() - start:.0f} s with {spice.workers()} workers")
+    return 0

@@ -1,0 +1,110 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bortune.fit import FitError, bias, spice
+from bortune.kit import Kit
+
+FITS = Path(__file__).resolve().parent.parent / "data" / "fits"
+K_Q = 8.617333262e-5
+
+
+def fit_file(corner, kind):
+    return json.loads((FITS / corner / f"{kind}.json").read_text())
+
+
+def sweep(tmp_path, devices, temp):
+    """Gate sweeps of (name, w, l, nf, vds, vs, vb) nfets at one temperature."""
+    body = ["VX x 0 0"]
+    vectors = []
+    for name, w, l, nf, vds, vs, vb in devices:
+        body += [f"VS_{name} s_{name} 0 {vs}", f"VD_{name} d_{name} 0 {vs + vds}",
+                 f"VB_{name} b_{name} 0 {vb}", f"BG_{name} g_{name} 0 V = v(x) + {vs}",
+                 f"VM_{name} d_{name} dm_{name} 0",
+                 spice.fet_line(name, spice.model_name("nfet"), f"dm_{name}", f"g_{name}",
+                                f"s_{name}", f"b_{name}", w, l, nf)]
+        vectors.append(f"i(vm_{name})")
+    body.append(f".options temp={temp}")
+    text, files = spice.deck("test sweep", Kit().models, "tt", body, "dc vx 0.15 0.7 0.0005",
+                             vectors, "sweep")
+    scale, values = spice.run(text, files, tmp_path, vectors)
+    return scale, {name: np.abs(values[f"i(vm_{name.lower()})"]) for name, *_ in devices}
+
+
+def gate_at(scale, current, target):
+    return float(np.interp(np.log(target), np.log(current), scale))
+
+
+def test_constant_current_threshold_agrees_with_the_fitted_vth(tmp_path):
+    p = fit_file("tt", "nfet")["lengths"]["1"]["weak"]
+    t = 125.0
+    dt = t - 27.0
+    vt = K_Q * (t + 273.15)
+    n = p["n"] * (1 + p["nk"] * dt + p["nk2"] * dt ** 2)
+    mu_cox = p["kp"] * (300.15 / (t + 273.15)) ** p["m"]
+    it = 2 * n * mu_cox * vt ** 2
+    vth = p["vth"] - p["mk"] * dt - p["mk2"] * dt ** 2
+    scale, currents = sweep(tmp_path, [("cc", 10.0, 1.0, 1, 0.5, 0.0, 0.0)], t)
+    read = gate_at(scale, currents["cc"], it * 10.0 * (1 + p["lam"] * 0.5))
+    assert abs(read - vth) < 3e-3
+
+
+def test_ptat_voltage_of_m2_over_m3_agrees_with_n_vt_ln_m(tmp_path):
+    fits = fit_file("tt", "nfet")["vref500"]
+    data = bias.load()
+    k = data["temperatures"].index(25.0)
+    nodes = data["corners"]["tt"]["nodes"]
+    currents = {name: data["corners"]["tt"]["devices"][name]["id"][k] for name in ("M2", "M3")}
+    vb, vc, vd = nodes["B"][k], nodes["C"][k], nodes["D"][k]
+    scale, measured = sweep(tmp_path, [("m3", 10.0, 1.0, 1, vd, 0.0, 0.0),
+                                       ("m2", 320.0, 1.0, 32, vc - vb, vb, 0.0)], 25.0)
+    delta = (gate_at(scale, measured["m3"], currents["M3"])
+             - gate_at(scale, measured["m2"], currents["M2"]))
+
+    def gate(p, w, id_a, vds, vsb):
+        dt = 25.0 - 27.0
+        vt = K_Q * (25.0 + 273.15)
+        n = p["n"] * (1 + p["nk"] * dt + p["nk2"] * dt ** 2)
+        it = 2 * n * p["kp"] * (300.15 / 298.15) ** p["m"] * vt ** 2
+        vth = p["vth"] - p["mk"] * dt - p["mk2"] * dt ** 2
+        vth += p["gamma"] * (np.sqrt(p["phi2"] + vsb) - np.sqrt(p["phi2"]))
+        return n * vt * np.log(id_a / (it * w * (1 + p["lam"] * vds))) + vth
+
+    # n VT ln(m I3 / I2) and the threshold lift of M2 when both share n
+    predicted = (gate(fits["M3"], 10.0, currents["M3"], vd, 0.0)
+                 - gate(fits["M2"], 320.0, currents["M2"], vc - vb, vb))
+    m = 32
+    n_vt_ln_m = fits["M3"]["n"] * K_Q * 298.15 * np.log(m * currents["M3"] / currents["M2"])
+    # the lifted source of M2 keeps the PTAT voltage well below n VT ln(m I3 / I2)
+    assert 0.5 * n_vt_ln_m < delta < 0.9 * n_vt_ln_m
+    assert abs(predicted - delta) < 1e-3
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FitError, match="not on the PATH"):
+        spice.run("* empty\n.end\n", [], tmp_path, [])
+
+
+def test_a_failed_run_fails(tmp_path):
+    text, files = spice.deck("bad", Kit().models, "tt", ["Xbad a 0 0 0 no_such_model"],
+                             "op", ["v(a)"], "bad")
+    with pytest.raises(FitError):
+        spice.run(text, files, tmp_path, ["v(a)"])
+
+
+def test_an_unparsed_line_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" v-sweep i(vm)\n 0.1 1e-9\n 0.2 garbage\n")
+    with pytest.raises(FitError, match="line 3"):
+        spice.read_wrdata(path, ["i(vm)"])
+
+
+def test_every_corner_holds_both_devices():
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for kind in ("nfet", "pfet"):
+            data = fit_file(corner, kind)
+            assert list(data)[0] == "generator"
+            assert set(data["lengths"]) == {"0.5", "1", "2", "4", "8", "12", "16", "20"}

@@ -13,6 +13,7 @@ CPU time. CI's limit is 60 minutes, on a machine that may have only 2 cores.
 | `signoff run signoff/vref500.toml`, checks other than spec | drc 7 s, lvs 2 s, pex 2 s, faults 20 s (three faults, one of them re-simulating vref_high) | as signoff prints them |
 | `signoff run`, spec (165 bench runs at five corners, 30 mismatch samples) | 134 s | as signoff prints it |
 | `signoff extract` and the upward-sweep stand-in (15 ngspice runs) | about 30 s | timed by hand before this run |
+| `make fits`: own biases and device fits at five corners into build/fits (10 ngspice runs on 3 workers) | 52 s | the fit's closing line, in a `make check` run after this table's CI run |
 | `make check` in all | 189 s | `CI time` line of `.ci/run` |
 
 The spec check is nearly all of it, and the startup bench's 60 transient runs are most of that.

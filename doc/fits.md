@@ -1,0 +1,165 @@
+# Device fits
+
+The sizing tool computes its currents and gate voltages from the thesis's device laws, so we fit
+those laws to ngspice sweeps of `nfet_01v8` and `pfet_01v8` from `libs.tech/combined/sky130.lib.spice`
+at tt, ss, ff, sf and fs. `python3 -m bortune fit` writes `data/fits/<corner>/nfet.json` and
+`pfet.json`. Both are generated files, with the generator named in their first key, every other
+key sorted and every number rounded to six significant digits, so a fresh run with the same kit
+gives the same bytes (`--out DIR` writes them elsewhere for comparison).
+
+## Laws
+
+| Law | Form | Thesis |
+|---|---|---|
+| saturation | Id = Kp (W/L) (Vgs - Vth)^2 | 2.1, eq. 2.11 |
+| triode | Id = Kp (W/L) ((Vgs - Vth) Vds - Vds^2 / 2) | 2.1, eq. 2.7 |
+| weak inversion | Vgs = n VT ln(Id L / (It W)) + Vth, It = 2 n mu Cox VT^2 | 3.3.2, eqs. 3.13 to 3.15 |
+| mobility | mu(T) = mu(T1) (T1 / T)^M, T1 = 27 C | 2.2, eq. 2.12 |
+| threshold | Vth(T) = Vth(T1) - Mk (T - T1) | 2.2, eq. 2.13 |
+
+The additions are all named as such in `bortune/models`:
+
+- a drain term (1 + lam Vds) on every law,
+- the body effect Vth(Vsb) = Vth0 + gamma (sqrt(phi2 + Vsb) - sqrt(phi2)) for every device whose
+  source is off its body (phi2 stands for 2 phiF),
+- n as a fitted parameter, with linear and square temperature terms (nk, nk2),
+- a square temperature term mk2 on the threshold,
+- the triode law with the body effect integrated along the channel,
+  I = Kp (W/L) * integral from Vsb to Vsb + Vds of (VG - v - Vth(v)) dv, which is eq. 2.7 when
+  gamma is 0. For a stack of N equal segments from V to VSS it becomes
+  I = Kp (W / (N L)) * integral from 0 to V of (VG - v - Vth(v)) dv in closed form
+  (`models.stack_current`), so the solver never needs the stacks' inner nodes.
+
+Kp is each law's own prefactor: mu Cox / 2 in eq. 2.11 and mu Cox in eq. 2.7. In the
+weak-inversion law mu Cox, Vth(T1) and Mk cannot be told apart (a change of ln mu Cox is undone
+exactly by a change of Vth(T1) and Mk), so we pin It at 27 C to a stated current per square and
+fit the rest. Vth of a weak-inversion fit is therefore the constant-current threshold at that
+current: 7 nA per square for the grid fits, and the device's own current per square at 27 C for
+the own-bias fits. The test against a raw sweep relies on exactly that.
+
+## Sweeps
+
+Each corner runs two decks, one load of the models each, on a pool of at most three workers, one
+run folder a worker, ngspice single-threaded.
+
+The grid deck sweeps the gate from 0.2 to 1.98 V in 10 mV steps at -40 to 125 C in 15 C steps.
+The length grid is 0.5, 1, 2, 4, 8, 12, 16 and 20 um. The kit's models are binned in length at
+0.5, 1, 2, 4, 8 and 20 um, and the binned parameters move with 1/L inside a bin, so a grid point
+at every bin edge keeps interpolation in 1/L inside one bin. The last bin spans 8 to 20 um, where
+the stacks' segments live, so it gets 12 and 16 as well. Shorter lengths are left out because no
+designed device uses them.
+
+| Set | W | Bias | Window of the fit |
+|---|---|---|---|
+| weak inversion, nfet and pfet | 10 L (fingers of at most 20 um) | Vds 0.5 and 1.0 V, nfet also Vsb 0.3 V | 1 to 50 nA per square |
+| saturation, nfet and pfet | 10 L | as above | nfet 0.5 to 20 uA, pfet 0.2 to 5 uA per square |
+| triode, nfet | 0.5 um | Vsb 0 to 0.6 V in 0.15 V steps, Vds 30 and 100 mV | gate 1.4 to 1.98 V |
+
+The stacks are fitted at 0.5 um because an nfet of 0.42 um stops ngspice at ss above about
+L = 18.5 um. A weak-inversion window of 1 to 50 nA per square covers M3 and the mirror. M2 runs at
+0.3 nA per square, below the window, so it relies on its own-bias fit.
+
+The own-bias deck holds every device of the first cut (M1 to M8, M2C, M6C and all 42 stack
+segments) at its own terminal voltages, which follow temperature through `pwl(temper, ...)`
+sources in one `.dc temp` sweep from -40 to 125 C in 5 C steps. Around each own bias it adds
+gate steps of 15 and 30 mV each way, drain steps of a quarter of the smallest Vds (at most 0.1 V)
+and, for lifted sources, body steps of 50 mV. The own biases come from an operating-point sweep
+over temperature of the schematic netlist `build/views/vref500/vref500.spice` at VDD = 1.8 V.
+They are committed as `data/fits/vref500_bias.json`, written by
+`python3 -m bortune fit --biases`, and the fit reads them, so `make fit` does not need the built
+views. The same sweep classifies each device near 27 C: triode where Vds < vdsat, weak inversion
+where vdsat < 2 VT, saturation otherwise. M1 and M8 come out in saturation, M2C and the stack
+segments in triode, and every other device in weak inversion.
+
+A missing ngspice, a non-zero exit, an error line in the log (a model that cannot be found or a
+negative Pclm, for example), an unparsed line in a data file or a run over 600 s raises
+`FitError`, and the command exits with 1.
+
+## Fitting
+
+`scipy.optimize.least_squares` fits each law. The grid fits give one parameter set per kind,
+corner, length and region, with residuals in gate voltage (mV) for weak inversion and saturation
+and in current (%) for triode. The own-bias fits give one set per device of the first cut, and one
+set per stack over all its segments, so the stack law applies to the stack as a whole. The
+unstepped own points weigh ten times the steps, because the budgets hold at the own bias. Every
+entry records its rms and worst residual and its point count.
+
+## Budgets
+
+The budgets are figured at each device's own bias over temperature, model against ngspice:
+
+| Budget | Limit | Figure |
+|---|---|---|
+| dVgs/dT | 3 uV/K | worst slope of the model's gate-voltage error along the own bias, central differences over 10 K |
+| n | 0.3 % | worst relative error of the model's n against ngspice's, from the 15 mV gate steps (weak inversion only) |
+| Vth | 2 mV | worst error of the model's gate voltage at the own current, which is where a threshold error shows |
+| Kp | 2 % | worst relative error of the model's current at the own gate voltage (saturation and triode only; in weak inversion Kp only enters through It, and its error is the Vth figure) |
+
+The table gives each budget's worst figure per corner and the device that set it, from the run
+`PYTHONPATH=. python3 -m bortune fit`, as committed in `data/fits`. M2C sets most of the worst
+figures, so the figure without it is given as well. The last column is the worst current error of
+the closed-form stack law against the stacks' own currents.
+
+| Corner | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) | stack law (%) |
+|---|---|---|---|---|---|
+| tt | 2400 (M2C), 141 (R1) without M2C | 5.13 (M4) | 38 (M2C), 9.61 (R1) without M2C | 17 (M2C), 1.71 (M1) without M2C | 0.20 |
+| ss | 1660 (M2C), 141 (R1) without M2C | 5.08 (M4) | 52.4 (M2C), 9.89 (R1) without M2C | 20.5 (M2C), 1.73 (M1) without M2C | 0.21 |
+| ff | 2970 (M2C), 140 (R1) without M2C | 5.17 (M4) | 30.3 (M2C), 9.31 (R1) without M2C | 13.5 (M2C), 1.70 (M1) without M2C | 0.19 |
+| sf | 2310 (M2C), 139 (R1) without M2C | 5.15 (M4) | 43.8 (M2C), 8.84 (R1) without M2C | 6.2 (M2C), 1.75 (M1) without M2C | 0.21 |
+| fs | 7290 (M2C), 144 (R1) without M2C | 5.12 (M4) | 331 (M2C), 10.6 (R1) without M2C | 35.1 (M2C), 1.68 (M1) without M2C | 0.19 |
+
+The devices at tt, as an example of how the figures spread:
+
+| Device | Law | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) |
+|---|---|---|---|---|---|
+| M1 | saturation | 41.1 | | 0.654 | 1.71 |
+| M2 | weak | 18.9 | 0.898 | 0.148 | |
+| M2C | triode | 2400 | | 38 | 17 |
+| M3 | weak | 7.87 | 0.777 | 0.0566 | |
+| M4 | weak | 46.9 | 5.13 | 0.399 | |
+| M5 | weak | 47.3 | 5.06 | 0.403 | |
+| M6 | weak | 47.2 | 5.07 | 0.402 | |
+| M6C | weak | 29.9 | 4.63 | 0.231 | |
+| M7 | weak | 14.6 | 1.07 | 0.12 | |
+| M8 | saturation | 8.4 | | 0.117 | 0.0618 |
+| R1 | triode | 141 | | 9.61 | 0.91 |
+| R2 | triode | 89.1 | | 2.07 | 0.137 |
+| RREF | triode | 114 | | 7.4 | 0.689 |
+
+### What is missed
+
+The dVgs/dT budget is missed at every corner by every device except M8 at ss. The best
+weak-inversion device, M3, is near 8 uV/K, and M2 is near 19 uV/K. The error curves are smooth,
+so this is not noise: the thesis's forms, even with the square temperature terms added, do not
+follow the kit's Vgs(T) to 3 uV/K over 165 K.
+
+The n budget is missed everywhere. The nMOS weak-inversion devices are at 0.75 to 1.1 %. The pMOS
+mirror (M4 to M6, M6C) is at about 5 %, because ngspice's n for these devices falls from about 2.36
+at -40 C to 1.49 at 125 C, which the law's quadratic n(T) follows only roughly.
+
+The Vth budget is met by every transistor except M2C, and missed by the stacks (R1 and RREF near
+7 to 11 mV, R2 at 2.1 mV). For a triode segment this figure is the current error times the
+overdrive of about 1 V, so a 1 % current error already reads as 10 mV. The stack law itself
+agrees with the stacks' own currents within 0.21 % at every corner.
+
+The Kp budget is met by M1, M8 and the stacks and missed by M2C. M2C runs with 0.4 to 35 mV across
+it (below VT when cold), where the triode law does not describe the kit's device. It carries M2's
+current in series and drops almost nothing, so its figures matter little to the solver, but they
+are misses and are reported as such.
+
+No budget has been loosened. All of these belong in `signoff/pending` with the figures above.
+
+## In CI
+
+A fit takes under a minute, so CI fits again on every landing rather than trusting the committed
+files. `make fits` regenerates the own biases from the built schematic netlist and the fits from
+them into `build/fits`, and signoff's rebuilt check compares every file there with `data/fits`.
+A change of the design or of the kit therefore shows as a failed rebuilt item until `make fit`
+refreshes the committed files. Both run on the same machine, so the rounding to six digits (nine
+for the biases) gives the same bytes.
+
+## Run time
+
+`PYTHONPATH=. python3 -m bortune fit` took 45 s on 3 workers (8 cores present): 10 ngspice runs
+of 4 to 15 s each, and under 2 s of fitting. `--biases` adds five operating-point runs, about 10 s.
+Writing to `--out build/fits` and comparing with `data/fits` gave identical files.
