@@ -1,10 +1,10 @@
 """Reading and checking a sizing file."""
 
-import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bortune import files
 from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, W_MIN_UM, Kit
 
 DEVICES = ("M1", "M2", "M2C", "M3", "M4", "M5", "M6", "M6C", "M7", "M8")
@@ -163,16 +163,7 @@ def load(path):
     path = Path(path)
     if path.is_dir():
         path = path / "sizing.json"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    if not text.strip():
-        raise SizingError(f"{path} is empty")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    data = files.read_json(path, SizingError, "sizing")
     try:
         return parse(data, path)
     except SizingError as error:

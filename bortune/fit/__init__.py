@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+from bortune import files
 from bortune.fit.spice import FitError
 
 GENERATOR = "python3 -m bortune fit (generated, do not edit)"
@@ -41,17 +42,7 @@ def write_json(path, data, digits=DIGITS, compact=False):
 
 
 def read_json(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise FitError(f"cannot read fit file {path}: {error.strerror}") from None
-    if not text.strip():
-        raise FitError(f"fit file {path} is empty")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise FitError(f"fit file {path} is not valid JSON: {error}") from None
+    data = files.read_json(path, FitError, "fit file")
     if not isinstance(data, dict) or "generator" not in data:
         raise FitError(f"fit file {path} has no generator key, so it was not written by the fit")
     return data
