@@ -207,3 +207,12 @@ Found while building
        (``python3 -m bortune continuation``, run by make check). The rows stay open with a
        'tool:' reason.
      - tests/test_continuation.py; the stand-in's rows in signoff/pending.
+   * - B3
+     - The tc bench first measured the overdrive of R_ref's top segment at the segment's
+       source, about 70 mV kinder than at VREF, where the plan defines it and where the
+       segment pinches off first.
+     - an optimistic overdrive figure
+     - The bench's copy of the segment now has its source at VREF, so the figure is
+       VG - VREF - Vth(VREF).
+     - doc/benches.md (the copy's threshold against the segment's own, 631.712 against
+       631.721 mV); the crossings table was rerun with it.
