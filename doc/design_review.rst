@@ -55,7 +55,7 @@ Plan review
        R_ref/R2 within 1.5 %), and the slope-sign fault is held against vref_prediction.
      - tests/test_models.py holds that a 2 mV tilt of Vth(T) and a 1 % change of n each move a
        box-method TC by more than 10 %. The fits measure the slope budgets at each device's own
-       bias and miss them (doc/fits.md; pending rows bortune:fits:*). The slope-sign fault waits
+       bias and miss them (doc/fits.md; the pending rows that start bortune:fits). The slope-sign fault waits
        for the solver (bortune:fault:ptat_slope_sign).
    * - 5
      - A ring stage delay that counts one edge predicts the frequency about twice too high.
