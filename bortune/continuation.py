@@ -12,11 +12,10 @@ import os
 import subprocess
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bortune import measure
+from bortune import files, measure
 from bortune.kit import Kit
 
 ROWS = ("dc_start_current", "dc_start_vref")
@@ -28,13 +27,11 @@ class ContinuationError(RuntimeError):
 
 
 def limits(cell, root):
-    path = Path(root) / "signoff" / f"{cell}.limits.toml"
-    data = tomllib.loads(path.read_text())
-    rows = {row["name"]: row for row in data["spec"] if row["name"] in ROWS}
+    corners, rows = files.limit_rows(cell, ContinuationError, root)
+    rows = {name: rows[name] for name in ROWS if name in rows}
     if set(rows) != set(ROWS):
-        raise ContinuationError(f"{path} lacks the rows {ROWS}")
-    temps = rows[ROWS[0]]["at"]["temp"]
-    return data["corner"], rows, temps
+        raise ContinuationError(f"the limits of {cell} lack the rows {ROWS}")
+    return corners, rows, rows[ROWS[0]]["at"]["temp"]
 
 
 def deck_text(bench, kit, corner, temp, netlist):
@@ -119,7 +116,7 @@ def main(argv):
         return 2
     try:
         lines, unlisted = check(argv[0])
-    except (ContinuationError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (ContinuationError, OSError, KeyError) as error:
         print(f"bortune continuation: {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -1,6 +1,7 @@
-"""Reading the project's JSON inputs."""
+"""Reading the project's JSON inputs and the locked limits."""
 
 import json
+import tomllib
 from pathlib import Path
 
 
@@ -17,3 +18,13 @@ def read_json(path, error, what):
         return json.loads(text)
     except json.JSONDecodeError as failure:
         raise error(f"{what} {path} is not valid JSON: {failure}") from None
+
+
+def limit_rows(cell, error, root="."):
+    """Corners and spec rows by name of the cell's locked limits file."""
+    path = Path(root) / "signoff" / f"{cell}.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"cannot read the limits {path}: {failure}") from None
+    return limits.get("corner", []), {row.get("name"): row for row in limits.get("spec", [])}

@@ -10,10 +10,11 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from bortune import files
 
 T_REFERENCE = 27.0
 T_RANGE = (-40.0, 125.0)
@@ -79,8 +80,7 @@ def line_sensitivity(vdd, vref):
     """(VREF max - VREF min) over VDD from 1.62 to 1.98 V, in mV/V."""
     vdd, vref = np.asarray(vdd, float), np.asarray(vref, float)
     check_sweep(vdd, *VDD_RANGE, VDD_STEP_MAX, "supply")
-    inside = (vdd >= VDD_RANGE[0] - 1e-9) & (vdd <= VDD_RANGE[1] + 1e-9)
-    window = vref[inside]
+    window = supply_window(vdd, vref)
     return (window.max() - window.min()) / (VDD_RANGE[1] - VDD_RANGE[0]) * 1e3
 
 
@@ -190,8 +190,6 @@ def figures(bench, folder, window):
                                "point (gmin or source stepping), so it is no continuation")
         vdd, vref, current = read_table(folder / "dcsweep.txt", 3)
         check_sweep(vdd, 0.0, VDD_RANGE[1], VDD_STEP_MAX, "supply")
-        if vdd[0] > 1e-9:
-            raise MeasureError("the upward sweep does not start at 0 V")
         return {"idd_min_ua": float(np.min(-supply_window(vdd, current))) * 1e6,
                 "vref_min_mv": float(np.min(supply_window(vdd, vref))) * 1e3}
     if bench == "startup":
@@ -223,16 +221,11 @@ def read_log(folder):
 
 def output_window(cell, root="."):
     """VREF's window in V, from the cell's locked limits (rows vref_low and vref_high)."""
-    path = Path(root) / "signoff" / f"{cell}.limits.toml"
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"cannot read the output window from {path}: {error}") from None
-    rows = {row.get("name"): row for row in limits.get("spec", [])}
+    _, rows = files.limit_rows(cell, MeasureError, root)
     try:
         return rows["vref_low"]["min"] / 1e3, rows["vref_high"]["max"] / 1e3
     except KeyError:
-        raise MeasureError(f"{path} has no vref_low min and vref_high max") from None
+        raise MeasureError(f"the limits of {cell} have no vref_low min and vref_high max") from None
 
 
 def main(argv):
