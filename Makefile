@@ -4,6 +4,12 @@ PYTHON ?= python3
 BORTUNE = PYTHONPATH=. $(PYTHON) -m bortune
 BLOCKS = vref500
 
+# JOBS=N caps the cores of signoff, the fit and the stand-in; by default each takes the cores
+# that its CPU affinity allows
+JOBS ?=
+SIGNOFF_JOBS = $(if $(JOBS),-j $(JOBS))
+BORTUNE_JOBS = $(if $(JOBS),--jobs $(JOBS))
+
 .PHONY: all views check test emit lock fit fits $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
 
 all: signoff-vref500
@@ -14,18 +20,19 @@ $(addprefix views-,$(BLOCKS)): views-%:
 	$(BORTUNE) build designs/$*
 
 # The upward-sweep rows can't be judged under signoff's ngspice settings (signoff/pending), so
-# an own run of the same deck in ngspice's default mode stands in for them.
+# an own run of the same deck in ngspice's default mode stands in for them. It runs first, so
+# that signoff's verdict is the last line printed; a failed stand-in still fails the recipe.
 $(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits
-	signoff run signoff/$*.toml
-	signoff extract signoff/$*.toml
-	$(BORTUNE) continuation $*
+	signoff extract $(SIGNOFF_JOBS) --out build/signoff-extract/$* signoff/$*.toml
+	status=0; $(BORTUNE) continuation $(BORTUNE_JOBS) $* || status=1; \
+	signoff run $(SIGNOFF_JOBS) signoff/$*.toml || status=1; exit $$status
 
 # device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits)
 fit: views-vref500
-	$(BORTUNE) fit --biases
+	$(BORTUNE) fit --biases $(BORTUNE_JOBS)
 
 fits: views-vref500
-	$(BORTUNE) fit --biases --out build/fits
+	$(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

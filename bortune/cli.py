@@ -1,4 +1,4 @@
-"""Command line: python3 -m bortune COMMAND DESIGN."""
+"""Command line: python3 -m bortune COMMAND ..."""
 
 import argparse
 import importlib
@@ -7,53 +7,71 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bortune import reference, sizing as sizing_module
+from bortune import files, reference, sizing as sizing_module
 from bortune.emit import benches, layout, probe, xschem
-from bortune.kit import Kit, KitError
+from bortune.kit import Kit, KitError, check_agreement
 
 
 class BuildError(RuntimeError):
     pass
 
 
-def emit(design, out):
-    """Schematic, symbol, netlist, layout script and benches of one design, written into out."""
+def load(design):
+    """The sizing of a design folder, whose kit must be the one PDK names."""
     sizing = sizing_module.load(design)
+    check_agreement(sizing.kit, sizing.path)
+    return sizing
+
+
+def view_names(sizing):
+    cell = sizing.cell
+    return [f"{cell}.sch", f"{cell}.sym", f"{cell}.spice", f"{cell}.tcl"] + \
+        [f"benches/{bench}.sp" for bench in benches.BENCHES]
+
+
+def write_views(sizing, design, folder):
+    """Schematic, symbol, netlist, layout script and benches of one design, written into folder."""
     kit = Kit(sizing.kit)
-    out = Path(out)
-    staging = Path("build") / "emit-staging" / sizing.cell
-    if staging.exists():
-        shutil.rmtree(staging)
-    staging.mkdir(parents=True)
-    xschem.write_schematic(sizing, staging)
-    xschem.netlist(staging / f"{sizing.cell}.sch", staging / f"{sizing.cell}.spice", kit)
-    xschem.check_netlist(staging / f"{sizing.cell}.spice", reference.devices(sizing))
+    xschem.write_schematic(sizing, folder)
+    xschem.netlist(folder / f"{sizing.cell}.sch", folder / f"{sizing.cell}.spice", kit)
+    xschem.check_netlist(folder / f"{sizing.cell}.spice", reference.devices(sizing))
     geometries = probe.probe(layout.shapes(sizing), kit, Path("build") / "probe" / sizing.cell)
     plan = layout.smallest(sizing, geometries)
     source = Path(design) / "sizing.json"
-    (staging / f"{sizing.cell}.tcl").write_text(layout.tcl(plan, source.as_posix()))
-    benches.write(sizing, staging / "benches", source.as_posix())
-    out.mkdir(parents=True, exist_ok=True)
-    names = [f"{sizing.cell}.sch", f"{sizing.cell}.sym", f"{sizing.cell}.spice",
-             f"{sizing.cell}.tcl"] + [f"benches/{bench}.sp" for bench in benches.BENCHES]
-    (out / "benches").mkdir(exist_ok=True)
-    for name in names:
-        shutil.copyfile(staging / name, out / name)
+    (folder / f"{sizing.cell}.tcl").write_text(layout.tcl(plan, source.as_posix()))
+    benches.write(sizing, folder / "benches", source.as_posix())
+    return plan
+
+
+def emit(design, out):
+    """Writes the views of a design into out, replacing the old ones only when all are made."""
+    sizing = load(design)
+    out = Path(out)
+    names = view_names(sizing)
+    files.check_writable([(out / name, False) for name in names])
+    staging = files.staging(f"emit-{sizing.cell}")
+    plan = write_views(sizing, design, staging)
+    files.install([(staging / name, out / name) for name in names])
+    files.remove(staging)
     return sizing, plan
 
 
-def draw(sizing, views):
-    """Runs the layout script with Magic; fails on any placement error it reports."""
+def draw(sizing, views, folder):
+    """Runs the layout script with Magic, writing into folder/mag and folder/gds."""
+    if shutil.which("magic") is None:
+        raise BuildError("magic is not on the PATH")
     kit = Kit(sizing.kit)
-    for folder in (Path("build/mag"), Path("build/gds")):
-        folder.mkdir(parents=True, exist_ok=True)
-    gds = Path("build/gds") / f"{sizing.cell}.gds"
-    if gds.exists():
-        gds.unlink()
-    script = Path(views) / f"{sizing.cell}.tcl"
+    for name in ("mag", "gds"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    gds = folder / "gds" / f"{sizing.cell}.gds"
+
+    # the script writes into bortune_out when it is set, so that a failed drawing replaces nothing
+    driver = folder / "draw.tcl"
+    driver.write_text(f"set bortune_out {folder.resolve()}\n"
+                      f"source {(Path(views) / f'{sizing.cell}.tcl').resolve()}\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
-                             str(script)], capture_output=True, text=True, timeout=900)
-    log = Path("build/mag") / f"{sizing.cell}.out"
+                             str(driver)], capture_output=True, text=True, timeout=900)
+    log = folder / "mag" / f"{sizing.cell}.out"
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in log.read_text().splitlines() if "BORTUNE-ERROR" in line]
     if errors or not gds.exists():
@@ -61,35 +79,99 @@ def draw(sizing, views):
     return gds
 
 
-# commands that parse their own arguments
-OWN_PARSERS = ("measure", "fit", "plot", "continuation")
+def build(design, out=None):
+    """Views into build/views/CELL (or out) and the layout into build/gds and build/mag/CELL."""
+    sizing = load(design)
+    views = Path(out or Path("build") / "views" / sizing.cell)
+    gds = Path("build") / "gds" / f"{sizing.cell}.gds"
+    mag = Path("build") / "mag" / sizing.cell
+    files.check_writable([(views, True), (gds, False), (mag, True)])
+    staging = files.staging(f"build-{sizing.cell}")
+    write_views(sizing, design, staging / "views")
+    try:
+        draw(sizing, staging / "views", staging / "layout")
+    except BuildError as error:
+        raise BuildError(f"{error} (the run is kept in {staging})") from None
+    files.install([(staging / "views", views),
+                   (staging / "layout" / "gds" / f"{sizing.cell}.gds", gds),
+                   (staging / "layout" / "mag", mag)])
+    files.remove(staging)
+    return sizing
+
+
+def area(design):
+    sizing = load(design)
+    print(f"gate_area_um2 = {reference.gate_area(sizing):.4f}")
+
+
+def design_arguments(parser, out=True):
+    parser.add_argument("design", help="design folder holding sizing.json")
+    if out:
+        parser.add_argument("--out", help="folder for the written views")
+
+
+# commands in the order --help lists them
+COMMANDS = {
+    "emit": "write a design's schematic, symbol, netlist, layout script and benches",
+    "build": "emit into build/views and draw the layout with Magic into build/gds",
+    "area": "print the summed gate area of a design's sizing",
+    "measure": "print a bench's figures from the run folder that SIGNOFF_DIR names",
+    "fit": "fit the thesis's device laws to ngspice sweeps at every corner",
+    "plot": "draw VREF against temperature at every corner from the last signoff run",
+    "continuation": "run the upward DC sweep on the extracted netlist in ngspice's default mode",
+}
+OWN_MODULES = ("measure", "fit", "plot", "continuation")
+
+
+def errors():
+    from bortune import continuation, measure
+    from bortune.fit.spice import FitError
+    return (sizing_module.SizingError, KitError, probe.ProbeError, xschem.XschemError,
+            xschem.NetlistError, BuildError, files.OutputError, measure.MeasureError, FitError,
+            continuation.ContinuationError, OSError)
+
+
+class Parser(argparse.ArgumentParser):
+    """Reports a wrong command line in one line, with exit 1 as for any other bad input."""
+
+    def error(self, text):
+        self.exit(1, f"{self.prog}: {text} (see --help)\n")
+
+
+def parser():
+    top = Parser(prog="python3 -m bortune",
+                 description="Sizes, draws and measures the reference blocks.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                  parser_class=Parser)
+    for name, purpose in COMMANDS.items():
+        command = commands.add_parser(name, help=purpose, description=purpose[0].upper() +
+                                      purpose[1:] + ".")
+        if name in OWN_MODULES:
+            importlib.import_module(f"bortune.{name}").arguments(command)
+        else:
+            design_arguments(command, out=name != "area")
+    return top
+
+
+def message(error):
+    if isinstance(error, OSError):
+        return f"cannot use {error.filename or 'a file'}: {error.strerror}"
+    return str(error)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] and argv[0] in OWN_PARSERS:
-        module = importlib.import_module(f"bortune.{argv[0]}")
-        return module.main(argv[1:])
-    parser = argparse.ArgumentParser(prog="bortune")
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("emit", "build", "area"):
-        command = commands.add_parser(name)
-        command.add_argument("design", help="design folder holding sizing.json")
-        command.add_argument("--out", help="folder for the written views")
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
     try:
+        if args.command in OWN_MODULES:
+            return importlib.import_module(f"bortune.{args.command}").run(args) or 0
         if args.command == "area":
-            sizing = sizing_module.load(args.design)
-            print(f"gate_area_um2 = {reference.gate_area(sizing):.4f}")
+            area(args.design)
         elif args.command == "emit":
             emit(args.design, args.out or args.design)
         elif args.command == "build":
-            cell = Path(args.design).name
-            views = Path(args.out or Path("build") / "views" / cell)
-            sizing, _ = emit(args.design, views)
-            draw(sizing, views)
-    except (sizing_module.SizingError, KitError, probe.ProbeError, xschem.XschemError,
-            xschem.NetlistError, BuildError) as error:
-        print(f"bortune: {error}", file=sys.stderr)
+            build(args.design, args.out)
+    except errors() as error:
+        print(f"bortune {args.command}: {message(error)}", file=sys.stderr)
         return 1
     return 0

@@ -9,29 +9,44 @@ and temperature the rows name, and stands in for those rows until that is settle
 """
 
 import os
-import subprocess
 import shutil
-import sys
-from concurrent.futures import ThreadPoolExecutor
+import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from bortune import files, measure
-from bortune.kit import Kit
+from bortune.kit import from_environment
+from bortune.sizing import cell_argument
 
 ROWS = ("dc_start_current", "dc_start_vref")
 FIGURES = {"dc_start_current": "idd_min_ua", "dc_start_vref": "vref_min_mv"}
+TIMEOUT_S = 600
 
 
 class ContinuationError(RuntimeError):
     pass
 
 
+class Crash(str):
+    """What went wrong in a run that measured nothing."""
+
+
+class Refused(str):
+    """Why the sweep rule refused a run that finished."""
+
+
 def limits(cell, root):
     corners, rows = files.limit_rows(cell, ContinuationError, root)
-    rows = {name: rows[name] for name in ROWS if name in rows}
-    if set(rows) != set(ROWS):
-        raise ContinuationError(f"the limits of {cell} lack the rows {ROWS}")
-    return corners, rows, rows[ROWS[0]]["at"]["temp"]
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise ContinuationError(f"the limits of {cell} lack the rows {missing}")
+    if not corners:
+        raise ContinuationError(f"the limits of {cell} name no corner")
+    rows = {name: rows[name] for name in ROWS}
+    try:
+        return corners, rows, rows[ROWS[0]]["at"]["temp"]
+    except KeyError:
+        raise ContinuationError(f"the row {ROWS[0]} of {cell} names no temperatures") from None
 
 
 def deck_text(bench, kit, corner, temp, netlist):
@@ -43,6 +58,7 @@ def deck_text(bench, kit, corner, temp, netlist):
 
 
 def run_one(job):
+    """Figures of one run, or a Crash or Refused saying why there are none."""
     bench, kit, corner, temp, netlist, folder = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -50,53 +66,48 @@ def run_one(job):
     deck.write_text(deck_text(bench, kit, corner, temp, netlist))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())], cwd=folder,
-                                env=environment, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())],
+                                cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        return "timed out after 600 s"
+        return Crash(f"timed out after {TIMEOUT_S} s")
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        return f"ngspice exited with {result.returncode}"
+        return Crash(f"ngspice exited with {result.returncode}")
     try:
         return measure.figures("dcsweep", folder, None)
+    except measure.SweepRestart as error:
+        return Refused(str(error))
     except measure.MeasureError as error:
-        return str(error)
+        return Crash(str(error))
 
 
 def pending_keys(root):
     path = Path(root) / "signoff" / "pending"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ContinuationError(f"cannot read {path}: {error.strerror}") from None
     keys = set()
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             keys.add(line.split()[0])
     return keys
 
 
-def check(cell, root=".", workers=None):
-    """Runs every corner and temperature; returns (lines to print, misses not listed)."""
-    root = Path(root)
-    kit = Kit()
-    netlist = (root / "build" / "extracted" / f"{cell}.spice").resolve()
-    bench = root / "build" / "views" / cell / "benches" / "dcsweep.sp"
-    for path in (netlist, bench):
-        if not path.is_file():
-            raise ContinuationError(f"{path} is missing")
-    corners, rows, temps = limits(cell, root)
-    work = root / "build" / "continuation" / cell
-    if work.exists():
-        shutil.rmtree(work)
-    jobs = [(bench, kit, corner, temp, netlist, work / f"{corner['name']}_{temp}")
-            for corner in corners for temp in temps]
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(run_one, jobs))
-    listed = pending_keys(root)
-    lines, unlisted = [], []
-    for (_, _, _, temp, _, folder), result in zip(jobs, results):
-        corner = folder.name.rsplit("_", 1)[0]
-        where = f"{corner} temp={temp}"
-        if isinstance(result, str):
-            outcome = {row: f"not measured: {result}" for row in ROWS}
+def judge(cell, rows, outcomes, listed):
+    """Lines to print, crashed runs, and misses that no pending row covers.
+
+    outcomes holds (where, result) pairs. A crash always counts against the check; a refusal or
+    a figure under its limit counts only when signoff/pending has no row for it.
+    """
+    lines, crashed, unlisted = [], [], []
+    for where, result in outcomes:
+        if isinstance(result, Crash):
+            crashed.append(where)
+            outcome = {row: f"crashed: {result}" for row in ROWS}
+        elif isinstance(result, Refused):
+            outcome = {row: f"refused: {result}" for row in ROWS}
         else:
             outcome = {}
             for row in ROWS:
@@ -105,22 +116,57 @@ def check(cell, root=".", workers=None):
                                f"{rows[row]['unit']} (at least {low:g})"
         for row, text in outcome.items():
             lines.append(f"{row} {where}: {text}")
-            if not text.startswith("met") and f"continuation:{cell}:{row}" not in listed:
+            if text.startswith(("missed", "refused")) and \
+                    f"continuation:{cell}:{row}" not in listed:
                 unlisted.append(f"{row} {where}")
-    return lines, unlisted
+    return lines, crashed, unlisted
 
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m bortune continuation CELL", file=sys.stderr)
-        return 2
-    try:
-        lines, unlisted = check(argv[0])
-    except (ContinuationError, OSError, KeyError) as error:
-        print(f"bortune continuation: {error}", file=sys.stderr)
-        return 1
+def check(cell, root=".", jobs=None):
+    """Runs every corner and temperature; returns what judge returns."""
+    root = Path(root)
+    for tool in ("ngspice", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise ContinuationError(f"{tool} is not on the PATH")
+    kit = from_environment()
+    netlist = (root / "build" / "extracted" / f"{cell}.spice").resolve()
+    bench = root / "build" / "views" / cell / "benches" / "dcsweep.sp"
+    for path in (netlist, bench):
+        if not path.is_file():
+            raise ContinuationError(f"{path} is missing")
+    corners, rows, temps = limits(cell, root)
+    listed = pending_keys(root)
+    work = root / "build" / "continuation" / cell
+    if work.exists():
+        shutil.rmtree(work)
+    jobs_list = [(bench, kit, corner, temp, netlist, work / f"{corner['name']}_{temp}")
+                 for corner in corners for temp in temps]
+    results = [None] * len(jobs_list)
+    with ThreadPoolExecutor(files.workers(jobs, len(jobs_list))) as pool:
+        futures = {pool.submit(run_one, job): index for index, job in enumerate(jobs_list)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            files.progress("continuation", done, len(jobs_list))
+    outcomes = [(f"{corner['name']} temp={temp}", result)
+                for (_, _, corner, temp, _, _), result in zip(jobs_list, results)]
+    return judge(cell, rows, outcomes, listed)
+
+
+def arguments(parser):
+    parser.add_argument("cell", type=cell_argument,
+                        help="cell whose extracted netlist build/extracted holds")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores "
+                        "this process may use)")
+
+
+def run(args):
+    lines, crashed, unlisted = check(args.cell, jobs=args.jobs)
     for line in lines:
         print(line)
+    if crashed:
+        print(f"CONTINUATION FAIL: {len(crashed)} run(s) crashed or wrote no vectors "
+              f"({', '.join(crashed)})")
+        return 1
     if unlisted:
         print(f"CONTINUATION FAIL: {len(unlisted)} unmet and not in signoff/pending")
         return 1

@@ -16,8 +16,27 @@ L_MIN_UM = 0.15
 L_MAX_UM = 20.0
 
 
+# Single-finger devices that stop ngspice at ss: for each finger width (um), the least length
+# (um) at which the kit's model gives a negative Pclm and ngspice ends the run. Found by
+# bisection on the 5 nm grid with ngspice 45 at ss (nfet 0.43 um and pfet 0.47 um run at 20 um);
+# tests/test_kit.py holds every boundary against the kit.
+TRAPS = {
+    NFET: {0.42: 18.805, 0.425: 19.495},
+    PFET: {0.42: 19.97, 0.425: 19.97, 0.43: 19.975, 0.435: 19.975, 0.44: 19.98, 0.445: 19.985,
+           0.45: 19.985, 0.455: 19.99, 0.46: 19.995, 0.465: 20.0},
+}
+
+
 class KitError(ValueError):
     pass
+
+
+def trapped(model, finger_w, l):
+    """The least failing length if a single-finger device of this size stops ngspice at ss."""
+    for width, least in TRAPS[model].items():
+        if abs(finger_w - width) < 1e-6 and l >= least - 1e-6:
+            return least
+    return None
 
 
 class Kit:
@@ -41,6 +60,22 @@ class Kit:
     @property
     def models(self):
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def environment_kit():
+    """The kit named by PDK, if it is set."""
+    return os.environ.get("PDK") or None
+
+
+def from_environment():
+    return Kit(environment_kit() or KITS[0])
+
+
+def check_agreement(kit, source):
+    """Fails when PDK names another kit than the sizing in source does."""
+    named = environment_kit()
+    if named is not None and named != kit:
+        raise KitError(f"the environment names the kit '{named}' (PDK) but {source} names '{kit}'")
 
 
 def check_corner(name):

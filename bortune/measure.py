@@ -9,12 +9,12 @@ the command fail instead of printing a figure.
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from bortune import files
+from bortune.sizing import cell_argument
 
 T_REFERENCE = 27.0
 T_RANGE = (-40.0, 125.0)
@@ -28,6 +28,10 @@ FREQUENCY_PSRR = 1e4
 
 class MeasureError(RuntimeError):
     pass
+
+
+class SweepRestart(MeasureError):
+    """The run finished, but its sweep restarted, so the sweep rule refuses it."""
 
 
 def read_table(path, columns):
@@ -121,12 +125,15 @@ def settle_time_us(time, vref, ramp_us, vref_dc, window):
 def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
     """-20 log10 |VREF / VDD| at 10 kHz, from an AC run with VDD as the only source."""
     frequency = np.asarray(frequency, float)
+    vref_magnitude = np.asarray(vref_magnitude, float)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the AC run's frequencies are not positive and rising")
     if frequency[0] > FREQUENCY_PSRR or frequency[-1] < FREQUENCY_PSRR:
         raise MeasureError("the AC run does not reach 10 kHz")
+    if np.any(vref_magnitude <= 0):
+        raise MeasureError("VREF's AC magnitude is not positive at every frequency")
     magnitude = float(np.exp(np.interp(np.log(FREQUENCY_PSRR), np.log(frequency),
-                                       np.log(np.asarray(vref_magnitude, float)))))
-    if magnitude <= 0:
-        raise MeasureError("VREF's AC magnitude is not positive")
+                                       np.log(vref_magnitude))))
     return -20 * math.log10(magnitude / vdd_magnitude)
 
 
@@ -184,12 +191,12 @@ def figures(bench, folder, window):
         vdd, vref = read_table(folder / "line.txt", 2)
         return {"line_mv_per_v": line_sensitivity(vdd, vref)}
     if bench == "dcsweep":
-        restarts = sweep_restarts(read_log(folder))
-        if restarts:
-            raise MeasureError(f"the upward sweep restarted {restarts} time(s) after its first "
-                               "point (gmin or source stepping), so it is no continuation")
         vdd, vref, current = read_table(folder / "dcsweep.txt", 3)
         check_sweep(vdd, 0.0, VDD_RANGE[1], VDD_STEP_MAX, "supply")
+        restarts = sweep_restarts(read_log(folder))
+        if restarts:
+            raise SweepRestart(f"the upward sweep restarted {restarts} time(s) after its first "
+                               "point (gmin or source stepping), so it is no continuation")
         return {"idd_min_ua": float(np.min(-supply_window(vdd, current))) * 1e6,
                 "vref_min_mv": float(np.min(supply_window(vdd, vref))) * 1e3}
     if bench == "startup":
@@ -228,16 +235,16 @@ def output_window(cell, root="."):
         raise MeasureError(f"the limits of {cell} have no vref_low min and vref_high max") from None
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m bortune measure BENCH CELL", file=sys.stderr)
-        return 2
-    bench, cell = argv
-    try:
-        values = figures(bench, environment_folder(), output_window(cell))
-    except MeasureError as error:
-        print(f"bortune measure {bench}: {error}", file=sys.stderr)
-        return 1
+def arguments(parser):
+    parser.add_argument("bench", help="bench whose run folder SIGNOFF_DIR names")
+    parser.add_argument("cell", type=cell_argument,
+                        help="cell whose locked limits give VREF's window")
+
+
+def run(args):
+    values = figures(args.bench, environment_folder(), output_window(args.cell))
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"{', '.join(bad)} is not a finite number")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    return 0

@@ -1,9 +1,9 @@
 """VREF against temperature at every corner, from the tc runs of the last signoff run."""
 
-import sys
 from pathlib import Path
 
-from bortune import measure
+from bortune import files, measure
+from bortune.sizing import cell_argument
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -18,13 +18,13 @@ def tc_curves(cell, vdd, root="."):
     return curves
 
 
-def draw(cell, out, vdd=1.8, root="."):
+def figure(cell, vdd=1.8, root="."):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     curves = tc_curves(cell, vdd, root)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    drawing, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (temps, vref) in curves.items():
         axes.plot(temps, vref * 1e3, label=corner)
     axes.set_xlabel("temperature (C)")
@@ -32,18 +32,32 @@ def draw(cell, out, vdd=1.8, root="."):
     axes.set_title(f"{cell}, extracted, VDD = {vdd:g} V")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(out, metadata={"Software": None})
-    plt.close(figure)
+    drawing.tight_layout()
+    return drawing
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m bortune plot CELL OUT.png", file=sys.stderr)
-        return 2
+def draw(cell, out, vdd=1.8, root="."):
+    """Saves the plot to out, through a staging file so that a failed save leaves out whole."""
+    import matplotlib.pyplot as plt
+
+    out = Path(out)
+    files.check_writable([(out, False)])
+    drawing = figure(cell, vdd, root)
+    staging = files.staging(f"plot-{cell}")
     try:
-        draw(argv[0], argv[1])
-    except measure.MeasureError as error:
-        print(f"bortune plot: {error}", file=sys.stderr)
-        return 1
-    return 0
+        drawing.savefig(staging / out.name, metadata={"Software": None})
+    finally:
+        plt.close(drawing)
+    files.install([(staging / out.name, out)])
+    files.remove(staging)
+
+
+def arguments(parser):
+    parser.add_argument("cell", type=cell_argument,
+                        help="cell whose tc runs build/signoff/CELL holds")
+    parser.add_argument("out", help="PNG file to write")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the tc runs (V)")
+
+
+def run(args):
+    draw(args.cell, args.out, args.vdd)

@@ -1,15 +1,20 @@
 """Reading and checking a sizing file."""
 
+import argparse
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from bortune import files
-from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, W_MIN_UM, Kit
+from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, NFET, W_MIN_UM, Kit, KitError, trapped
+from bortune.reference import CORE, STACK_ENDS
 
-DEVICES = ("M1", "M2", "M2C", "M3", "M4", "M5", "M6", "M6C", "M7", "M8")
-STACKS = ("R1", "R2", "RREF")
+DEVICES = tuple(CORE)
+STACKS = tuple(STACK_ENDS)
 SCHEMES = ("supply", "node_d")
+# a cell name becomes a file and folder name, so it may hold nothing that leaves a folder
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class SizingError(ValueError):
@@ -43,27 +48,54 @@ def check_length(name, l_um):
         raise SizingError(f"{name}: length {l_um} um is off the {GRID_UM * 1000:.0f} nm grid")
 
 
-def stack_segments(total_um, count=None, l_max_um=L_MAX_UM):
+def stack_segments(name, total_um, count=None, l_max_um=L_MAX_UM):
     """Segment count and segment length of a triode stack of the given total length.
 
     The count is the least that keeps every segment within the model's length, unless the
     sizing names a larger one.
     """
-    if not isinstance(total_um, (int, float)) or isinstance(total_um, bool) or total_um <= 0:
-        raise SizingError(f"stack length must be a positive number, got {total_um!r}")
+    if not isinstance(total_um, (int, float)) or isinstance(total_um, bool) \
+            or not math.isfinite(total_um) or total_um <= 0:
+        raise SizingError(f"{name}: stack length must be a positive number, got {total_um!r}")
     total = grid_steps(total_um)
     if not on_grid(total_um):
-        raise SizingError(f"stack length {total_um} um is off the {GRID_UM * 1000:.0f} nm grid")
+        raise SizingError(f"{name}: stack length {total_um} um is off the "
+                          f"{GRID_UM * 1000:.0f} nm grid")
     least = -(-total // grid_steps(l_max_um))
     if count is None:
         count = least
     elif not isinstance(count, int) or isinstance(count, bool) or count < least:
-        raise SizingError(f"a stack of {total_um} um needs at least {least} segments, "
+        raise SizingError(f"{name}: a stack of {total_um} um needs at least {least} segments, "
                           f"got {count!r}")
     if total % count:
-        raise SizingError(
-            f"stack length {total_um} um does not split into {count} equal segments on the grid")
+        raise SizingError(f"{name}: stack length {total_um} um does not split into {count} "
+                          "equal segments on the grid")
     return count, total // count * GRID_UM
+
+
+def check_cell(cell):
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise SizingError(f"cell name {cell!r} must be letters, digits and underscores, "
+                          "not starting with a digit")
+
+
+def cell_argument(text):
+    """A cell name given on the command line."""
+    try:
+        check_cell(text)
+    except SizingError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return text
+
+
+def check_trap(name, model, finger_w, l, nf=1):
+    """Refuses a single-finger size at which the kit's ss model stops ngspice."""
+    least = trapped(model, finger_w, l) if nf == 1 else None
+    if least is not None:
+        kind = "nfet" if model == NFET else "pfet"
+        raise SizingError(f"{name}: a {kind} of {finger_w:g} um width and {l:g} um length stops "
+                          f"ngspice at ss (the kit's model gives a negative Pclm from "
+                          f"{least:g} um at this width)")
 
 
 @dataclass
@@ -102,7 +134,7 @@ class Sizing:
         return (m2.w / m2.l) / (m3.w / m3.l)
 
 
-def _fet(name, entry):
+def _fet(name, model, entry):
     if not isinstance(entry, dict):
         raise SizingError(f"{name}: expected an object with w, l and nf")
     unknown = set(entry) - {"w", "l", "nf"}
@@ -118,6 +150,7 @@ def _fet(name, entry):
     check_width(name, entry["w"])
     fet = Fet(name, float(entry["w"]), float(entry["l"]), nf)
     check_width(f"{name} finger", fet.finger_w)
+    check_trap(name, model, fet.finger_w, fet.l, nf)
     return fet
 
 
@@ -126,8 +159,9 @@ def _stack(name, entry):
                                                                            "segments"}:
         raise SizingError(f"{name}: expected an object with w, length and optionally segments")
     check_width(name, entry["w"])
-    count, segment_l = stack_segments(entry["length"], entry.get("segments"))
+    count, segment_l = stack_segments(name, entry["length"], entry.get("segments"))
     check_length(f"{name} segment", segment_l)
+    check_trap(f"{name} segment", NFET, float(entry["w"]), segment_l)
     return Stack(name, float(entry["w"]), float(entry["length"]), count, segment_l)
 
 
@@ -140,21 +174,25 @@ def parse(data, path=None):
     unknown = set(data) - {"cell", "scheme", "kit", "devices", "stacks", "note"}
     if unknown:
         raise SizingError(f"unknown keys {sorted(unknown)}")
+    cell = data["cell"]
+    check_cell(cell)
     kit = data.get("kit", "sky130A")
+    if not isinstance(kit, str):
+        raise SizingError(f"kit must be a name, got {kit!r}")
     Kit(kit)
     if data["scheme"] not in SCHEMES:
         raise SizingError(f"unknown stack-gate scheme '{data['scheme']}': expected one of {SCHEMES}")
     devices, stacks = data["devices"], data["stacks"]
     if not isinstance(devices, dict) or not isinstance(stacks, dict):
         raise SizingError("'devices' and 'stacks' must be objects")
-    for group, names in ((devices, DEVICES), (stacks, STACKS)):
+    for what, group, names in (("devices", devices, DEVICES), ("stacks", stacks, STACKS)):
         missing = [n for n in names if n not in group]
         extra = [n for n in group if n not in names]
         if missing or extra:
-            raise SizingError(f"devices missing {missing}, unknown {extra}")
+            raise SizingError(f"{what} missing {missing}, unknown {extra}")
     return Sizing(
-        cell=str(data["cell"]), scheme=data["scheme"], kit=kit,
-        devices={n: _fet(n, devices[n]) for n in DEVICES},
+        cell=cell, scheme=data["scheme"], kit=kit,
+        devices={n: _fet(n, CORE[n][0], devices[n]) for n in DEVICES},
         stacks={n: _stack(n, stacks[n]) for n in STACKS},
         path=path)
 
@@ -168,3 +206,5 @@ def load(path):
         return parse(data, path)
     except SizingError as error:
         raise SizingError(f"{path}: {error}") from None
+    except KitError as error:
+        raise KitError(f"{path}: {error}") from None

@@ -1,12 +1,12 @@
-from pathlib import Path
+import os
+import shutil
+from argparse import Namespace
 
-import numpy as np
 import pytest
 
-from bortune import continuation, plot, measure
+from bortune import continuation
 from bortune.kit import Kit
-
-ROOT = Path(__file__).parent.parent
+from conftest import CASES, ROOT, bortune, one_line, path_without
 
 
 def test_rows_and_temperatures_come_from_the_locked_limits():
@@ -40,19 +40,135 @@ def test_pending_keys_skip_comments_and_blank_lines(tmp_path):
     assert continuation.pending_keys(tmp_path) == {"continuation:vref500:dc_start_vref"}
 
 
-def test_plot_without_runs_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="cannot read"):
-        plot.tc_curves("vref500", 1.8, tmp_path)
+# judging
+
+ROWS = {"dc_start_current": {"min": 0.1, "unit": "uA"},
+        "dc_start_vref": {"min": 400, "unit": "mV"}}
+LISTED = {"continuation:vref500:dc_start_current", "continuation:vref500:dc_start_vref"}
 
 
-def test_plot_draws_the_five_corners(tmp_path):
-    temps = np.arange(-40.0, 125.1, 5.0)
-    for corner in plot.CORNERS:
-        folder = tmp_path / "build" / "signoff" / "vref500" / "spec" / "tc" / f"{corner}_vdd_1.8"
-        folder.mkdir(parents=True)
-        rows = [[t, 0.5 + 1e-5 * t, -1e-6, 1.8, 0.5, 0.6] for t in temps]
-        (folder / "tc.txt").write_text("temp v(vref) i(vsup) v(g) v(s) vth\n" + "\n".join(
-            " ".join(str(v) for v in row) for row in rows) + "\n")
-    out = tmp_path / "tc.png"
-    plot.draw("vref500", out, root=tmp_path)
-    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+def judged(result, listed=frozenset()):
+    return continuation.judge("vref500", ROWS, [("tt temp=27", result)], listed)
+
+
+def test_figures_one_part_in_a_thousand_either_side_of_the_limits():
+    lines, crashed, unlisted = judged({"idd_min_ua": 0.1001, "vref_min_mv": 400.4})
+    assert [line.split(": ")[1] for line in lines] == ["met", "met"]
+    assert crashed == [] and unlisted == []
+    lines, crashed, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6})
+    assert [line.split(": ")[1] for line in lines] == ["missed", "missed"]
+    assert unlisted == ["dc_start_current tt temp=27", "dc_start_vref tt temp=27"]
+
+
+def test_one_row_missed_and_the_other_met_in_both_orders():
+    lines, _, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 400.4})
+    assert unlisted == ["dc_start_current tt temp=27"]
+    lines, _, unlisted = judged({"idd_min_ua": 0.1001, "vref_min_mv": 399.6})
+    assert unlisted == ["dc_start_vref tt temp=27"]
+
+
+def test_a_pending_row_covers_a_miss_and_a_refusal_but_never_a_crash():
+    _, crashed, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6}, LISTED)
+    assert crashed == [] and unlisted == []
+    _, crashed, unlisted = judged(continuation.Refused("restarted"), LISTED)
+    assert crashed == [] and unlisted == []
+    _, crashed, unlisted = judged(continuation.Refused("restarted"))
+    assert len(unlisted) == 2
+    lines, crashed, _ = judged(continuation.Crash("ngspice exited with 1"), LISTED)
+    assert crashed == ["tt temp=27"]
+    assert all("crashed: ngspice exited with 1" in line for line in lines)
+
+
+def verdict(monkeypatch, capsys, result, listed):
+    def check(cell, jobs=None):
+        return continuation.judge(cell, ROWS, [("tt temp=27", result)], listed)
+    monkeypatch.setattr(continuation, "check", check)
+    status = continuation.run(Namespace(cell="vref500", jobs=None))
+    return status, capsys.readouterr().out.splitlines()[-1]
+
+
+def test_verdicts(monkeypatch, capsys):
+    met = {"idd_min_ua": 0.1001, "vref_min_mv": 400.4}
+    missed = {"idd_min_ua": 0.0999, "vref_min_mv": 400.4}
+    assert verdict(monkeypatch, capsys, met, set()) == (0, "CONTINUATION PASS: 2 met, 0 open")
+    assert verdict(monkeypatch, capsys, missed, LISTED) == \
+        (0, "CONTINUATION OPEN: 1 met, 1 open")
+    status, line = verdict(monkeypatch, capsys, missed, set())
+    assert status == 1 and line.startswith("CONTINUATION FAIL: 1 unmet")
+    status, line = verdict(monkeypatch, capsys, continuation.Crash("no vectors"), LISTED)
+    assert status == 1 and line.startswith("CONTINUATION FAIL: 1 run(s) crashed")
+
+
+def test_limits_without_a_row_are_refused(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "continuation" / "no_vref_row.limits.toml",
+                tmp_path / "signoff" / "vref500.limits.toml")
+    with pytest.raises(continuation.ContinuationError, match="dc_start_vref"):
+        continuation.limits("vref500", tmp_path)
+
+
+# runs
+
+def run_root(tmp_path, netlist):
+    """A project root holding the limits, the pending list, the bench and an extracted netlist."""
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    benches = tmp_path / "build" / "views" / "vref500" / "benches"
+    benches.mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "vref500" / "benches" / "dcsweep.sp", benches)
+    (tmp_path / "build" / "extracted").mkdir()
+    shutil.copy(netlist, tmp_path / "build" / "extracted" / "vref500.spice")
+    return tmp_path
+
+
+def test_a_failing_ngspice_fails_the_check_though_every_row_is_pending(tmp_path):
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
+    calls = tmp_path / "calls"
+    fake = f"{CASES / 'bin'}{os.pathsep}{os.environ['PATH']}"
+    result = bortune(root, "continuation", "vref500", "--jobs", "2",
+                     env={"PATH": fake, "BORTUNE_TEST_CALLS": str(calls),
+                          "PYTHONPATH": str(ROOT)})
+    assert result.returncode == 1
+    assert len(calls.read_text().splitlines()) == 15
+    assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 15 run(s) crashed")
+    assert "continuation: 15 of 15 runs done" in result.stderr.splitlines()
+
+
+def test_a_truncated_netlist_fails_the_check_in_ngspice_itself(tmp_path):
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
+    result = bortune(root, "continuation", "vref500", "--jobs", "2",
+                     env={"PYTHONPATH": str(ROOT)})
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 15 run(s) crashed")
+    progress = [line for line in result.stderr.splitlines() if line.startswith("continuation:")]
+    assert progress[0] == "continuation: 1 of 15 runs done" and len(progress) == 15
+
+
+def test_without_ngspice_the_check_names_it(tmp_path):
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
+    line = one_line(bortune(root, "continuation", "vref500",
+                            env={"PATH": path_without(tmp_path, "ngspice"),
+                                 "PYTHONPATH": str(ROOT)}))
+    assert line == "bortune continuation: ngspice is not on the PATH"
+
+
+def test_help_is_not_a_cell_name():
+    result = bortune(ROOT, "continuation", "--help")
+    assert result.returncode == 0 and result.stdout.startswith("usage:")
+
+
+def test_runs_at_a_time_follow_the_affinity(tmp_path, monkeypatch):
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
+    counts = []
+
+    class Pool(continuation.ThreadPoolExecutor):
+        def __init__(self, workers):
+            counts.append(workers)
+            super().__init__(workers)
+
+    monkeypatch.setattr(continuation, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(continuation, "run_one", lambda job: continuation.Crash("not run"))
+    monkeypatch.setattr(continuation.files.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(continuation.files.os, "cpu_count", lambda: 8)
+    continuation.check("vref500", root)
+    continuation.check("vref500", root, jobs=3)
+    assert counts == [2, 3]

@@ -1,12 +1,8 @@
-import os
-import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).parent.parent
+from conftest import ROOT, bortune, copy_tree
 
 # patch: the emitted layout line it must remove, and nothing else
 LAYOUT_FAULTS = {
@@ -16,25 +12,14 @@ LAYOUT_FAULTS = {
 
 
 def emitted_script(tree):
-    out = tree / "out"
-    env = dict(os.environ, PYTHONPATH=str(tree))
-    result = subprocess.run([sys.executable, "-m", "bortune", "emit", "designs/vref500",
-                             "--out", str(out)], cwd=tree, env=env, capture_output=True,
-                            text=True, timeout=300)
+    result = bortune(tree, "emit", "designs/vref500", "--out", "out")
     assert result.returncode == 0, result.stderr
-    return (out / "vref500.tcl").read_text().splitlines()
-
-
-def copy_tree(destination):
-    for folder in ("bortune", "designs"):
-        shutil.copytree(ROOT / folder, destination / folder,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    return destination
+    return (tree / "out" / "vref500.tcl").read_text().splitlines()
 
 
 @pytest.fixture(scope="module")
-def clean_script(tmp_path_factory):
-    return emitted_script(copy_tree(tmp_path_factory.mktemp("clean")))
+def clean_script(emitted):
+    return (emitted / "vref500.tcl").read_text().splitlines()
 
 
 @pytest.mark.parametrize("patch, removed", sorted(LAYOUT_FAULTS.items()))

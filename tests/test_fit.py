@@ -1,4 +1,6 @@
 import json
+import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +8,7 @@ import pytest
 
 from bortune.fit import FitError, bias, spice
 from bortune.kit import Kit
+from conftest import CASES, bortune, copy_tree, one_line
 
 FITS = Path(__file__).resolve().parent.parent / "data" / "fits"
 K_Q = 8.617333262e-5
@@ -108,3 +111,65 @@ def test_every_corner_holds_both_devices():
             data = fit_file(corner, kind)
             assert list(data)[0] == "generator"
             assert set(data["lengths"]) == {"0.5", "1", "2", "4", "8", "12", "16", "20"}
+
+
+# the fit command on bad outputs and failed runs
+
+def fit_tree(tmp_path):
+    tree = copy_tree(tmp_path / "tree", ("bortune", "designs", "data"))
+    calls = tmp_path / "calls"
+    env = {"PATH": f"{CASES / 'bin'}{os.pathsep}{os.environ['PATH']}",
+           "BORTUNE_TEST_CALLS": str(calls)}
+    return tree, calls, env
+
+
+def test_a_blocked_output_fails_before_any_run(tmp_path):
+    tree, calls, env = fit_tree(tmp_path)
+    (tree / "out").mkdir()
+    (tree / "out" / "ss").write_text("a file where a folder should be\n")
+    line = one_line(bortune(tree, "fit", "--out", "out", env=env))
+    assert "out/ss is not a folder" in line
+    assert not calls.exists()
+
+
+def test_a_failed_run_keeps_its_folder_and_the_old_set(tmp_path):
+    tree, calls, env = fit_tree(tmp_path)
+    shutil.copytree(tree / "data" / "fits", tree / "out")
+    before = {p: p.read_bytes() for p in (tree / "out").rglob("*") if p.is_file()}
+    line = one_line(bortune(tree, "fit", "--out", "out", "--jobs", "2", env=env))
+    assert "ngspice failed (exit 1)" in line and "the run folder build/fit-run is kept" in line
+    assert (tree / "build" / "fit-run").is_dir()
+    assert len(calls.read_text().splitlines()) >= 1
+    after = {p: p.read_bytes() for p in (tree / "out").rglob("*") if p.is_file()}
+    assert after == before
+
+
+def test_runs_report_progress_with_a_count(tmp_path, capsys):
+    jobs = [(spice.deck("divider", Kit().models, "tt", ["V1 a 0 1", "R1 a b 1k", "R2 b 0 1k"],
+                        "dc V1 0 1 0.5", ["v(b)"], "out")[0], ["out_0.txt"],
+                 tmp_path / f"run{index}", ["v(b)"]) for index in range(3)]
+    results = spice.run_all(jobs, 2)
+    assert [list(values["v(b)"]) for _, values in results] == [[0.0, 0.25, 0.5]] * 3
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"fit: {done} of 3 runs done" for done in (1, 2, 3)]
+
+
+def test_the_fit_takes_its_workers_from_the_affinity(tmp_path, monkeypatch):
+    from argparse import Namespace
+
+    from bortune import fit
+    tree, _, _ = fit_tree(tmp_path)
+    monkeypatch.chdir(tree)
+    counts = []
+
+    def run_all(jobs, workers=None, what="fit"):
+        counts.append(workers)
+        raise FitError("stopped by the test")
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    monkeypatch.setattr(fit.files.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(fit.files.os, "cpu_count", lambda: 8)
+    for jobs in (None, 3):
+        with pytest.raises(FitError, match="stopped by the test"):
+            fit.run(Namespace(out="out", biases=False, keep=False, jobs=jobs))
+    assert counts == [2, 3]

@@ -1,14 +1,11 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bortune import sizing
 from bortune.emit import layout, probe
+from conftest import bortune, copy_tree
 
 FIXTURES = Path(__file__).parent / "fixtures" / "magic"
-ROOT = Path(__file__).parent.parent
 
 
 def test_generated_fingers_give_stripes_and_gate_pads():
@@ -75,9 +72,8 @@ def test_smallest_floorplan_picks_least_area_in_either_order(monkeypatch):
     assert layout.smallest(None, None).width == 120
 
 
-def test_emitted_script_draws_each_ring_and_the_strap_once():
-    script = (ROOT / "designs" / "vref500" / "vref500.tcl").read_text()
-    lines = script.splitlines()
+def test_emitted_script_draws_each_ring_and_the_strap_once(emitted):
+    lines = (emitted / "vref500.tcl").read_text().splitlines()
     assert lines[0].startswith("# vref500.tcl: written by bortune emit")
     assert sum(line.startswith("guard_ring_p ") for line in lines) == 1
     assert sum(line.startswith("guard_ring_n ") for line in lines) == 1
@@ -87,16 +83,11 @@ def test_emitted_script_draws_each_ring_and_the_strap_once():
 
 
 def test_planned_bounding_box_is_magics(tmp_path):
-    for folder in ("bortune", "designs"):
-        shutil.copytree(ROOT / folder, tmp_path / folder,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["python3", "-m", "bortune", "build", "designs/vref500"], cwd=tmp_path,
-                            env={**__import__("os").environ, "PYTHONPATH": str(tmp_path)},
-                            capture_output=True, text=True, timeout=300)
+    tree = copy_tree(tmp_path)
+    result = bortune(tree, "build", "designs/vref500")
     assert result.returncode == 0, result.stderr
-    log = (tmp_path / "build" / "mag" / "vref500.out").read_text()
+    log = (tree / "build" / "mag" / "vref500" / "vref500.out").read_text()
     lines = [line.split()[1:] for line in log.splitlines() if line.startswith("BORTUNE-BBOX")]
     assert len(lines) == 1
     measured, planned = lines[0][:4], lines[0][5:]
     assert measured == planned
-

@@ -1,9 +1,11 @@
+import argparse
 import math
 
 import numpy as np
 import pytest
 
 from bortune import measure
+from conftest import ROOT, bortune, one_line
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 VDD = np.round(np.arange(1.62, 1.9801, 0.01), 6)
@@ -94,9 +96,10 @@ def test_block_that_leaves_the_band_at_the_end_fails():
 
 
 def test_band_edge_just_inside_and_just_outside():
+    # one part in a thousand of the 5 % band either side of its edge
     time = np.array([0.0, 1e-6, 2e-6, 3e-6])
-    inside = np.array([0.0, 0.0, 0.5 * 0.9501, 0.5 * 0.9501])
-    outside = np.array([0.0, 0.0, 0.5 * 0.9499, 0.5 * 0.9499])
+    inside = np.array([0.0, 0.0, 0.5 * 0.95005, 0.5 * 0.95005])
+    outside = np.array([0.0, 0.0, 0.5 * 0.94995, 0.5 * 0.94995])
     assert measure.settle_time_us(time, inside, 0.0, 0.5, (0.4, 0.6)) < 3
     assert measure.settle_time_us(time, outside, 0.0, 0.5, (0.4, 0.6)) == measure.NOT_SETTLED_US
 
@@ -164,8 +167,9 @@ def test_box_method_on_the_mirrored_curve():
     assert (low, high) == pytest.approx((0.498, 0.503))
 
 
-def sweep_files(tmp_path, vref, current, log):
+def sweep_files(tmp_path, vref, current, log, start=0.0):
     vdd = np.round(np.arange(0.0, 1.9801, 0.01), 6)
+    vdd[0] = start
     write(tmp_path / "dcsweep.txt", ["v-sweep", "v(vref)", "i(vsup)"],
           [[v, r, c] for v, r, c in zip(vdd, vref(vdd), current(vdd))])
     (tmp_path / "run.log").write_text(log)
@@ -211,3 +215,180 @@ def test_startup_with_a_dc_sweep_that_stops_short_fails(tmp_path, monkeypatch):
     startup_files(tmp_path, 1.62, monkeypatch)
     with pytest.raises(measure.MeasureError, match="covers"):
         measure.figures("startup", tmp_path, (0.4, 0.6))
+
+
+def test_dcsweep_starting_just_above_zero_fails(tmp_path):
+    # a thousandth of a step late
+    sweep_files(tmp_path, lambda v: 0.5 + 0 * v, lambda v: -1e-6 + 0 * v,
+                measure.SWEEP_MARK + "\n", start=1e-5)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.figures("dcsweep", tmp_path, (0.4, 0.6))
+
+
+def test_startup_dc_sweep_must_end_within_a_millivolt_of_the_run_supply(tmp_path, monkeypatch):
+    # the sweep ends at 1.8 V; a run supply below that still passes the coverage check
+    startup_files(tmp_path, 1.8, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.79899")
+    with pytest.raises(measure.MeasureError, match="ends at 1.8 V"):
+        measure.figures("startup", tmp_path, (0.4, 0.6))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.79901")
+    assert measure.figures("startup", tmp_path, (0.4, 0.6))["vref_dc_mv"] == pytest.approx(500)
+
+
+def test_startup_transient_must_outlast_the_ramp(tmp_path, monkeypatch):
+    # the transient ends at 301 us
+    startup_files(tmp_path, 1.8, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "301.301")
+    with pytest.raises(measure.MeasureError, match="ends before the ramp"):
+        measure.figures("startup", tmp_path, (0.4, 0.6))
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "300.699")
+    assert measure.figures("startup", tmp_path, (0.4, 0.6))["settle_us"] == 0.0
+
+
+def test_startup_without_a_numeric_supply_fails(tmp_path, monkeypatch):
+    startup_files(tmp_path, 1.8, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD is not set"):
+        measure.figures("startup", tmp_path, (0.4, 0.6))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD is not a number"):
+        measure.figures("startup", tmp_path, (0.4, 0.6))
+
+
+def test_run_without_signoff_dir_fails(monkeypatch):
+    arguments = argparse.Namespace(bench="line", cell="vref500")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR is not set"):
+        measure.run(arguments)
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR is not set"):
+        measure.run(arguments)
+
+
+def tc_file(tmp_path, sign):
+    # overdrive = gate - source - vth = 0.2 V + sign * 1 mV/C * T
+    vref = 0.5 + sign * 1e-5 * (TEMPS - 27)
+    current = -(10e-6 + sign * 1e-8 * (TEMPS - 27))
+    gate = 0.9 + sign * 1e-3 * TEMPS
+    source, vth = np.full_like(TEMPS, 0.3), np.full_like(TEMPS, 0.4)
+    write(tmp_path / "tc.txt",
+          ["temp-sweep", "v(vref)", "i(vsup)", "v(top_gate)", "v(top_source)", "vth"],
+          np.column_stack([TEMPS, vref, current, gate, source, vth]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tc_figures_take_the_right_end_and_extreme_in_either_order(tmp_path, sign):
+    tc_file(tmp_path, sign)
+    values = measure.figures("tc", tmp_path, (0.4, 0.6))
+    above, below = (98, 67) if sign == 1 else (67, 98)
+    assert values["vref_min_mv"] == pytest.approx(500 - 0.01 * below, abs=1e-6)
+    assert values["vref_max_mv"] == pytest.approx(500 + 0.01 * above, abs=1e-6)
+    assert values["idd_max_ua"] == pytest.approx(10 + 0.01 * above, abs=1e-6)
+    assert values["rref_top_overdrive_cold_v"] == pytest.approx(0.2 - sign * 0.040, abs=1e-9)
+    assert values["rref_top_overdrive_hot_v"] == pytest.approx(0.2 + sign * 0.125, abs=1e-9)
+
+
+def shifted(grid, index, value):
+    grid = grid.copy()
+    grid[index] = value
+    return grid
+
+
+# each sweep sits a thousandth of a step past one limit, far beyond the code's 1e-9 tolerance
+@pytest.mark.parametrize("temps", [shifted(TEMPS, 0, -39.995), shifted(TEMPS, -1, 124.995),
+                                   shifted(TEMPS, 1, -34.995)], ids=["start", "end", "step"])
+def test_temperature_sweep_just_past_a_limit_fails(temps):
+    with pytest.raises(measure.MeasureError, match="temperature sweep"):
+        measure.box_tc(temps, np.full(len(temps), 0.5))
+
+
+@pytest.mark.parametrize("temps", [np.append(-40.005, TEMPS), np.append(TEMPS, 125.005), TEMPS],
+                         ids=["start", "end", "step"])
+def test_temperature_sweep_just_inside_its_limits_passes(temps):
+    assert measure.box_tc(temps, np.full(len(temps), 0.5)) == (0.5, 0.5, 0.0)
+
+
+@pytest.mark.parametrize("vdd", [shifted(VDD, 0, 1.62001), shifted(VDD, -1, 1.97999),
+                                 shifted(VDD, 1, 1.63001)], ids=["start", "end", "step"])
+def test_supply_sweep_just_past_a_limit_fails(vdd):
+    with pytest.raises(measure.MeasureError, match="supply sweep"):
+        measure.line_sensitivity(vdd, np.full(len(vdd), 0.5))
+
+
+@pytest.mark.parametrize("vdd", [np.append(1.61999, VDD), np.append(VDD, 1.98001), VDD],
+                         ids=["start", "end", "step"])
+def test_supply_sweep_just_inside_its_limits_passes(vdd):
+    assert measure.line_sensitivity(vdd, np.full(len(vdd), 0.5)) == 0.0
+
+
+def test_box_method_refuses_vref_at_27_c_that_is_not_positive():
+    for level in (0.0, -0.5):
+        with pytest.raises(measure.MeasureError, match="27 C"):
+            measure.box_tc(TEMPS, np.full(len(TEMPS), level))
+
+
+def test_supply_window_without_a_point_inside_fails():
+    with pytest.raises(measure.MeasureError, match="no point"):
+        measure.supply_window([1.0, 1.6198, 1.9802], [1.0, 2.0, 3.0])
+    window = measure.supply_window([1.6198, 1.6202, 1.9798, 1.9802], [1.0, 2.0, 3.0, 4.0])
+    assert list(window) == [2.0, 3.0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_interpolates_between_samples(sign):
+    # 60 mV off at 10 us, on the DC value at 20 us: the 25 mV band edge lies 7/12 of the way
+    time = np.array([0.0, 10e-6, 20e-6])
+    vref = 0.5 + sign * np.array([0.2, 0.06, 0.0])
+    hand = 10 + 10 * 0.035 / 0.060 - 1.0
+    assert measure.settle_time_us(time, vref, 1.0, 0.5, (0.4, 0.6)) == pytest.approx(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [[100.0, 1e3, 9990.0], [10010.0, 1e5, 1e6]],
+                         ids=["short", "late"])
+def test_psrr_run_that_misses_10_khz_fails(frequency):
+    with pytest.raises(measure.MeasureError, match="10 kHz"):
+        measure.psrr_db(frequency, np.full(3, 0.1))
+
+
+@pytest.mark.parametrize("frequency", [[100.0, 1e4], [1e4, 1e5], [100.0, 10010.0]])
+def test_psrr_run_that_just_reaches_10_khz_passes(frequency):
+    assert measure.psrr_db(frequency, np.full(2, 0.1)) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("frequency", [[0.0, 1e3, 1e5], [1e3, 1e3, 1e5], [1e3, 1e5, 1e4]],
+                         ids=["zero", "repeated", "falling"])
+def test_psrr_frequencies_must_be_positive_and_rising(frequency):
+    with pytest.raises(measure.MeasureError, match="positive and rising"):
+        measure.psrr_db(frequency, np.full(3, 0.1))
+
+
+@pytest.mark.parametrize("magnitude", [[0.1, 0.1, 0.0], [-0.1, 0.1, 0.1]], ids=["zero", "negative"])
+def test_psrr_magnitude_must_be_positive_everywhere(magnitude):
+    with pytest.raises(measure.MeasureError, match="magnitude is not positive"):
+        measure.psrr_db([1e3, 2e4, 1e5], magnitude)
+
+
+def test_header_with_the_wrong_number_of_names_fails(tmp_path):
+    rows = [[v, 0.5] for v in VDD]
+    for header in (["v-sweep"], ["v-sweep", "v(vref)", "i(vsup)"]):
+        write(tmp_path / "line.txt", header, rows)
+        with pytest.raises(measure.MeasureError, match="expected 2 columns, found"):
+            measure.figures("line", tmp_path, (0.4, 0.6))
+
+
+def test_psrr_with_negative_magnitudes_prints_no_figure(tmp_path):
+    frequency = np.logspace(2, 6, 41)
+    write(tmp_path / "psrr.txt", ["frequency", "vm(vref)"],
+          np.column_stack([frequency, np.full(41, -0.01)]))
+    result = bortune(ROOT, "measure", "psrr", "vref500", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert "not positive" in one_line(result)
+    assert result.stdout == ""
+
+
+def test_a_figure_that_is_not_finite_is_never_printed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(measure, "figures", lambda bench, folder, window:
+                        {"line_mv_per_v": 5.0, "psrr_10k_db": math.nan})
+    with pytest.raises(measure.MeasureError, match="psrr_10k_db is not a finite number"):
+        measure.run(argparse.Namespace(bench="psrr", cell="vref500"))
+    assert capsys.readouterr().out == ""

@@ -20,18 +20,18 @@ def write(tmp_path, data):
 
 
 def test_stack_of_40_um_is_two_segments():
-    assert sizing.stack_segments(40.0) == (2, 20.0)
+    assert sizing.stack_segments("R1", 40.0) == (2, 20.0)
 
 
 def test_stack_just_over_40_um_is_three_segments():
-    count, length = sizing.stack_segments(40.005)
+    count, length = sizing.stack_segments("R1", 40.005)
     assert count == 3
     assert length == pytest.approx(13.335)
 
 
 def test_stack_that_splits_off_grid_is_refused():
     with pytest.raises(sizing.SizingError, match="equal segments"):
-        sizing.stack_segments(40.01)
+        sizing.stack_segments("R1", 40.01)
 
 
 def test_least_width_is_accepted_and_just_below_refused():
@@ -119,11 +119,85 @@ def test_stack_segments_are_separate_devices_in_series():
 
 
 def test_stack_may_name_more_segments_than_it_needs():
-    assert sizing.stack_segments(458.4, 24) == (24, pytest.approx(19.1))
+    assert sizing.stack_segments("R1", 458.4, 24) == (24, pytest.approx(19.1))
 
 
 def test_stack_with_too_few_segments_or_an_off_grid_split_fails():
     with pytest.raises(sizing.SizingError, match="at least 23"):
-        sizing.stack_segments(458.4, 22)
+        sizing.stack_segments("R1", 458.4, 22)
     with pytest.raises(sizing.SizingError, match="equal segments"):
-        sizing.stack_segments(458.4, 23)
+        sizing.stack_segments("R1", 458.4, 23)
+
+
+# cell names
+
+@pytest.mark.parametrize("cell", ["../../sacrificial", "vref/500", "", "5vref", "vref 500",
+                                  ".hidden", 500])
+def test_cell_name_that_is_no_plain_identifier_is_refused(tmp_path, cell):
+    data = first_cut()
+    data["cell"] = cell
+    with pytest.raises(sizing.SizingError, match="cell name"):
+        sizing.load(write(tmp_path, data))
+
+
+def test_escaping_cell_name_case_is_refused():
+    with pytest.raises(sizing.SizingError, match="escape.json: cell name"):
+        sizing.load("tests/cases/sizing/escape.json")
+
+
+# kit traps
+
+def test_stack_at_the_trapped_width_is_refused_naming_it():
+    with pytest.raises(sizing.SizingError) as refused:
+        sizing.load("tests/cases/sizing/stack_trap.json")
+    text = str(refused.value)
+    assert "stack_trap.json: R1 segment" in text and "stops ngspice at ss" in text
+
+
+def sized(tmp_path, name, entry, group="devices"):
+    data = first_cut()
+    data[group][name] = entry
+    return sizing.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("w, refused_l, accepted_l", [(0.42, 19.97, 19.965),
+                                                      (0.465, 20.0, 19.995)])
+def test_pfet_trap_boundaries(tmp_path, w, refused_l, accepted_l):
+    assert sized(tmp_path, "M8", {"w": w, "l": accepted_l, "nf": 1}).devices["M8"].l == accepted_l
+    with pytest.raises(sizing.SizingError, match="M8: a pfet .* stops ngspice at ss"):
+        sized(tmp_path, "M8", {"w": w, "l": refused_l, "nf": 1})
+
+
+def test_nfet_trap_boundary(tmp_path):
+    assert sized(tmp_path, "M1", {"w": 0.42, "l": 18.8, "nf": 1}).devices["M1"].l == 18.8
+    with pytest.raises(sizing.SizingError, match="M1: a nfet .* stops ngspice at ss"):
+        sized(tmp_path, "M1", {"w": 0.42, "l": 18.805, "nf": 1})
+
+
+def test_untrapped_widths_run_at_the_longest_length(tmp_path):
+    sized(tmp_path, "M1", {"w": 0.43, "l": 20.0, "nf": 1})
+    sized(tmp_path, "M8", {"w": 0.47, "l": 20.0, "nf": 1})
+
+
+@pytest.mark.xfail(strict=True, reason="the sizing check knows only single-finger traps; a "
+                   "pfet of 4 um in two fingers and 2 um length stops ngspice at ss with a "
+                   "negative Vsat (tests/test_kit.py)")
+def test_multi_finger_trap_is_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="stops ngspice at ss"):
+        sized(tmp_path, "M4", {"w": 4.0, "l": 2.0, "nf": 2})
+
+
+# stack errors
+
+def test_stack_errors_name_the_stack(tmp_path):
+    with pytest.raises(sizing.SizingError, match="R2: stack length 40.001 um is off the"):
+        sized(tmp_path, "R2", {"w": 0.5, "length": 40.001}, group="stacks")
+    with pytest.raises(sizing.SizingError, match="RREF: a stack of 60.0 um needs at least 3"):
+        sized(tmp_path, "RREF", {"w": 0.5, "length": 60.0, "segments": 2}, group="stacks")
+
+
+def test_unknown_stack_is_reported_as_a_stack(tmp_path):
+    data = first_cut()
+    data["stacks"]["R4"] = {"w": 0.5, "length": 40.0}
+    with pytest.raises(sizing.SizingError, match=r"stacks missing \[\], unknown \['R4'\]"):
+        sizing.load(write(tmp_path, data))

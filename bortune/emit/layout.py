@@ -382,7 +382,8 @@ def tcl(layout, source):
     bbox = " ".join(str(v) for v in layout.bbox)
     out += ["\nresumeall", "select top cell",
             f"puts \"BORTUNE-BBOX [box values] planned {bbox}\"",
-            "drc on", "cd build/mag", "writeall force",
+            "drc on", "if {![info exists bortune_out]} {set bortune_out build}",
+            "cd $bortune_out/mag", "writeall force",
             f"gds write ../gds/{layout.cell}.gds", "quit -noprompt"]
     return "\n".join(out) + "\n"
 

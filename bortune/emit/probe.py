@@ -1,6 +1,7 @@
 """Geometry of the kit's Magic device generator, read back from cells it drew."""
 
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -110,6 +111,8 @@ def probe_script(shapes, folder):
 
 def probe(shapes, kit, folder):
     """Draw each shape once with the kit's generator and read its geometry back."""
+    if shutil.which("magic") is None:
+        raise ProbeError("magic is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.mag"):

@@ -154,7 +154,10 @@ def kit_instances(sch_path):
 
 
 def shown_path(path, out_path):
+    # the netlist is written beside its schematic and moved with it, so it names it alone
     path = Path(path).resolve()
+    if path.parent == Path(out_path).resolve().parent:
+        return path.name
     try:
         return path.relative_to(REPOSITORY).as_posix()
     except ValueError:

@@ -2,7 +2,6 @@
 
 import json
 import math
-import sys
 from pathlib import Path
 
 from bortune import files
@@ -57,7 +56,7 @@ def fit_corner(corner, grid_result, own_result, biases, plan):
     records = sweeps.own_table(*own_result, biases, corner, plan)
     devices = biases["devices"]
     regions = {name: entry["region"] for name, entry in biases["corners"][corner]["devices"].items()}
-    files = {kind: {"generator": GENERATOR, "corner": corner, "kind": kind,
+    fits = {kind: {"generator": GENERATOR, "corner": corner, "kind": kind,
                     "model": sweeps.spice.model_name(kind), "lengths": fitting.grid_fits(
                         kind, table, instances), "vref500": {}} for kind in ("nfet", "pfet")}
     mid = len(sweeps.OWN_TEMPS) // 2
@@ -69,7 +68,7 @@ def fit_corner(corner, grid_result, own_result, biases, plan):
         p = fitting.own_fit({name: record}, devices, regions[name], lifted)
         p.update(w=device["w"], l=device["l"], nf=device["nf"],
                  budgets=fitting.budgets(p, record, device))
-        files[device["kind"]]["vref500"][name] = p
+        fits[device["kind"]]["vref500"][name] = p
     stacks = sorted({name.rsplit("_", 1)[0] for name in devices if "_" in name})
     for stack in stacks:
         members = {name: records[name] for name in devices if name.rsplit("_", 1)[0] == stack}
@@ -80,68 +79,93 @@ def fit_corner(corner, grid_result, own_result, biases, plan):
                  budgets={budget: value for budget, (_, value) in fitting.worst(figures).items()},
                  stack_current_percent=fitting.stack_check(p, stack, members, devices, biases,
                                                            corner))
-        files["nfet"]["vref500"][stack] = p
-    return files
+        fits["nfet"]["vref500"][stack] = p
+    return fits
 
 
-def summary(files):
+def summary(fitted):
     """Each budget's worst figure and the device that gave it, per corner."""
     from bortune.fit import fitting
 
     out = {}
-    for corner, kinds in files.items():
+    for corner, kinds in fitted.items():
         figures = {name: entry["budgets"] for kind in kinds.values()
                    for name, entry in kind["vref500"].items()}
         out[corner] = fitting.worst(figures)
     return out
 
 
-def main(argv):
-    import argparse
-    import tempfile
-    import time
+RUN_FOLDER = Path("build") / "fit-run"
 
-    from bortune.fit import bias, spice, sweeps
-    from bortune.kit import CORNERS, Kit
 
-    parser = argparse.ArgumentParser(prog="python3 -m bortune fit")
-    parser.add_argument("--out", default="data/fits")
+def arguments(parser):
+    parser.add_argument("--out", default="data/fits", help="folder of the fit files "
+                        "(default data/fits)")
     parser.add_argument("--biases", action="store_true",
                         help="regenerate the own biases from build/views/vref500/vref500.spice "
                              "into the output folder and fit on them")
-    parser.add_argument("--keep", default=None, help="keep the run folders here")
-    args = parser.parse_args(argv)
+    parser.add_argument("--keep", action="store_true",
+                        help=f"keep the run folders in {RUN_FOLDER} after a good run")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores "
+                        "this process may use)")
+
+
+def targets(biases):
+    from bortune.fit import bias
+    from bortune.kit import CORNERS
+
+    names = [f"{corner}/{kind}.json" for corner in CORNERS for kind in ("nfet", "pfet")]
+    if biases:
+        names.append(bias.BIAS_FILE.name)
+    return names
+
+
+def run(args):
+    import shutil
+    import time
+
+    from bortune.fit import bias, spice, sweeps
+    from bortune.kit import CORNERS, from_environment
+
     start = time.monotonic()
+    out = Path(args.out)
+    names = targets(args.biases)
+    files.check_writable([(out / name, False) for name in names])
+    kit = from_environment()
+    if RUN_FOLDER.exists():
+        shutil.rmtree(RUN_FOLDER)
+    staging = files.staging("fit")
+    jobs_count = files.workers(args.jobs, 2 * len(CORNERS))
     try:
-        kit = Kit()
-        with tempfile.TemporaryDirectory(prefix="bortune-fit-") as scratch:
-            folder = args.keep or scratch
-            bias_file = bias.BIAS_FILE
-            if args.biases:
-                bias_file = Path(args.out) / bias.BIAS_FILE.name
-                print(f"wrote {bias.generate(out=bias_file, folder=folder, kit=kit)}")
-            biases = bias.load(bias_file)
-            jobs, plans, grids = [], [], []
-            for corner in CORNERS:
-                job, instances = sweeps.grid_job(corner, kit.models, folder)
-                jobs.append(job)
-                grids.append(instances)
-                job, plan = sweeps.own_job(corner, kit.models, folder, biases)
-                jobs.append(job)
-                plans.append(plan)
-            results = spice.run_all(jobs)
-        files = {}
+        bias_file = bias.BIAS_FILE
+        if args.biases:
+            bias_file = bias.generate(out=staging / bias.BIAS_FILE.name,
+                                      folder=RUN_FOLDER / "biases", kit=kit, workers=jobs_count)
+        biases = bias.load(bias_file)
+        jobs, plans, grids = [], [], []
+        for corner in CORNERS:
+            job, instances = sweeps.grid_job(corner, kit.models, RUN_FOLDER)
+            jobs.append(job)
+            grids.append(instances)
+            job, plan = sweeps.own_job(corner, kit.models, RUN_FOLDER, biases)
+            jobs.append(job)
+            plans.append(plan)
+        results = spice.run_all(jobs, jobs_count)
+        fitted = {}
         for k, corner in enumerate(CORNERS):
             grid, own = results[2 * k], results[2 * k + 1]
-            files[corner] = fit_corner(corner, (*grid, grids[k]), own, biases, plans[k])
-        for corner, kinds in files.items():
-            for kind, data in kinds.items():
-                write_json(Path(args.out) / corner / f"{kind}.json", data)
-    except (FitError, OSError) as error:
-        print(f"bortune fit: {error}", file=sys.stderr)
-        return 1
-    for corner, figures in summary(files).items():
+            fitted[corner] = fit_corner(corner, (*grid, grids[k]), own, biases, plans[k])
+    except FitError as error:
+        raise FitError(f"{error} (the run folder {RUN_FOLDER} is kept)") from None
+    for corner, kinds in fitted.items():
+        for kind, data in kinds.items():
+            write_json(staging / corner / f"{kind}.json", data)
+    files.install([(staging / name, out / name) for name in names])
+    files.remove(staging)
+    if not args.keep:
+        shutil.rmtree(RUN_FOLDER)
+    for corner, figures in summary(fitted).items():
         print(corner, "  ".join(f"{budget} {value:.3g} ({name})"
                                 for budget, (name, value) in sorted(figures.items())))
-    print(f"fit took {time.monotonic() - start:.0f} s with {spice.workers()} workers")
-    return 0
+    print(f"wrote {len(names)} files into {out}; the fit took {time.monotonic() - start:.0f} s "
+          f"with {jobs_count} workers")

@@ -65,11 +65,11 @@ def op_job(netlist, corner, devices, folder, kit):
     return (text, files, Path(folder) / corner, vectors), nodes
 
 
-def generate(netlist=NETLIST, out=BIAS_FILE, folder="build/fits-bias", kit=None):
+def generate(netlist=NETLIST, out=BIAS_FILE, folder="build/fits-bias", kit=None, workers=None):
     kit = kit or Kit()
     devices = netlist_devices(netlist)
     jobs, node_lists = zip(*(op_job(netlist, corner, devices, folder, kit) for corner in CORNERS))
-    results = spice.run_all(jobs)
+    results = spice.run_all(jobs, workers, "fit biases")
     corners = {}
     for corner, nodes, (scale, values) in zip(CORNERS, node_lists, results):
         if not np.allclose(scale, TEMPS):

@@ -4,15 +4,15 @@ import math
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
+from bortune import files
 from bortune.kit import NFET, PFET
 
 TIMEOUT_S = 600
-WORKERS_MAX = 3
 VECTORS_PER_FILE = 40
 # run-stopping complaints of ngspice and of the kit's models
 FATAL = ("error", "could not find a valid modelname", "is not positive", "singular matrix",
@@ -21,10 +21,6 @@ FATAL = ("error", "could not find a valid modelname", "is not positive", "singul
 
 class FitError(RuntimeError):
     pass
-
-
-def workers():
-    return max(1, min(WORKERS_MAX, os.cpu_count() or 1))
 
 
 def junctions(w, nf):
@@ -118,8 +114,14 @@ def run(text, files, folder, vectors):
     return scale, values
 
 
-def run_all(jobs):
-    """Runs (text, files, folder, vectors) jobs on the worker pool, in order."""
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
-        return [future.result() for future in futures]
+def run_all(jobs, workers=None, what="fit"):
+    """Runs (text, files, folder, vectors) jobs on workers threads; results in job order."""
+    if shutil.which("ngspice") is None:
+        raise FitError("ngspice is not on the PATH")
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=workers or files.workers(None, len(jobs))) as pool:
+        futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            files.progress(what, done, len(jobs))
+    return results

@@ -583,7 +583,8 @@ resumeall
 select top cell
 puts "BORTUNE-BBOX [box values] planned -32 -15170 34765 305"
 drc on
-cd build/mag
+if {![info exists bortune_out]} {set bortune_out build}
+cd $bortune_out/mag
 writeall force
 gds write ../gds/vref500.gds
 quit -noprompt

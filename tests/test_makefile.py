@@ -1,0 +1,30 @@
+import subprocess
+
+from conftest import ROOT
+
+
+def recipe(*args):
+    result = subprocess.run(["make", "-n", "--no-print-directory", *args], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def test_signoff_verdict_is_the_last_thing_the_block_recipe_prints():
+    lines = recipe("signoff-vref500")
+    stand_in = next(k for k, line in enumerate(lines) if "-m bortune continuation" in line)
+    verdict = next(k for k, line in enumerate(lines) if "signoff run" in line)
+    assert stand_in < verdict == len(lines) - 1
+    assert lines[verdict].rstrip().endswith("exit $status")
+
+
+def test_jobs_reaches_signoff_the_fit_and_the_stand_in():
+    text = "\n".join(recipe("signoff-vref500", "JOBS=2"))
+    assert "signoff extract -j 2" in text and "signoff run -j 2" in text
+    assert "continuation --jobs 2 vref500" in text
+    assert "fit --biases --out build/fits --jobs 2" in text
+
+
+def test_without_jobs_every_tool_takes_its_own_count():
+    text = "\n".join(recipe("signoff-vref500"))
+    assert "-j " not in text and "--jobs" not in text
