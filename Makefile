@@ -27,12 +27,17 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits
 	status=0; $(BORTUNE) continuation $(BORTUNE_JOBS) $* || status=1; \
 	signoff run $(SIGNOFF_JOBS) signoff/$*.toml || status=1; exit $$status
 
-# device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits)
+# Device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits).
+# signoff compares the two byte for byte, and the last digits of the fitted figures move with the
+# code paths that OpenBLAS and the C maths library pick for the host's CPU, so both are fixed
+# here. Haswell's kernels need AVX2 and FMA, which every current x86-64 server has.
+FIT_ENV = OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1 GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4
+
 fit: views-vref500
-	$(BORTUNE) fit --biases $(BORTUNE_JOBS)
+	$(FIT_ENV) $(BORTUNE) fit --biases $(BORTUNE_JOBS)
 
 fits: views-vref500
-	$(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
+	$(FIT_ENV) $(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

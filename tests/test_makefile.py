@@ -28,3 +28,10 @@ def test_jobs_reaches_signoff_the_fit_and_the_stand_in():
 def test_without_jobs_every_tool_takes_its_own_count():
     text = "\n".join(recipe("signoff-vref500"))
     assert "-j " not in text and "--jobs" not in text
+
+
+def test_both_fit_recipes_run_on_the_same_fixed_code_paths():
+    for target in ("fit", "fits"):
+        line = next(line for line in recipe(target) if "-m bortune fit" in line)
+        assert line.startswith("OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1 "
+                               "GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4 ")
