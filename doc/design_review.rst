@@ -216,3 +216,134 @@ Found while building
        VG - VREF - Vth(VREF).
      - doc/benches.md (the copy's threshold against the segment's own, 631.712 against
        631.721 mV); the crossings table was rerun with it.
+
+A newcomer's trial
+------------------
+
+The tool was tried as a new user would, on a fresh clone with an empty HOME and the README alone,
+and then fed bad input on copies of the tree. Each row names the tests that cover it. Run on the
+code before the repair, at least one of the named tests of each of rows N1 to N11 fails, and all
+pass after it. The measurement tests of N13 were run against each planted change instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - A sizing with the cell name "../../sacrificial" made emit delete a folder outside the
+       project, write views above the clone and end in a traceback.
+     - data loss
+     - A cell name is letters, digits and underscores, checked when the sizing is read and when
+       a command takes a cell name. Staging folders are build/staging/NAME.
+     - tests/test_sizing.py (cell names), tests/test_cli.py
+       (test_cell_name_that_leaves_the_tree_is_refused_and_nothing_moves,
+       test_a_cell_name_on_the_command_line_stays_in_the_tree).
+   * - N2
+     - The stand-in printed CONTINUATION OPEN and exited 0 when ngspice was missing or the
+       extracted netlist truncated, because a pending row covered crashed runs too.
+     - a check that passes when nothing ran
+     - A run that crashed or wrote no vectors fails the command whatever signoff/pending says;
+       a pending row covers only a measured miss or a refused sweep. Missing limit rows are
+       refused.
+     - tests/test_continuation.py (a stand-in ngspice that fails, a truncated netlist in real
+       ngspice, no ngspice on the PATH, the judging rules).
+   * - N3
+     - With one view unwritable, emit rewrote the other views and left the layout script on the
+       old sizes; build left new views beside a stale GDS; fit ran a minute of simulations and
+       then left a half-written fit set.
+     - stale views that look current
+     - Every command writes into build/staging, checks its targets before any run and moves the
+       finished set into place only when all of it exists, undoing the moves on a failure.
+     - tests/test_files.py, tests/test_cli.py (emit and build with a blocked target),
+       tests/test_fit.py (test_a_blocked_output_fails_before_any_run).
+   * - N4
+     - A PATH without magic and a read-only output folder gave tracebacks; a failed fit named a
+       temporary run folder that was already deleted.
+     - no usable message
+     - One line naming the tool or folder and exit 1. A failed fit keeps build/fit-run and names
+       it.
+     - tests/test_cli.py (without magic, read-only and blocked folders), tests/test_fit.py
+       (test_a_failed_run_keeps_its_folder_and_the_old_set).
+   * - N5
+     - PDK=nokit was ignored by area, emit and build, and a sizing with kit "nokit" gave a
+       message that did not name the file.
+     - a wrong kit passes unseen
+     - The kit of PDK and the kit of the sizing must agree, and the message names both. Kit
+       errors name the sizing file.
+     - tests/test_cli.py (test_environment_and_sizing_must_name_one_kit,
+       test_unknown_kit_in_a_sizing_names_the_file), tests/test_kit.py.
+   * - N6
+     - measure psrr printed psrr_10k_db = nan on negative magnitudes and exited 0.
+     - garbage judged as a figure
+     - Non-positive magnitudes are refused, and measure never prints a figure that is not
+       finite.
+     - tests/test_measure.py (test_psrr_with_negative_magnitudes_prints_no_figure,
+       test_a_figure_that_is_not_finite_is_never_printed).
+   * - N7
+     - A stack of 0.42 um width with 20 um segments was accepted, though it stops ngspice at
+       ss. Stack errors did not name the stack, and an unknown stack was called a device.
+     - a sizing that can't be simulated
+     - The sizing refuses the single-finger sizes of the kit's trap table, found by bisection on
+       the 5 nm grid and checked against ngspice at every boundary. Stack errors name the stack.
+       Multi-finger sizes can stop ngspice too and are not refused yet (case N12).
+     - tests/test_sizing.py, tests/test_kit.py.
+   * - N8
+     - --help listed three of seven commands, continuation read --help as a cell name, and area
+       accepted an --out that it ignored.
+     - hidden commands
+     - One parser lists every command with its purpose; each parses --help, and a wrong command
+       line gives one line and exit 1.
+     - tests/test_cli.py (test_help_lists_every_command_with_its_purpose,
+       test_every_command_parses_help, test_area_takes_no_out).
+   * - N9
+     - make ended with the stand-in's line, 35 lines below signoff's verdict.
+     - the verdict is easy to misread
+     - The stand-in runs before signoff run, whose verdict is the last line; the README gives the
+       run times of make and make check on 2 cores.
+     - tests/test_makefile.py; the timing runs named in the README.
+   * - N10
+     - The fit and the stand-in were silent for about a minute on 2 cores.
+     - looks hung
+     - A line on stderr for each finished ngspice run, with the count.
+     - tests/test_fit.py (test_runs_report_progress_with_a_count), tests/test_continuation.py
+       (the truncated-netlist run).
+   * - N11
+     - The stand-in started os.cpu_count() runs whatever the affinity, the fit always three, and
+       make passed no job count to signoff.
+     - overloads a shared or confined machine
+     - Worker counts come from the CPU affinity, and JOBS=N in the Makefile caps signoff, the
+       fit and the stand-in.
+     - tests/test_files.py, tests/test_fit.py and tests/test_continuation.py (the affinity
+       tests), tests/test_makefile.py.
+   * - N12
+     - Found while repairing N7: a pfet of 4 um in two fingers at 2 um length stops ngspice at ss
+       with a negative Vsat, and the sizing check accepts it.
+     - a sizing that can't be simulated
+     - Not fixed yet: the trap table holds single-finger sizes only, and the multi-finger traps
+       have not been mapped. Pending row bortune:case:multi_finger_trap.
+     - tests/test_sizing.py (test_multi_finger_trap_is_refused, a strict expected failure),
+       tests/test_kit.py (test_a_multi_finger_device_can_stop_ngspice_too).
+   * - N13
+     - The measurement code was changed in 20 small ways, one at a time, and the tests caught 4.
+     - wrong figures pass unseen
+     - Each of the 16 missed changes has a test with the smallest input that shows it, every
+       limit has a case one part in a thousand past it and one just inside, and every figure
+       that picks an extreme has unequal values in both orders. Each change was applied to a
+       copy of the code, and at least one test failed on each.
+     - tests/test_measure.py, tests/test_continuation.py.
+   * - N14
+     - Found while timing the repairs: on this host the rebuilt fits differed from the committed
+       ones in their last digits in 10 of 11 files, so signoff's rebuilt check failed on a clean
+       clone. The fits' flat directions pass on any change of floating-point path, and OpenBLAS
+       and the C maths library pick theirs by CPU.
+     - a sign-off check that fails by host
+     - The Makefile runs both fits on fixed paths (OpenBLAS's Haswell kernels on one thread, the
+       maths library's FMA and AVX2 variants masked), CI pins NumPy and SciPy, and the committed
+       fits were written again under those settings. doc/fits.md gives the runs.
+     - signoff's rebuilt check in make check; tests/test_makefile.py
+       (test_both_fit_recipes_run_on_the_same_fixed_code_paths).

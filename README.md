@@ -5,22 +5,64 @@ clocked from it) for least gate area, and proves each result on blocks it sizes,
 off. It writes each block's xschem schematic and symbol, has xschem netlist them, and writes a
 Magic Tcl script that draws the layout with the kit's device generator.
 
-| Command | What it does |
-|---|---|
-| `make` | the main job on the default block, `vref500`: emit, netlist, layout, `signoff run` |
-| `make check` | every unit test, then `signoff run` on every block, whole |
+## Getting started
 
 The flow needs `signoff`, the sign-off command of this machine, besides Magic, Netgen, ngspice,
-xschem and the sky130A kit under `$PDK_ROOT`, and a Python with NumPy, SciPy and Matplotlib
-(`.ci/run` makes one under `build/venv`; put its `bin` first on PATH). A block is signed off only when the last line of
-its `signoff run` says SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints at the end.
+xschem and the sky130A kit under `$PDK_ROOT` (with `PDK=sky130A`), and a Python with NumPy,
+SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` first on PATH.
 
-Each block's testbenches are ngspice decks that `bortune emit` writes next to its views
-(`designs/vref500/benches/`); `python3 -m bortune measure` turns what they wrote into the figures
-that `signoff` judges. `make check` also runs `python3 -m bortune continuation`, an own run of
-the upward DC sweep that stands in for the rows signoff can't judge (see `signoff/pending`).
+| Command | What it does | Time on 2 cores |
+|---|---|---|
+| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the upward-sweep stand-in, then `signoff run` | 8 min 25 s |
+| `make check` | every unit test, then the same recipe for every block | 9 min 37 s |
+| `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
+| `make fit` | refreshes the device fits in `data/fits` (doc/fits.md) | 40 s |
+| `make lock` | copies the locked specification into `signoff/` | |
 
-`make emit` refreshes the committed views in `designs/` from the sizings, `make fit` refreshes the
-device fits in `data/fits` (doc/fits.md), and `make lock` copies the locked specification into
-`signoff/`.
+The two times were measured on clean clones of main at the commit "Fits on fixed floating-point
+paths, written again on them", each run confined to two cores with `taskset`, from the end of
+the venv install to the verdict (doc/ci_time.md). `make` and `make check` print their progress
+as they go, and the fit and the stand-in print a line for each finished ngspice run.
+
+The last line of `make` is the verdict of `signoff run`. Only SIGNOFF PASS means that the block
+is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
+which CI prints at the end, and SIGNOFF FAIL means that something failed that is not listed
+there. The stand-in runs just before `signoff run` and fails the recipe on its own when one of
+its runs crashes.
+
+By default signoff, the fit and the stand-in each use every core that the process's CPU affinity
+allows. `make JOBS=N` caps all three at N ngspice runs at a time, for example `make JOBS=1` on a
+shared machine.
+
+## The tool
+
+Each command is `python3 -m bortune COMMAND`, run from the project's root with `PYTHONPATH=.`
+(`--help` after a command lists its options).
+
+| Command | What it does |
+|---|---|
+| `emit DESIGN [--out DIR]` | writes a design's schematic, symbol, netlist, layout script and benches, into the design folder unless `--out` names another |
+| `build DESIGN [--out DIR]` | emits into `build/views/CELL` and draws the layout with Magic into `build/gds` and `build/mag/CELL` |
+| `area DESIGN` | prints the summed gate area of a design's sizing |
+| `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
+| `fit [--out DIR] [--biases] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner |
+| `plot CELL OUT.png` | draws VREF against temperature at every corner from the last signoff run |
+| `continuation CELL [--jobs N]` | runs the upward DC sweep on the extracted netlist in ngspice's default mode |
+
+A design folder holds `sizing.json`, whose kit must be the one `PDK` names. Every command checks
+its input first and stops with one line naming what is wrong. Its outputs are written into
+`build/staging` and moved into place only when all of them exist, so a failed run leaves the
+earlier outputs whole. A failed fit keeps its run folder, `build/fit-run`, for a look at the
+ngspice logs.
+
+Each block's testbenches are ngspice decks that `emit` writes next to its views
+(`designs/vref500/benches/`, doc/benches.md), and `measure` turns what they wrote into the
+figures that signoff judges. `continuation` is an own run of the upward DC sweep that stands in
+for the rows signoff can't judge (see `signoff/pending`). A crashed run fails it whatever the
+pending list holds, while a measured miss is open only when `signoff/pending` lists it.
+
+## Tests
+
+`make test` runs the unit tests (`PYTHONPATH=. python3 -m pytest -q tests`); their inputs are in
+`tests/cases`. `tests/faults` holds the deliberate bugs that signoff plants in a copy of the tree
+to check that the benches catch them.

@@ -39,8 +39,9 @@ the own-bias fits. The test against a raw sweep relies on exactly that.
 
 ## Sweeps
 
-Each corner runs two decks, one load of the models each, on a pool of at most three workers, one
-run folder a worker, ngspice single-threaded.
+Each corner runs two decks, one load of the models each, on a pool of as many workers as the
+process's CPU affinity allows (or `--jobs N`), one run folder a worker, ngspice single-threaded.
+The runs go into `build/fit-run`, which a failed fit keeps for its logs.
 
 The grid deck sweeps the gate from 0.2 to 1.98 V in 10 mV steps at -40 to 125 C in 15 C steps.
 The length grid is 0.5, 1, 2, 4, 8, 12, 16 and 20 um. The kit's models are binned in length at
@@ -95,8 +96,9 @@ The budgets are figured at each device's own bias over temperature, model agains
 | Vth | 2 mV | worst error of the model's gate voltage at the own current, which is where a threshold error shows |
 | Kp | 2 % | worst relative error of the model's current at the own gate voltage (saturation and triode only; in weak inversion Kp only enters through It, and its error is the Vth figure) |
 
-The table gives each budget's worst figure per corner and the device that set it, from the run
-`PYTHONPATH=. python3 -m bortune fit`, as committed in `data/fits`. M2C sets most of the worst
+The table gives each budget's worst figure per corner and the device that set it, from the files
+that `make fit` wrote into `data/fits` at the commit "Fits on fixed floating-point paths, written
+again on them" (the same to three digits as the earlier files). M2C sets most of the worst
 figures, so the figure without it is given as well. The last column is the worst current error of
 the closed-form stack law against the stacks' own currents.
 
@@ -155,11 +157,24 @@ A fit takes under a minute, so CI fits again on every landing rather than trusti
 files. `make fits` regenerates the own biases from the built schematic netlist and the fits from
 them into `build/fits`, and signoff's rebuilt check compares every file there with `data/fits`.
 A change of the design or of the kit therefore shows as a failed rebuilt item until `make fit`
-refreshes the committed files. Both run on the same machine, so the rounding to six digits (nine
-for the biases) gives the same bytes.
+refreshes the committed files.
+
+The bytes are the same only when both fits take the same floating-point paths. Several fitted
+figures lie in flat directions of their fits (an m or gamma near zero, a phi2 that a zero gamma
+leaves free), and there the last digits follow the BLAS kernels and the C maths library's
+variants that the host's CPU selects. A fit on an AMD EPYC host gave other last digits than the
+committed files from an earlier host, in 10 of the 11 files, and changing only OpenBLAS's kernel
+type or masking the maths library's FMA and AVX2 variants moved them as well. The Makefile
+therefore runs both fits with OpenBLAS's Haswell kernels on one thread and with the maths
+library's FMA and AVX2 variants masked (`FIT_ENV`). Under those settings the files stayed the
+same when NumPy's AVX-512 paths were masked, OpenBLAS's cache size was left unset, the thread
+count was raised, or more CPU features were masked. A host without AVX2 and FMA can't run the
+Haswell kernels, and `python3 -m bortune fit` called outside make takes the host's own paths.
+CI pins NumPy and SciPy to the versions that wrote the files.
 
 ## Run time
 
-`PYTHONPATH=. python3 -m bortune fit` took 45 s on 3 workers (8 cores present): 10 ngspice runs
-of 4 to 15 s each, and under 2 s of fitting. `--biases` adds five operating-point runs, about 10 s.
-Writing to `--out build/fits` and comparing with `data/fits` gave identical files.
+`make fit`, confined to two cores with `taskset`, took 40 s on 2 workers: five operating-point
+runs for the biases, then the 10 sweep runs and the fitting. On all 8 cores of this machine it
+took 25 s on 8 workers. `make fits` in the CI run of doc/ci_time.md
+wrote files identical to `data/fits`, and so did `make fit` on a second clean clone.

@@ -23,8 +23,10 @@ netlist, are in `README.md` beside this file.
 The stacks R1, R2 and R_ref are 0.5 um wide and 360, 229.8 and 229.2 um long, that is 18, 12 and
 12 segments of 20, 19.15 and 19.1 um. They are 0.5 um wide rather than 0.42 um because at ss an
 nfet_01v8 of 0.42 um width stops ngspice with a negative Pclm already at L = 19 um, which would
-cap a stack at 240 um. For the same reason M8 is 0.42/18 and not 0.42/20. The summed gate area is
-2461.56 um2 (`python3 -m bortune area designs/vref500`).
+cap a stack at 240 um. For the same reason M8 is 0.42/18 and not 0.42/20. The sizing check
+refuses every single-finger size that stops ngspice at ss (the trap table in bortune/kit.py,
+which holds the 0.42 um nfet from 18.805 um and the 0.42 um pfet from 19.97 um). The summed
+gate area is 2461.56 um2 (`python3 -m bortune area designs/vref500`).
 
 The stack gates and the gate of M2C are on VDD (the supply scheme). Of the schemes the plan
 studied, this is the only one that started in most ramp cases on the first cut. The
