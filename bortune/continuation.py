@@ -11,7 +11,6 @@ and temperature the rows name, and stands in for those rows until that is settle
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from bortune import files, measure
@@ -141,12 +140,8 @@ def check(cell, root=".", jobs=None):
         shutil.rmtree(work)
     jobs_list = [(bench, kit, corner, temp, netlist, work / f"{corner['name']}_{temp}")
                  for corner in corners for temp in temps]
-    results = [None] * len(jobs_list)
-    with ThreadPoolExecutor(files.workers(jobs, len(jobs_list))) as pool:
-        futures = {pool.submit(run_one, job): index for index, job in enumerate(jobs_list)}
-        for done, future in enumerate(as_completed(futures), start=1):
-            results[futures[future]] = future.result()
-            files.progress("continuation", done, len(jobs_list))
+    results = files.run_all(run_one, jobs_list, files.workers(jobs, len(jobs_list)),
+                            "continuation")
     outcomes = [(f"{corner['name']} temp={temp}", result)
                 for (_, _, corner, temp, _, _), result in zip(jobs_list, results)]
     return judge(cell, rows, outcomes, listed)

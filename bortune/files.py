@@ -5,6 +5,7 @@ import os
 import shutil
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 STAGING = Path("build") / "staging"
@@ -53,8 +54,15 @@ def workers(jobs, runs):
     return max(1, min(jobs or cores(), runs))
 
 
-def progress(what, done, total):
-    print(f"{what}: {done} of {total} runs done", file=sys.stderr, flush=True)
+def run_all(function, jobs, workers, what):
+    """function(job) of every job on workers threads, in job order; a line per finished run."""
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            print(f"{what}: {done} of {len(jobs)} runs done", file=sys.stderr, flush=True)
+    return results
 
 
 # staged outputs

@@ -160,13 +160,11 @@ def test_runs_at_a_time_follow_the_affinity(tmp_path, monkeypatch):
     root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
     counts = []
 
-    class Pool(continuation.ThreadPoolExecutor):
-        def __init__(self, workers):
-            counts.append(workers)
-            super().__init__(workers)
+    def run_all(function, jobs, workers, what):
+        counts.append(workers)
+        return [continuation.Crash("not run")] * len(jobs)
 
-    monkeypatch.setattr(continuation, "ThreadPoolExecutor", Pool)
-    monkeypatch.setattr(continuation, "run_one", lambda job: continuation.Crash("not run"))
+    monkeypatch.setattr(continuation.files, "run_all", run_all)
     monkeypatch.setattr(continuation.files.os, "sched_getaffinity", lambda pid: {0, 1})
     monkeypatch.setattr(continuation.files.os, "cpu_count", lambda: 8)
     continuation.check("vref500", root)

@@ -1,5 +1,4 @@
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -35,8 +34,8 @@ def trapped_logs(tmp_path_factory):
     root = tmp_path_factory.mktemp("traps")
     jobs = [(root / f"run{index}", [(model, w, least, 1)])
             for index, (model, w, least) in enumerate(BOUNDARIES)]
-    with ThreadPoolExecutor(files.workers(None, len(jobs))) as pool:
-        return list(pool.map(lambda job: run_at_ss(*job), jobs))
+    return files.run_all(lambda job: run_at_ss(*job), jobs, files.workers(None, len(jobs)),
+                         "trap probe")
 
 
 @pytest.mark.parametrize("index", range(len(BOUNDARIES)))

@@ -4,7 +4,6 @@ import math
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -118,10 +117,5 @@ def run_all(jobs, workers=None, what="fit"):
     """Runs (text, files, folder, vectors) jobs on workers threads; results in job order."""
     if shutil.which("ngspice") is None:
         raise FitError("ngspice is not on the PATH")
-    results = [None] * len(jobs)
-    with ThreadPoolExecutor(max_workers=workers or files.workers(None, len(jobs))) as pool:
-        futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
-        for done, future in enumerate(as_completed(futures), start=1):
-            results[futures[future]] = future.result()
-            files.progress(what, done, len(jobs))
-    return results
+    return files.run_all(lambda job: run(*job), jobs, workers or files.workers(None, len(jobs)),
+                         what)
