@@ -1,4 +1,4 @@
-"""The upward DC sweep of a block under ngspice's own default behaviour.
+"""The upward DC sweep of a block under ngspice's own default behaviour, and its hysteresis.
 
 signoff runs its decks with ngbehavior=hsa, and under that setting ngspice restarts the upward
 sweep of the reference with gmin stepping at most points of the working region, where the block
@@ -6,12 +6,18 @@ draws about 1 uA. The sweep rule refuses any restart after the first point, so t
 can't be judged there. This check runs the same dcsweep deck, the same measurement and the same
 limits on the extracted netlist of `signoff extract`, in ngspice's default mode, at every corner
 and temperature the rows name, and stands in for those rows until that is settled.
+
+At each of those points a second run looks for a second DC solution (doc/continuation.md): it
+solves the working point at 1.98 V, sweeps VDD down to 0 V and back up to 1.98 V, each point
+from the last, and from 1.62 to 1.98 V both sweeps must agree with the upward one.
 """
 
 import os
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from bortune import files, measure
 from bortune.kit import from_environment
@@ -20,6 +26,39 @@ from bortune.sizing import cell_argument
 ROWS = ("dc_start_current", "dc_start_vref")
 FIGURES = {"dc_start_current": "idd_min_ua", "dc_start_vref": "vref_min_mv"}
 TIMEOUT_S = 600
+
+# The hysteresis run: the supply's top and step, the files its two sweeps write, and the marks
+# that cut its log into the lone solution and the sweep of each leg.
+TOP_V = measure.VDD_RANGE[1]
+STEP_V = measure.VDD_STEP_MAX
+LEGS = ("downward", "return")
+TABLES = {"downward": "hysteresis_down.txt", "return": "hysteresis_return.txt"}
+MARKS = {"downward": ("bortune: downward op starts", "bortune: downward sweep starts"),
+         "return": ("bortune: return op starts", "bortune: return sweep starts")}
+END_MARK = "bortune: hysteresis sweeps done"
+# ngspice's last resort for a point that Newton, gmin and source stepping all failed: it keeps
+# the state at the end of a 10 us transient and solves no DC point after it, so that point need
+# not be a DC solution. Gmin and source stepping end on a converged DC solution.
+TRANSIENT_OP = "Transient op started"
+
+# How far a leg may sit from the upward sweep at the same supply and still be the same solution.
+# ngspice accepts a Newton step when each node moved less than reltol (1e-3) of its value plus
+# vntol (1 uV) and each branch current less than reltol of its value plus abstol (1 pA), so one
+# solution reached from two sides may differ by up to about 0.5 mV on a VREF of 0.5 V and 0.1 %
+# of the current. In the 15 corner and temperature points of the first cut the legs sat at most
+# 65 uV and 0.0023 % from the upward sweep (doc/continuation.md). 1 mV is twice that Newton
+# bound and 15 times the largest difference seen; 1 % is ten times the bound and 400 times the
+# largest seen. A second solution sits far outside: in a dead-state copy of the first cut
+# (doc/dead_state.md) the downward leg sits 42 mV off in VREF and draws 0.26 uA where the upward
+# sweep draws pA. The 1 nA floor keeps the leakage-level currents of a block that is off from
+# failing on their relative noise; at dc_start_current's bound of 0.1 uA it is 1 % of that
+# bound, so a working branch can't pass for a dead one.
+VREF_TOLERANCE_V = 1e-3
+CURRENT_TOLERANCE = 0.01
+CURRENT_FLOOR_A = 1e-9
+# Supplies of two sweeps count as the same when they differ by less than this; the sweeps share
+# the 10 mV grid from 0 V, and ngspice's summed steps stray from it by about 1e-15 V.
+SAME_SUPPLY_V = 1e-6
 
 
 class ContinuationError(RuntimeError):
@@ -32,6 +71,32 @@ class Crash(str):
 
 class Refused(str):
     """Why the sweep rule refused a run that finished."""
+
+
+class OneBranch(str):
+    """The downward and return sweeps agree with the upward one."""
+
+
+class TwoBranches(str):
+    """Where a downward or return sweep leaves the upward one: a second DC solution."""
+
+
+class NotCompared(str):
+    """Why the legs were not compared with the upward sweep."""
+
+
+class Sweep:
+    """A finished sweep's columns (supply, VREF, supply current) and whether a transient op ran."""
+
+    def __init__(self, table, transient):
+        self.table, self.transient = table, transient
+
+
+class Legs:
+    """A finished hysteresis run: a Sweep and the restarts after the first point of each leg."""
+
+    def __init__(self, sweeps, restarts):
+        self.sweeps, self.restarts = sweeps, restarts
 
 
 def limits(cell, root):
@@ -48,31 +113,96 @@ def limits(cell, root):
         raise ContinuationError(f"the row {ROWS[0]} of {cell} names no temperatures") from None
 
 
-def deck_text(bench, kit, corner, temp, netlist):
-    """The built dcsweep deck with the models, temperature, supply and netlist added."""
-    lines = Path(bench).read_text().splitlines()
+# decks
+
+def assemble(lines, kit, corner, temp, netlist):
+    """A deck's lines with the models, temperature, supply and netlist added after its title."""
     title, body = lines[0], lines[1:]
     return "\n".join([title, f".lib {kit.models} {corner['process']}", f".temp {temp}",
                       f".param vdd={corner['vdd']}", f".include {netlist}"] + body) + "\n"
 
 
-def run_one(job):
-    """Figures of one run, or a Crash or Refused saying why there are none."""
-    bench, kit, corner, temp, netlist, folder = job
+def deck_text(bench, kit, corner, temp, netlist):
+    """The built dcsweep deck with the models, temperature, supply and netlist added."""
+    return assemble(Path(bench).read_text().splitlines(), kit, corner, temp, netlist)
+
+
+def bench_header(bench):
+    """The dcsweep deck's lines before its .control section: title, DUT, options and sources."""
+    lines = Path(bench).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not starts:
+        raise ContinuationError(f"{bench} has no .control section")
+    header = lines[:starts[0]]
+    if not any(line.split()[:1] and line.split()[0].upper() == "VSUP" for line in header):
+        raise ContinuationError(f"{bench} has no source VSUP before its .control section")
+    return header
+
+
+def hysteresis_control():
+    """The control section of the hysteresis run.
+
+    ngspice solves the first point of every dc sweep afresh, from its own junction guesses and
+    with any stepping that needs, whatever ran before (MODEINITJCT in its dctrcurv.c). The lone
+    op before each sweep solves that same point the same way, so that the restart rule can tell
+    its stepping from later restarts, as in the dcsweep deck. The downward sweep thus starts
+    from the working point that ngspice finds at 1.98 V; should that be another solution than
+    the one the upward sweep reached, the two differ at 1.98 V already and the check fails, as
+    it must. At 0 V every node sits at 0 V, so the return sweep starts where the downward one
+    ended.
+    """
+    top, step = f"{TOP_V:g}", f"{STEP_V:g}"
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f'echo "{MARKS["downward"][0]}"', f"alter VSUP dc = {top}", "op",
+            f'echo "{MARKS["downward"][1]}"', f"dc VSUP {top} 0 -{step}",
+            f"wrdata {TABLES['downward']} v(VREF) i(VSUP)",
+            f'echo "{MARKS["return"][0]}"', "alter VSUP dc = 0", "op",
+            f'echo "{MARKS["return"][1]}"', f"dc VSUP 0 {top} {step}",
+            f"wrdata {TABLES['return']} v(VREF) i(VSUP)",
+            f'echo "{END_MARK}"', ".endc", ".end"]
+
+
+def hysteresis_text(bench, kit, corner, temp, netlist):
+    """The hysteresis deck: the dcsweep deck's header and DUT with a control section of its own."""
+    return assemble(bench_header(bench) + hysteresis_control(), kit, corner, temp, netlist)
+
+
+# runs
+
+def ngspice(folder, text):
+    """Runs one deck in folder; a Crash when ngspice did not finish, else None.
+
+    ngspice writes its stepping notes to stderr and the deck's marks to stdout. Both go into one
+    pipe, in the order ngspice wrote them, so that the restart rule finds each note on its side
+    of the marks.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / "run.sp"
-    deck.write_text(deck_text(bench, kit, corner, temp, netlist))
+    deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())],
-                                cwd=folder, env=environment, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
+                                cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         return Crash(f"timed out after {TIMEOUT_S} s")
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / "run.log").write_text(result.stdout)
     if result.returncode != 0:
         return Crash(f"ngspice exited with {result.returncode}")
+    return None
+
+
+def run_one(job):
+    """What one run gave: for an upward run its figures, for a hysteresis run its Legs; or a
+    Crash or Refused saying why there are none."""
+    kind, bench, kit, corner, temp, netlist, folder = job
+    if kind == "hysteresis":
+        crash = ngspice(folder, hysteresis_text(bench, kit, corner, temp, netlist))
+        return crash or read_legs(folder)
+    crash = ngspice(folder, deck_text(bench, kit, corner, temp, netlist))
+    if crash:
+        return crash
     try:
         return measure.figures("dcsweep", folder, None)
     except measure.SweepRestart as error:
@@ -80,6 +210,142 @@ def run_one(job):
     except measure.MeasureError as error:
         return Crash(str(error))
 
+
+# what the runs wrote
+
+def leg_logs(log_text):
+    """Each leg's part of the hysteresis log, as (lone solution, sweep)."""
+    marks = [*MARKS["downward"], *MARKS["return"], END_MARK]
+    places, start = [], 0
+    for mark in marks:
+        place = log_text.find(mark, start)
+        if place < 0:
+            raise measure.MeasureError(f"the hysteresis log has no mark '{mark}'")
+        places.append(place)
+        start = place + len(mark)
+    pieces = [log_text[begin + len(mark):end]
+              for mark, begin, end in zip(marks, places, places[1:])]
+    return {"downward": (pieces[0], pieces[1]), "return": (pieces[2], pieces[3])}
+
+
+def check_leg(leg, vdd):
+    """The downward leg falls from 1.98 to 0 V, the return leg rises back, by at most 10 mV."""
+    falling = leg == "downward"
+    try:
+        measure.check_sweep(vdd[::-1] if falling else vdd, 0.0, TOP_V, STEP_V, leg)
+    except measure.MeasureError:
+        course = f"fall from {TOP_V:g} to 0" if falling else f"rise from 0 to {TOP_V:g}"
+        raise measure.MeasureError(
+            f"the {leg} sweep runs from {vdd[0]:g} to {vdd[-1]:g} V; it must {course} V in "
+            f"steps of at most {STEP_V:g} V") from None
+
+
+def read_legs(folder):
+    """The Legs of a finished hysteresis run, or a Crash naming what is wrong.
+
+    Each leg's lone solution and sweep are read by the dcsweep deck's restart rule, as if they
+    were that deck's whole log, so that stepping in the other leg never counts for this one.
+    """
+    try:
+        logs = leg_logs(measure.read_log(folder))
+        sweeps, restarts = {}, {}
+        for leg in LEGS:
+            table = measure.read_table(folder / TABLES[leg], 3)
+            check_leg(leg, table[0])
+            alone, sweep = logs[leg]
+            restarts[leg] = measure.sweep_restarts(alone + measure.SWEEP_MARK + sweep)
+            sweeps[leg] = Sweep(table, TRANSIENT_OP in alone + sweep)
+    except measure.MeasureError as error:
+        return Crash(str(error))
+    return Legs(sweeps, restarts)
+
+
+def read_upward(folder):
+    """The upward run's Sweep, or None if it wrote no whole sweep."""
+    try:
+        table = measure.read_table(folder / "dcsweep.txt", 3)
+        measure.check_sweep(table[0], 0.0, TOP_V, STEP_V, "supply")
+        log = measure.read_log(folder)
+    except measure.MeasureError:
+        return None
+    return Sweep(table, TRANSIENT_OP in log)
+
+
+# the comparison
+
+def in_window(vdd):
+    """Whether supplies lie from 1.62 to 1.98 V, as measure's supply window counts them."""
+    return (vdd >= measure.VDD_RANGE[0] - 1e-9) & (vdd <= measure.VDD_RANGE[1] + 1e-9)
+
+
+def differences(upward, leg, table):
+    """(excess, text) for each point of a leg from 1.62 to 1.98 V that leaves the upward sweep.
+
+    excess is the larger of the VREF and the current difference, each over its tolerance, so
+    that the worst point has the largest; the text names the supply and the two values.
+    """
+    up_vdd, up_vref, up_current = upward
+    found = []
+    for vdd, vref, current in zip(*table):
+        if not in_window(vdd):
+            continue
+        nearest = int(np.argmin(np.abs(up_vdd - vdd)))
+        if abs(up_vdd[nearest] - vdd) > SAME_SUPPLY_V:
+            raise measure.MeasureError(f"the upward sweep has no point at {vdd:.3f} V to compare "
+                                       f"the {leg} sweep with")
+        vref_up, current_up = up_vref[nearest], up_current[nearest]
+        by_vref = abs(vref - vref_up) / VREF_TOLERANCE_V
+        by_current = abs(current - current_up) / (CURRENT_TOLERANCE * abs(current_up) +
+                                                  CURRENT_FLOOR_A)
+        if by_vref <= 1 and by_current <= 1:
+            continue
+        if by_vref >= by_current:
+            values = f"VREF {vref * 1e3:.1f} mV, the upward one {vref_up * 1e3:.1f} mV"
+        else:
+            values = (f"a supply current of {-current * 1e6:.4g} uA, the upward one "
+                      f"{-current_up * 1e6:.4g} uA")
+        found.append((max(by_vref, by_current), f"at {vdd:.2f} V the {leg} sweep gives {values}"))
+    return found
+
+
+def compare(upward, legs):
+    """The verdict of a hysteresis run against the upward run at the same point.
+
+    upward is the upward run's Sweep, or None when it wrote none; legs is what run_one gave for
+    the hysteresis run. Each point that Newton, gmin stepping or source stepping gave is a DC
+    solution, so a leg that leaves the upward sweep shows a second one whatever the restarts,
+    unless a transient op ran in either run. A leg that agrees shows one branch only when
+    neither of its sweeps restarted after its first point: else the sweep rule refuses it.
+    """
+    if isinstance(legs, Crash):
+        return legs
+    if upward is None:
+        return NotCompared("the upward run wrote no sweep to compare with")
+    try:
+        found = [item for leg in LEGS
+                 for item in differences(upward.table, leg, legs.sweeps[leg].table)]
+    except measure.MeasureError as error:
+        return Crash(str(error))
+    restarted = " and ".join(f"the {leg} sweep restarted {legs.restarts[leg]} time(s)"
+                             for leg in LEGS if legs.restarts[leg])
+    if found:
+        compared = sum(int(np.sum(in_window(sweep.table[0]))) for sweep in legs.sweeps.values())
+        worst = max(found, key=lambda item: item[0])[1]
+        where = f"{worst} ({len(found)} of {compared} points differ"
+        if upward.transient or any(sweep.transient for sweep in legs.sweeps.values()):
+            return Refused(f"{where}), but a transient op ran, and the point it gave need not be "
+                           "a DC solution")
+        return TwoBranches(f"{where}; {restarted} after the first point)" if restarted else
+                           f"{where})")
+    if restarted:
+        return Refused(f"{restarted} after the first point (gmin or source stepping), so the "
+                       "hysteresis run is no continuation")
+    low, high = measure.VDD_RANGE
+    return OneBranch(f"the downward and return sweeps agree with the upward one from {low:g} to "
+                     f"{high:g} V")
+
+
+# verdicts
 
 def pending_keys(root):
     path = Path(root) / "signoff" / "pending"
@@ -94,35 +360,67 @@ def pending_keys(root):
     return keys
 
 
-def judge(cell, rows, outcomes, listed):
-    """Lines to print, crashed runs, and misses that no pending row covers.
+class Judgement:
+    """The lines to print and what the final line counts.
 
-    outcomes holds (where, result) pairs. A crash always counts against the check; a refusal or
-    a figure under its limit counts only when signoff/pending has no row for it.
+    rows holds each row's verdict at each point; crashed the runs that crashed; split the points
+    with a second DC solution; unlisted the misses and refusals that no pending row covers.
     """
-    lines, crashed, unlisted = [], [], []
-    for where, result in outcomes:
-        if isinstance(result, Crash):
-            crashed.append(where)
-            outcome = {row: f"crashed: {result}" for row in ROWS}
-        elif isinstance(result, Refused):
-            outcome = {row: f"refused: {result}" for row in ROWS}
+
+    def __init__(self):
+        self.lines, self.rows, self.crashed, self.split, self.unlisted = [], [], [], [], []
+
+
+BRANCH_WORDS = {OneBranch: "one branch", TwoBranches: "two branches", Crash: "crashed",
+                Refused: "refused", NotCompared: "not compared"}
+
+
+def judge(cell, rows, outcomes, listed):
+    """The Judgement of every point.
+
+    outcomes holds (where, upward, branches) triples: what run_one gave for the upward run and
+    what compare gave for the hysteresis run. A crash or a second DC solution always counts
+    against the check; a refusal or a figure under its limit counts only when signoff/pending has
+    no row for it.
+    """
+    verdict = Judgement()
+    for where, upward, branches in outcomes:
+        if isinstance(upward, Crash):
+            verdict.crashed.append(where)
+        if isinstance(branches, Crash):
+            verdict.crashed.append(f"{where} hysteresis")
+        if isinstance(branches, TwoBranches):
+            verdict.split.append(where)
+        if isinstance(upward, Crash):
+            text = f"crashed: {upward}"
+        elif isinstance(branches, Crash):
+            text = "crashed: the hysteresis run, see its line"
+        elif isinstance(branches, TwoBranches):
+            text = "failed: a second DC solution, see the hysteresis line"
+        elif isinstance(upward, Refused):
+            text = f"refused: {upward}"
+        elif isinstance(branches, Refused):
+            text = "refused: the hysteresis run, see its line"
         else:
-            outcome = {}
-            for row in ROWS:
-                value, low = result[FIGURES[row]], rows[row]["min"]
-                outcome[row] = f"{'met' if value >= low else 'missed'}: {value:.4g} " \
-                               f"{rows[row]['unit']} (at least {low:g})"
-        for row, text in outcome.items():
-            lines.append(f"{row} {where}: {text}")
-            if text.startswith(("missed", "refused")) and \
+            text = None
+        for row in ROWS:
+            if text is None:
+                value, low = upward[FIGURES[row]], rows[row]["min"]
+                outcome = f"{'met' if value >= low else 'missed'}: {value:.4g} " \
+                          f"{rows[row]['unit']} (at least {low:g})"
+            else:
+                outcome = text
+            verdict.lines.append(f"{row} {where}: {outcome}")
+            verdict.rows.append(outcome)
+            if outcome.startswith(("missed", "refused")) and \
                     f"continuation:{cell}:{row}" not in listed:
-                unlisted.append(f"{row} {where}")
-    return lines, crashed, unlisted
+                verdict.unlisted.append(f"{row} {where}")
+        verdict.lines.append(f"hysteresis {where}: {BRANCH_WORDS[type(branches)]}: {branches}")
+    return verdict
 
 
 def check(cell, root=".", jobs=None):
-    """Runs every corner and temperature; returns what judge returns."""
+    """Runs the upward and the hysteresis run at every corner and temperature; the Judgement."""
     root = Path(root)
     for tool in ("ngspice", "stdbuf"):
         if shutil.which(tool) is None:
@@ -133,17 +431,28 @@ def check(cell, root=".", jobs=None):
     for path in (netlist, bench):
         if not path.is_file():
             raise ContinuationError(f"{path} is missing")
+    bench_header(bench)
     corners, rows, temps = limits(cell, root)
     listed = pending_keys(root)
     work = root / "build" / "continuation" / cell
     if work.exists():
         shutil.rmtree(work)
-    jobs_list = [(bench, kit, corner, temp, netlist, work / f"{corner['name']}_{temp}")
-                 for corner in corners for temp in temps]
+    points = [(corner, temp) for corner in corners for temp in temps]
+    jobs_list = [(kind, bench, kit, corner, temp, netlist,
+                  work / f"{corner['name']}_{temp}{suffix}")
+                 for corner, temp in points
+                 for kind, suffix in (("upward", ""), ("hysteresis", "_hysteresis"))]
     results = files.run_all(run_one, jobs_list, files.workers(jobs, len(jobs_list)),
                             "continuation")
-    outcomes = [(f"{corner['name']} temp={temp}", result)
-                for (_, _, corner, temp, _, _), result in zip(jobs_list, results)]
+    outcomes = []
+    for index, (corner, temp) in enumerate(points):
+        upward, legs = results[2 * index], results[2 * index + 1]
+        sweep = None if isinstance(upward, Crash) else read_upward(jobs_list[2 * index][-1])
+        if sweep is None and not isinstance(upward, Crash) and not isinstance(legs, Crash):
+            branches = Crash("the upward run's sweep or log can't be read again")
+        else:
+            branches = compare(sweep, legs)
+        outcomes.append((f"{corner['name']} temp={temp}", upward, branches))
     return judge(cell, rows, outcomes, listed)
 
 
@@ -155,17 +464,21 @@ def arguments(parser):
 
 
 def run(args):
-    lines, crashed, unlisted = check(args.cell, jobs=args.jobs)
-    for line in lines:
+    verdict = check(args.cell, jobs=args.jobs)
+    for line in verdict.lines:
         print(line)
-    if crashed:
-        print(f"CONTINUATION FAIL: {len(crashed)} run(s) crashed or wrote no vectors "
-              f"({', '.join(crashed)})")
+    if verdict.crashed:
+        print(f"CONTINUATION FAIL: {len(verdict.crashed)} run(s) crashed or wrote no vectors "
+              f"({', '.join(verdict.crashed)})")
         return 1
-    if unlisted:
-        print(f"CONTINUATION FAIL: {len(unlisted)} unmet and not in signoff/pending")
+    if verdict.split:
+        print(f"CONTINUATION FAIL: {len(verdict.split)} point(s) with a second DC solution "
+              f"({', '.join(verdict.split)})")
         return 1
-    open_rows = sum(not line.split(": ", 1)[1].startswith("met") for line in lines)
-    print(f"CONTINUATION {'OPEN' if open_rows else 'PASS'}: {len(lines) - open_rows} met, "
+    if verdict.unlisted:
+        print(f"CONTINUATION FAIL: {len(verdict.unlisted)} unmet and not in signoff/pending")
+        return 1
+    open_rows = sum(not text.startswith("met") for text in verdict.rows)
+    print(f"CONTINUATION {'OPEN' if open_rows else 'PASS'}: {len(verdict.rows) - open_rows} met, "
           f"{open_rows} open")
     return 0

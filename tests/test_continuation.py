@@ -1,7 +1,9 @@
 import os
 import shutil
+import sys
 from argparse import Namespace
 
+import numpy as np
 import pytest
 
 from bortune import continuation
@@ -47,56 +49,73 @@ ROWS = {"dc_start_current": {"min": 0.1, "unit": "uA"},
 LISTED = {"continuation:vref500:dc_start_current", "continuation:vref500:dc_start_vref"}
 
 
-def judged(result, listed=frozenset()):
-    return continuation.judge("vref500", ROWS, [("tt temp=27", result)], listed)
+ONE = continuation.OneBranch("the downward and return sweeps agree")
+MET = {"idd_min_ua": 0.1001, "vref_min_mv": 400.4}
+
+
+def judged(result, listed=frozenset(), branches=ONE):
+    return continuation.judge("vref500", ROWS, [("tt temp=27", result, branches)], listed)
+
+
+def row_words(verdict):
+    return [text.split(":")[0] for text in verdict.rows]
 
 
 def test_figures_one_part_in_a_thousand_either_side_of_the_limits():
-    lines, crashed, unlisted = judged({"idd_min_ua": 0.1001, "vref_min_mv": 400.4})
-    assert [line.split(": ")[1] for line in lines] == ["met", "met"]
-    assert crashed == [] and unlisted == []
-    lines, crashed, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6})
-    assert [line.split(": ")[1] for line in lines] == ["missed", "missed"]
-    assert unlisted == ["dc_start_current tt temp=27", "dc_start_vref tt temp=27"]
+    verdict = judged({"idd_min_ua": 0.1001, "vref_min_mv": 400.4})
+    assert row_words(verdict) == ["met", "met"]
+    assert verdict.crashed == [] and verdict.unlisted == [] and verdict.split == []
+    verdict = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6})
+    assert row_words(verdict) == ["missed", "missed"]
+    assert verdict.unlisted == ["dc_start_current tt temp=27", "dc_start_vref tt temp=27"]
 
 
 def test_one_row_missed_and_the_other_met_in_both_orders():
-    lines, _, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 400.4})
-    assert unlisted == ["dc_start_current tt temp=27"]
-    lines, _, unlisted = judged({"idd_min_ua": 0.1001, "vref_min_mv": 399.6})
-    assert unlisted == ["dc_start_vref tt temp=27"]
+    assert judged({"idd_min_ua": 0.0999, "vref_min_mv": 400.4}).unlisted == \
+        ["dc_start_current tt temp=27"]
+    assert judged({"idd_min_ua": 0.1001, "vref_min_mv": 399.6}).unlisted == \
+        ["dc_start_vref tt temp=27"]
 
 
 def test_a_pending_row_covers_a_miss_and_a_refusal_but_never_a_crash():
-    _, crashed, unlisted = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6}, LISTED)
-    assert crashed == [] and unlisted == []
-    _, crashed, unlisted = judged(continuation.Refused("restarted"), LISTED)
-    assert crashed == [] and unlisted == []
-    _, crashed, unlisted = judged(continuation.Refused("restarted"))
-    assert len(unlisted) == 2
-    lines, crashed, _ = judged(continuation.Crash("ngspice exited with 1"), LISTED)
-    assert crashed == ["tt temp=27"]
-    assert all("crashed: ngspice exited with 1" in line for line in lines)
+    verdict = judged({"idd_min_ua": 0.0999, "vref_min_mv": 399.6}, LISTED)
+    assert verdict.crashed == [] and verdict.unlisted == []
+    verdict = judged(continuation.Refused("restarted"), LISTED)
+    assert verdict.crashed == [] and verdict.unlisted == []
+    assert len(judged(continuation.Refused("restarted")).unlisted) == 2
+    verdict = judged(continuation.Crash("ngspice exited with 1"), LISTED,
+                     continuation.NotCompared("the upward run wrote no sweep to compare with"))
+    assert verdict.crashed == ["tt temp=27"]
+    assert all("crashed: ngspice exited with 1" in line for line in verdict.lines[:2])
 
 
-def verdict(monkeypatch, capsys, result, listed):
+def test_each_point_prints_its_two_rows_and_a_hysteresis_line():
+    verdict = judged(MET)
+    assert verdict.lines == [
+        "dc_start_current tt temp=27: met: 0.1001 uA (at least 0.1)",
+        "dc_start_vref tt temp=27: met: 400.4 mV (at least 400)",
+        "hysteresis tt temp=27: one branch: the downward and return sweeps agree"]
+
+
+def verdict_line(monkeypatch, capsys, result, listed, branches=ONE):
+    """Exit status and all printed lines of run over one point."""
     def check(cell, jobs=None):
-        return continuation.judge(cell, ROWS, [("tt temp=27", result)], listed)
+        return continuation.judge(cell, ROWS, [("tt temp=27", result, branches)], listed)
     monkeypatch.setattr(continuation, "check", check)
     status = continuation.run(Namespace(cell="vref500", jobs=None))
-    return status, capsys.readouterr().out.splitlines()[-1]
+    return status, capsys.readouterr().out.splitlines()
 
 
 def test_verdicts(monkeypatch, capsys):
-    met = {"idd_min_ua": 0.1001, "vref_min_mv": 400.4}
     missed = {"idd_min_ua": 0.0999, "vref_min_mv": 400.4}
-    assert verdict(monkeypatch, capsys, met, set()) == (0, "CONTINUATION PASS: 2 met, 0 open")
-    assert verdict(monkeypatch, capsys, missed, LISTED) == \
-        (0, "CONTINUATION OPEN: 1 met, 1 open")
-    status, line = verdict(monkeypatch, capsys, missed, set())
-    assert status == 1 and line.startswith("CONTINUATION FAIL: 1 unmet")
-    status, line = verdict(monkeypatch, capsys, continuation.Crash("no vectors"), LISTED)
-    assert status == 1 and line.startswith("CONTINUATION FAIL: 1 run(s) crashed")
+    status, lines = verdict_line(monkeypatch, capsys, MET, set())
+    assert (status, lines[-1]) == (0, "CONTINUATION PASS: 2 met, 0 open")
+    status, lines = verdict_line(monkeypatch, capsys, missed, LISTED)
+    assert (status, lines[-1]) == (0, "CONTINUATION OPEN: 1 met, 1 open")
+    status, lines = verdict_line(monkeypatch, capsys, missed, set())
+    assert status == 1 and lines[-1].startswith("CONTINUATION FAIL: 1 unmet")
+    status, lines = verdict_line(monkeypatch, capsys, continuation.Crash("no vectors"), LISTED)
+    assert status == 1 and lines[-1].startswith("CONTINUATION FAIL: 1 run(s) crashed")
 
 
 def test_limits_without_a_row_are_refused(tmp_path):
@@ -107,11 +126,266 @@ def test_limits_without_a_row_are_refused(tmp_path):
         continuation.limits("vref500", tmp_path)
 
 
+# the hysteresis deck
+
+def test_hysteresis_deck_keeps_the_header_and_dut_and_sweeps_down_then_up(tmp_path):
+    bench = tmp_path / "dcsweep.sp"
+    bench.write_text("title line\nXdut VDD 0 VREF vref500\n.option gmin=1e-15\nVSUP VDD 0 0\n"
+                     ".control\nop\ndc VSUP 0 1.98 0.01\n.endc\n.end\n")
+    corner = {"name": "ss", "process": "ss", "vdd": 1.62}
+    text = continuation.hysteresis_text(bench, Kit(), corner, -40, "/x/vref500.spice")
+    lines = text.splitlines()
+    assert lines[0] == "title line" and lines[1].endswith("sky130.lib.spice ss")
+    assert lines[2:9] == [".temp -40", ".param vdd=1.62", ".include /x/vref500.spice",
+                          "Xdut VDD 0 VREF vref500", ".option gmin=1e-15", "VSUP VDD 0 0",
+                          ".control"]
+    # the bench's own control section is gone; the working point at 1.98 V comes first
+    assert "dc VSUP 0 1.98 0.01" in lines and lines.count(".control") == 1
+    down, back = lines.index("dc VSUP 1.98 0 -0.01"), lines.index("dc VSUP 0 1.98 0.01")
+    assert lines[down - 3:down] == ["alter VSUP dc = 1.98", "op",
+                                    'echo "bortune: downward sweep starts"']
+    assert lines[back - 3:back] == ["alter VSUP dc = 0", "op",
+                                    'echo "bortune: return sweep starts"']
+    assert down < back and lines[-1] == ".end"
+
+
+def test_a_bench_without_its_supply_or_control_section_is_refused(tmp_path):
+    bench = tmp_path / "dcsweep.sp"
+    bench.write_text("title\nXdut VDD 0 VREF vref500\nVSUP VDD 0 0\n.end\n")
+    with pytest.raises(continuation.ContinuationError, match="no .control section"):
+        continuation.bench_header(bench)
+    bench.write_text("title\nXdut VDD 0 VREF vref500\nVX VDD 0 0\n.control\n.endc\n")
+    with pytest.raises(continuation.ContinuationError, match="no source VSUP"):
+        continuation.bench_header(bench)
+
+
+# the hysteresis comparison
+
+GRID = np.arange(199) * 0.01
+VREF_V, CURRENT_A = 0.49, -1e-6
+
+
+def table(vdd, vref=VREF_V, current=CURRENT_A):
+    return np.array([vdd, vref + 0 * vdd, current + 0 * vdd])
+
+
+def upward(transient=False):
+    return continuation.Sweep(table(GRID), transient)
+
+
+def legs(down=None, back=None, restarts=(0, 0), transient=False):
+    """Legs that follow the upward sweep but where down or back say (columns by supply)."""
+    sweeps = {"downward": continuation.Sweep(table(1.98 - GRID), transient),
+              "return": continuation.Sweep(table(GRID), False)}
+    for leg, change in (("downward", down), ("return", back)):
+        for (vdd, column), value in (change or {}).items():
+            columns = sweeps[leg].table
+            columns[column][np.argmin(np.abs(columns[0] - vdd))] = value
+    return continuation.Legs(sweeps, dict(zip(continuation.LEGS, restarts)))
+
+
+def test_the_same_sweeps_both_ways_are_one_branch():
+    assert isinstance(continuation.compare(upward(), legs()), continuation.OneBranch)
+
+
+def test_vref_just_past_the_tolerance_fails_and_just_inside_passes():
+    past = continuation.compare(upward(), legs(down={(1.8, 1): VREF_V + 1.001e-3}))
+    assert isinstance(past, continuation.TwoBranches)
+    assert past == "at 1.80 V the downward sweep gives VREF 491.0 mV, the upward one 490.0 mV " \
+                   "(1 of 74 points differ)"
+    inside = continuation.compare(upward(), legs(down={(1.8, 1): VREF_V + 0.999e-3}))
+    assert isinstance(inside, continuation.OneBranch)
+
+
+def test_current_just_past_one_percent_and_a_nanoampere_fails_and_just_inside_passes():
+    tolerance = 0.01 * 1e-6 + 1e-9
+    past = continuation.compare(upward(), legs(down={(1.7, 2): CURRENT_A - 1.001 * tolerance}))
+    assert isinstance(past, continuation.TwoBranches)
+    assert past.startswith("at 1.70 V the downward sweep gives a supply current of 1.011 uA, "
+                           "the upward one 1 uA")
+    inside = continuation.compare(upward(), legs(down={(1.7, 2): CURRENT_A - 0.999 * tolerance}))
+    assert isinstance(inside, continuation.OneBranch)
+
+
+@pytest.mark.parametrize("leg", ["down", "back"])
+@pytest.mark.parametrize("column, offset", [(1, 0.05), (1, -0.05), (2, 2e-7), (2, -2e-7)])
+def test_a_leg_above_or_below_the_upward_sweep_fails(leg, column, offset):
+    base = VREF_V if column == 1 else CURRENT_A
+    verdict = continuation.compare(upward(), legs(**{leg: {(1.9, column): base + offset}}))
+    assert isinstance(verdict, continuation.TwoBranches)
+    assert verdict.startswith("at 1.90 V the " + ("downward" if leg == "down" else "return"))
+
+
+def test_the_upward_sweep_off_its_legs_fails_the_same_in_both_orders():
+    # the upward sweep above both legs, then below them, by the same amount
+    for sign in (1, -1):
+        sweep = continuation.Sweep(table(GRID, vref=VREF_V + sign * 0.01), False)
+        verdict = continuation.compare(sweep, legs())
+        assert isinstance(verdict, continuation.TwoBranches)
+        assert "(74 of 74 points differ)" in verdict
+
+
+def test_the_worst_point_is_named_and_points_below_the_window_do_not_count():
+    verdict = continuation.compare(upward(), legs(down={(1.65, 1): 0.5, (1.9, 1): 0.6,
+                                                        (1.0, 1): 0.9}))
+    assert verdict.startswith("at 1.90 V the downward sweep gives VREF 600.0 mV")
+    assert "(2 of 74 points differ)" in verdict
+
+
+def test_a_restart_refuses_agreeing_legs_but_excuses_no_second_solution():
+    refused = continuation.compare(upward(), legs(restarts=(1, 0)))
+    assert isinstance(refused, continuation.Refused)
+    assert refused.startswith("the downward sweep restarted 1 time(s) after the first point")
+    split = continuation.compare(upward(), legs(down={(1.8, 1): 0.3}, restarts=(1, 0)))
+    assert isinstance(split, continuation.TwoBranches)
+    assert split.endswith("; the downward sweep restarted 1 time(s) after the first point)")
+
+
+def test_a_difference_after_a_transient_op_is_refused_not_failed():
+    for up_transient, leg_transient in ((True, False), (False, True)):
+        verdict = continuation.compare(upward(up_transient),
+                                       legs(down={(1.8, 1): 0.3}, transient=leg_transient))
+        assert isinstance(verdict, continuation.Refused)
+        assert "transient op" in verdict
+
+
+def test_no_upward_sweep_or_a_crashed_hysteresis_run_compares_nothing():
+    assert isinstance(continuation.compare(None, legs()), continuation.NotCompared)
+    crash = continuation.Crash("ngspice exited with 1")
+    assert continuation.compare(upward(), crash) is crash
+    off_grid = continuation.Sweep(table(GRID + 0.005), False)
+    assert "no point at" in continuation.compare(off_grid, legs())
+
+
+# the hysteresis run's outputs
+
+STEPPING = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def hysteresis_log(down_alone="", down_sweep="", back_alone="", back_sweep=""):
+    marks = continuation.MARKS
+    return "\n".join(["Circuit: vref500 dcsweep bench", marks["downward"][0], down_alone,
+                      marks["downward"][1], down_sweep, marks["return"][0], back_alone,
+                      marks["return"][1], back_sweep, continuation.END_MARK, ""])
+
+
+def write_table(path, vdd):
+    rows = [" v-sweep v(VREF) i(VSUP)"]
+    rows += [f" {v:.8e} {VREF_V:.8e} {CURRENT_A:.8e}" for v in vdd]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def hysteresis_folder(folder, log):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(log)
+    write_table(folder / "hysteresis_down.txt", 1.98 - GRID)
+    write_table(folder / "hysteresis_return.txt", GRID)
+    return folder
+
+
+def test_stepping_of_each_leg_counts_for_that_leg_only(tmp_path):
+    folder = hysteresis_folder(tmp_path, hysteresis_log(down_sweep=STEPPING))
+    assert continuation.read_legs(folder).restarts == {"downward": 1, "return": 0}
+    folder = hysteresis_folder(tmp_path, hysteresis_log(STEPPING, STEPPING, STEPPING, STEPPING))
+    assert continuation.read_legs(folder).restarts == {"downward": 0, "return": 0}
+    folder = hysteresis_folder(tmp_path, hysteresis_log(back_sweep=STEPPING * 2))
+    assert continuation.read_legs(folder).restarts == {"downward": 0, "return": 2}
+
+
+def test_a_transient_op_is_noted_for_its_leg(tmp_path):
+    transient = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    legs_read = continuation.read_legs(hysteresis_folder(tmp_path,
+                                                         hysteresis_log(down_sweep=transient)))
+    assert legs_read.sweeps["downward"].transient and not legs_read.sweeps["return"].transient
+
+
+def test_a_gmin_restart_in_the_downward_log_is_refused_not_passed(tmp_path, monkeypatch,
+                                                                  capsys):
+    folder = hysteresis_folder(tmp_path, hysteresis_log(down_sweep=STEPPING))
+    branches = continuation.compare(upward(), continuation.read_legs(folder))
+    assert isinstance(branches, continuation.Refused)
+    verdict = judged(MET, LISTED, branches)
+    assert row_words(verdict) == ["refused", "refused"]
+    assert verdict.lines[-1].startswith("hysteresis tt temp=27: refused: the downward sweep "
+                                        "restarted 1 time(s)")
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, branches)
+    assert (status, lines[-1]) == (0, "CONTINUATION OPEN: 0 met, 2 open")
+    status, lines = verdict_line(monkeypatch, capsys, MET, set(), branches)
+    assert (status, lines[-1]) == (1, "CONTINUATION FAIL: 2 unmet and not in signoff/pending")
+
+
+def test_a_second_solution_fails_both_rows_whatever_the_pending_list(monkeypatch, capsys):
+    branches = continuation.compare(upward(), legs(down={(1.8, 1): 0.3}))
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, branches)
+    assert status == 1
+    assert lines == [
+        "dc_start_current tt temp=27: failed: a second DC solution, see the hysteresis line",
+        "dc_start_vref tt temp=27: failed: a second DC solution, see the hysteresis line",
+        "hysteresis tt temp=27: two branches: at 1.80 V the downward sweep gives VREF 300.0 mV, "
+        "the upward one 490.0 mV (1 of 74 points differ)",
+        "CONTINUATION FAIL: 1 point(s) with a second DC solution (tt temp=27)"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "hysteresis_down.txt").unlink(), "cannot read"),
+    (lambda folder: (folder / "hysteresis_down.txt").write_text(" v-sweep v(VREF) i(VSUP)\n"
+                                                                " 1.98 abc -1e-6\n"),
+     "not a number"),
+    (lambda folder: write_table(folder / "hysteresis_down.txt", GRID), "must fall"),
+    (lambda folder: (folder / "run.log").write_text("Circuit: no marks\n"), "no mark"),
+])
+def test_a_missing_or_garbled_downward_output_fails_in_one_line(tmp_path, monkeypatch, capsys,
+                                                                 damage, message):
+    folder = hysteresis_folder(tmp_path, hysteresis_log())
+    damage(folder)
+    branches = continuation.compare(upward(), continuation.read_legs(folder))
+    assert isinstance(branches, continuation.Crash) and message in branches
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, branches)
+    assert status == 1
+    assert [line for line in lines if message in line] == \
+        [f"hysteresis tt temp=27: crashed: {branches}"]
+    assert lines[-1] == "CONTINUATION FAIL: 1 run(s) crashed or wrote no vectors " \
+                        "(tt temp=27 hysteresis)"
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# writes the first point's own stepping to stderr on either side of the mark on stdout, as
+# ngspice does, and a clean upward sweep
+echo "Note: Starting dynamic gmin stepping" >&2
+echo "bortune: upward sweep starts"
+echo "Note: Starting dynamic gmin stepping" >&2
+{PYTHON} -c "
+rows = [' v-sweep v(VREF) i(VSUP)'] + [' %.8e 4.9e-01 -1e-06' % (i * 0.01) for i in range(199)]
+open('dcsweep.txt', 'w').write(chr(10).join(rows) + chr(10))"
+"""
+
+
+def test_stepping_on_stderr_stays_on_its_side_of_the_mark(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE.replace("{PYTHON}", sys.executable))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    bench = tmp_path / "dcsweep.sp"
+    bench.write_text("title\n.end\n")
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8}
+    result = continuation.run_one(("upward", bench, Kit(), corner, 27, "/x.spice",
+                                   tmp_path / "run"))
+    assert result == {"idd_min_ua": pytest.approx(1.0), "vref_min_mv": pytest.approx(490.0)}
+    log = (tmp_path / "run" / "run.log").read_text().splitlines()
+    assert log.index("bortune: upward sweep starts") == 1
+
+
 # runs
 
-def run_root(tmp_path, netlist):
-    """A project root holding the limits, the pending list, the bench and an extracted netlist."""
+def run_root(tmp_path, netlist, limits=None):
+    """A project root holding the limits, the pending list, the bench and an extracted netlist.
+
+    limits, when given, replaces vref500's locked limits."""
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    if limits:
+        shutil.copy(limits, tmp_path / "signoff" / "vref500.limits.toml")
     benches = tmp_path / "build" / "views" / "vref500" / "benches"
     benches.mkdir(parents=True)
     shutil.copy(ROOT / "designs" / "vref500" / "benches" / "dcsweep.sp", benches)
@@ -128,19 +402,51 @@ def test_a_failing_ngspice_fails_the_check_though_every_row_is_pending(tmp_path)
                      env={"PATH": fake, "BORTUNE_TEST_CALLS": str(calls),
                           "PYTHONPATH": str(ROOT)})
     assert result.returncode == 1
-    assert len(calls.read_text().splitlines()) == 15
-    assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 15 run(s) crashed")
-    assert "continuation: 15 of 15 runs done" in result.stderr.splitlines()
+    assert len(calls.read_text().splitlines()) == 30
+    assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 30 run(s) crashed")
+    assert "continuation: 30 of 30 runs done" in result.stderr.splitlines()
+
+
+ONE_POINT = CASES / "continuation" / "one_point.limits.toml"
 
 
 def test_a_truncated_netlist_fails_the_check_in_ngspice_itself(tmp_path):
-    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice")
+    # at one point, tt and 27 C: each run loads the models for some seconds before it fails
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice", ONE_POINT)
     result = bortune(root, "continuation", "vref500", "--jobs", "2",
                      env={"PYTHONPATH": str(ROOT)})
     assert result.returncode == 1, result.stdout
-    assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 15 run(s) crashed")
+    assert result.stdout.splitlines()[-1] == \
+        "CONTINUATION FAIL: 2 run(s) crashed or wrote no vectors (tt temp=27, " \
+        "tt temp=27 hysteresis)"
     progress = [line for line in result.stderr.splitlines() if line.startswith("continuation:")]
-    assert progress[0] == "continuation: 1 of 15 runs done" and len(progress) == 15
+    assert progress == ["continuation: 1 of 2 runs done", "continuation: 2 of 2 runs done"]
+
+
+def test_a_block_with_one_solution_passes_in_ngspice(tmp_path):
+    root = run_root(tmp_path, CASES / "continuation" / "beta_multiplier.spice", ONE_POINT)
+    result = bortune(root, "continuation", "vref500", "--jobs", "2",
+                     env={"PYTHONPATH": str(ROOT)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("dc_start_current tt temp=27: met: 0.8")
+    assert lines[1].startswith("dc_start_vref tt temp=27: met: 42")
+    assert lines[2] == "hysteresis tt temp=27: one branch: the downward and return sweeps " \
+                       "agree with the upward one from 1.62 to 1.98 V"
+    assert lines[3:] == ["CONTINUATION PASS: 2 met, 0 open"]
+    hysteresis = root / "build" / "continuation" / "vref500" / "tt_27_hysteresis"
+    assert (hysteresis / "hysteresis_down.txt").is_file()
+
+
+def test_the_dead_state_shows_two_branches_in_ngspice(tmp_path):
+    root = run_root(tmp_path, CASES / "continuation" / "vref500_dead_state.spice", ONE_POINT)
+    result = bortune(root, "continuation", "vref500", "--jobs", "2",
+                     env={"PYTHONPATH": str(ROOT)})
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[2].startswith("hysteresis tt temp=27: two branches: at 1.")
+    assert "the downward sweep gives" in lines[2]
+    assert lines[-1] == "CONTINUATION FAIL: 1 point(s) with a second DC solution (tt temp=27)"
 
 
 def test_without_ngspice_the_check_names_it(tmp_path):

@@ -19,3 +19,9 @@ at 1e-15, where the block is still off and its node currents are at leakage leve
 difficulty the plan expected at the cold corner, and it leaves the dc_start rows at -40 C
 unmeasured (the continuation rows of `signoff/pending`). Under signoff's ngspice settings the
 sweep restarts at most points at both values, so there the rows can't be judged at all.
+
+The stand-in's restart count in the last row was taken when it stored ngspice's stdout and then
+its stderr, so the first point's own stepping counted as a restart too. It now reads them in
+ngspice's order (doc/continuation.md). On the schematic netlist of the first cut, which gives
+the same 4 under the old count, the sweep at tt, -40 C restarts 2 times; the verdict (refused)
+stands.
