@@ -118,7 +118,8 @@ COMMANDS = {
     "measure": "print a bench's figures from the run folder that SIGNOFF_DIR names",
     "fit": "fit the thesis's device laws to ngspice sweeps at every corner",
     "plot": "draw VREF against temperature at every corner from the last signoff run",
-    "continuation": "run the upward DC sweep on the extracted netlist in ngspice's default mode",
+    "continuation": "run the upward DC sweep and a down-and-back sweep on the extracted netlist "
+                    "in ngspice's default mode",
 }
 OWN_MODULES = ("measure", "fit", "plot", "continuation")
 

@@ -14,6 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files
+from bortune.emit.benches import (MAX_STEP_NS, SATURATED, STEP_AT_US, STOP_US, TRIODE,
+                                   headroom_vectors)
+from bortune.kit import PFET
+from bortune.reference import CORE
 from bortune.sizing import cell_argument
 
 T_REFERENCE = 27.0
@@ -24,6 +28,11 @@ VDD_STEP_MAX = 0.01
 BAND = 0.05
 NOT_SETTLED_US = 1e6
 FREQUENCY_PSRR = 1e4
+# the stability bench: G's final value is its mean over the last FINAL_US, the tail's swing is
+# taken over the last TAIL_US, and a change of G under LEAST_CHANGE_V is too small to judge
+FINAL_US = 10.0
+TAIL_US = 50.0
+LEAST_CHANGE_V = 1e-3
 
 
 class MeasureError(RuntimeError):
@@ -34,8 +43,11 @@ class SweepRestart(MeasureError):
     """The run finished, but its sweep restarted, so the sweep rule refuses it."""
 
 
-def read_table(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, columns=None):
+    """Vector names and columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    columns, when given, is how many vectors the header must name.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -45,6 +57,8 @@ def read_table(path, columns):
     if len(lines) < 2:
         raise MeasureError(f"{path} holds no data")
     names = lines[0].split()
+    if columns is None:
+        columns = len(names)
     if len(names) != columns:
         raise MeasureError(f"{path}: expected {columns} columns, found {len(names)}")
     rows = []
@@ -57,7 +71,27 @@ def read_table(path, columns):
         if len(values) != columns or not all(math.isfinite(v) for v in values):
             raise MeasureError(f"{path}, line {number}: expected {columns} finite numbers")
         rows.append(values)
-    return np.array(rows).T
+    return names, np.array(rows).T
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    return read_columns(path, columns)[1]
+
+
+def read_point(path, wanted):
+    """The named vectors of a one-row wrdata file, such as an operating point writes.
+
+    An op plot has no scale, so ngspice writes one of its vectors ahead of those the deck names;
+    the vectors are found by name, and a missing one fails.
+    """
+    names, table = read_columns(path)
+    if table.shape[1] != 1:
+        raise MeasureError(f"{path}: expected one operating point, found {table.shape[1]} rows")
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{path} holds no vector {', '.join(missing)}")
+    return {name: float(table[names.index(name), 0]) for name in wanted}
 
 
 def check_sweep(x, low, high, step, what):
@@ -135,6 +169,64 @@ def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
     magnitude = float(np.exp(np.interp(np.log(FREQUENCY_PSRR), np.log(frequency),
                                        np.log(vref_magnitude))))
     return -20 * math.log10(magnitude / vdd_magnitude)
+
+
+def headroom(point):
+    """VDS - VDSAT of the saturated devices and VDS of the triode ones, in mV, from their copies.
+
+    point holds each copy's vds and vdsat under the names DEVICE_vds and DEVICE_vdsat; the
+    pMOS margins are taken on magnitudes.
+    """
+    values = {}
+    for device in SATURATED:
+        vds, vdsat = point[f"{device.lower()}_vds"], point[f"{device.lower()}_vdsat"]
+        if CORE[device][0] == PFET:
+            vds, vdsat = abs(vds), abs(vdsat)
+        values[f"{device.lower()}_margin_mv"] = (vds - vdsat) * 1e3
+    for device in TRIODE:
+        vds = point[f"{device.lower()}_vds"]
+        values[f"{device.lower()}_drop_mv"] = (abs(vds) if CORE[device][0] == PFET else vds) * 1e3
+    return values
+
+
+def window_mean(time, values, start):
+    """Time-weighted mean of a waveform from start to its end, its value at start interpolated."""
+    inside = time > start
+    t = np.concatenate([[start], time[inside]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside]])
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
+def step_response(time, g, vref):
+    """G's overshoot in % and the tail's swing in uV, after the stability bench's supply step.
+
+    The overshoot is G's largest excursion past its final value (the mean of the last 10 us), in
+    the direction of its change since just before the step, over that change, floored at 0. The
+    swing is the larger of G's and VREF's peak-to-peak over the last 50 us.
+    """
+    time, g, vref = (np.asarray(values, float) for values in (time, g, vref))
+    step, stop = STEP_AT_US * 1e-6, STOP_US * 1e-6
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the transient's times are not rising")
+    if time[0] > step or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the transient covers {time[0] * 1e6:g} to {time[-1] * 1e6:g} us, "
+                           f"not 0 to {STOP_US:g} us")
+    after = time > step
+    widest = np.max(np.diff(time[time >= step]))
+    if widest > MAX_STEP_NS * 1e-9 * (1 + 1e-6):
+        raise MeasureError(f"the transient's points lie up to {widest * 1e9:.4g} ns apart after "
+                           f"the step, more than {MAX_STEP_NS:g} ns")
+    before = float(np.interp(step, time, g))
+    final = window_mean(time, g, time[-1] - FINAL_US * 1e-6)
+    change = final - before
+    if abs(change) < LEAST_CHANGE_V:
+        raise MeasureError(f"G changes by {change * 1e3:.3g} mV after the supply step, under "
+                           f"the {LEAST_CHANGE_V * 1e3:g} mV needed to judge its overshoot")
+    beyond = float(np.max(np.sign(change) * (g[after] - final)))
+    overshoot = max(0.0, beyond) / abs(change) * 100
+    tail = time >= time[-1] - TAIL_US * 1e-6
+    swing = max(np.ptp(g[tail]), np.ptp(vref[tail])) * 1e6
+    return overshoot, float(swing)
 
 
 STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
@@ -215,6 +307,11 @@ def figures(bench, folder, window):
     if bench == "psrr":
         frequency, magnitude = read_table(folder / "psrr.txt", 2)
         return {"psrr_10k_db": psrr_db(frequency, magnitude)}
+    if bench == "op":
+        return headroom(read_point(folder / "op.txt", list(headroom_vectors())))
+    if bench == "stability":
+        overshoot, swing = step_response(*read_table(folder / "stability.txt", 3))
+        return {"overshoot_pct": overshoot, "tail_swing_uv": swing}
     raise MeasureError(f"unknown bench '{bench}'")
 
 

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from bortune import files
 from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, NFET, W_MIN_UM, Kit, KitError, trapped
-from bortune.reference import CORE, STACK_ENDS
+from bortune.reference import CORE, STACK_ENDS, STACK_GATE
 
 DEVICES = tuple(CORE)
 STACKS = tuple(STACK_ENDS)
-SCHEMES = ("supply", "node_d")
+SCHEMES = tuple(STACK_GATE)
 # a cell name becomes a file and folder name, so it may hold nothing that leaves a folder
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of the reference block was read by three reviewers before any code existed, and a
-second review added four cases later. Each finding is kept here with the case that shows it,
+The plan of the reference block was read by three reviewers before any code existed, a second
+review added four cases later, and two readings of the core added findings 12 to 21. Each finding is kept here with the case that shows it,
 its severity, what the project does about it, and the test or run that covers it. "Not yet
 covered" means that no test or run of this project holds the finding yet, usually because the
 part it concerns is not built.
@@ -32,11 +32,13 @@ Plan review
        12.5 mV/V at 500 mV even with an ideal stack gate, and the thesis's laws carry no drain
        term that would let a search see it.
      - blocks line
-     - M6 is cascoded (M6C, biased by M7 and M8), M4 and M5 are long, a fitted drain term
-       enters the model, and line sensitivity is a search constraint at -40, 27 and 125 C.
-     - Partly: M6C is in the netlist and the layout, the line bench measures the row at every
-       corner (pending row vref500:spec:line), and the fits carry a drain term for both devices
-       (data/fits, doc/fits.md). The search is not built yet.
+     - M5 and M6 are self-cascoded (M5C and M6C, gates on G), a fitted drain term enters the
+       model, and line sensitivity is a search constraint at -40, 27 and 125 C. The first cut's
+       long mirror with M6C biased by M7 and M8 is gone with the output-fed core.
+     - The line row is met in signoff at every corner and temperature (3.98 mV/V at worst,
+       ss, -40 C); the self-cascode on M5 took the schematic figure from 8.2 to 2.9 mV/V
+       (doc/scheme_study.md). The fits carry a drain term (data/fits, doc/fits.md). The
+       search is not built yet.
    * - 3
      - No stack-gate bias holds both temperature ends. A clamp that serves line at -40 C leaves
        0.13 to -0.02 V of overdrive on R_ref's top segment at ff and 125 C.
@@ -44,9 +46,10 @@ Plan review
      - A tracking scheme is offered to the search, and the top-segment overdrive and the feed
        headroom are constraints at both extreme corners.
      - The tc bench prints the overdrive of R_ref's top segment at VREF at both ends of the
-       sweep. The scheme study (doc/scheme_study.md) ran the tracking scheme and a two-diode
-       clamp: the clamp's VG fell 1.9 mV/K and pinched the top segment off above about 105 C,
-       as the case said. No scheme holds both rows yet (pending row bortune:scheme_study).
+       sweep. The block now uses the output-fed tracking scheme, which holds line and
+       start-up together; its top segment keeps 0.13 V cold and 0.15 V hot, short of the
+       0.2 V asked of the search (pending row bortune:case:rref_top_overdrive). The clamp of
+       the first study pinched the top segment off above about 105 C, as the case said.
    * - 4
      - A 10 % TC agreement budgeted on levels is too loose: a 1 % error in the PTAT slope
        already moves TC by about 15 %.
@@ -69,8 +72,9 @@ Plan review
      - blocks startup, dc_start
      - The start-up criterion is k5 (I1 + I2) > 3 I_M3 at V(A) = V(B) = 0, and M2C's gate is on
        VG, never on D.
-     - Partly: M2C's gate is on VG in the netlist (bortune/reference.py) and the layout. The
-       criterion and the benches are not built yet.
+     - Partly: M2C's gate is on VG in the netlist (bortune/reference.py) and the layout, and
+       the startup bench passes 60 of 60 cases in signoff. The static criterion waits for the
+       solver.
    * - 7
      - ngspice's default gmin feeds more current into node D at -40 C than M3 leaks, so the
        simulator starts a block that silicon would not; a failed sweep point is restarted from
@@ -82,8 +86,8 @@ Plan review
      - The dcsweep and startup benches run at gmin = 1e-15 and refuse a sweep that restarts
        after its first point (tests/test_measure.py). The 1e-12 comparison is in
        doc/gmin_check.md: the start-up verdicts agree, the default-mode sweep at -40 C does not.
-       The dead-state copy (doc/dead_state.md) fails every start-up case. The fault itself is
-       not added yet (pending row bortune:fault:stack_gates_node_d).
+       The dead-state copy (doc/dead_state.md) fails every start-up case. The stack gates on
+       node D are now the stack_gates_node_d fault, held against startup (finding B1).
    * - 8
      - A settle time clamped at zero against a final value taken from the same transient lets a
        dead block score 0.
@@ -106,7 +110,8 @@ Plan review
        each layout fault's patch to a copy and checks the emitted script lost exactly its call,
        and checks that rref_double gives R_ref twice its segments at the same length (a
        stack may name its segment count, so the count doubles without passing 20 um);
-       signoff's faults check on guard_ring_left_out, mirror_strap_open and rref_double in CI.
+       signoff's faults check on guard_ring_left_out, mirror_strap_open, stack_gates_node_d and
+       rref_double in CI.
    * - 10
      - The CI budget left out make, the fits, the search and the faults' reruns.
      - blocks landing
@@ -153,8 +158,9 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
        170.9 ppm/C. The VREF shift holds as stated; the TC shift is about a tenth of the
        93 ppm/C the case estimated. The tc bench on 30 mismatch samples of the extracted first
        cut at tt, 1.8 V (signoff sim, outside CI) gave TC 69.7 to 90.5 ppm/C (sigma 5.1) against
-       76.9 nominal, and signoff's op bench gives VREF's sigma/mean as 0.0125. The search is
-       not built yet; it will bound the mismatch spread of VREF and TC.
+       76.9 nominal, and signoff's op bench gave VREF's sigma/mean as 0.0125 on the first cut
+       and 0.045 on the output-fed core, whose mirror is smaller and whose VG loop adds gain.
+       The search is not built yet; it will bound the mismatch spread of VREF and TC.
      - signoff's vref_sigma row (stretch, in CI); pending rows bortune:search and
        bortune:montecarlo for the rest.
    * - R3
@@ -166,8 +172,11 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
        gate bias of its own that lies below V(G) + Vth at ss, -40 C, 1.62 V and is still lifted
        in the zero state. The scheme study found no node of the supply scheme but D (which is
        excluded) that would hold it in saturation; with an ideal gate near 0.9 V it would take
-       about 4 mV/V off the line figure at -40 C.
-     - Not yet covered; pending row bortune:case:m2c_saturation.
+       about 4 mV/V off the line figure at -40 C. In the output-fed core VG is a real node
+       below VDD and M2C sits at the edge of saturation when cold (63 mV across it at ss,
+       -40 C, 1.62 V, VDSAT 62 mV), saturated when warm. The plan now holds M2C to its drop,
+       which the op bench prints, and M2 to its own saturation.
+     - The op bench (m2c_drop_mv, and the headroom_m2 row in signoff).
    * - R4
      - The search's start-up constraint is static and cannot tell a sizing that starts on the
        1 us ramp from one that does not.
@@ -177,6 +186,94 @@ designs/vref500/sizing.md). The other two concern parts that are not built.
        counting those runs in its time budget. The first cut shows the case: it starts on the
        1000 us ramp at tt and not on the 1 us ramp at -40 and 27 C.
      - Not yet covered (pending row bortune:search).
+
+Core review
+-----------
+
+Findings 12 to 21 came from two further readings of the plan, one on the core after the probes
+and one on the output-fed lead. The output-fed core that now carries the block answers them as
+below; doc/scheme_study.md holds the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - At ss and fs, -40 C, 1.62 V, G - A is 40 mV on the first cut and 4 mV in the tracking
+       probe, while M1 needs about 0.1 V plus margin, and a fourfold mirror with a tenfold M3
+       would not fit the box.
+     - blocks line, tc, startup, area
+     - A headroom and area budget at that corner, with each lever priced in area: M1 at 4/2,
+       M3 at 100/1 with m held at 8, the mirror at L = 1 and the self-cascodes. Every
+       saturated device keeps 57.7 mV or more there, and the box is 11506 um2.
+     - The op bench's margins and signoff's headroom rows at -40 C, 1.62 V at every corner;
+       the area row.
+   * - 13
+     - With a separate feed, VG must lead VREF by Vth(MD) on the ramp, which the tracking probe
+       missed by about 22 times.
+     - blocks startup
+     - The output feed: M6's current reaches VREF only through MD, so VG leads VREF by
+       Vgs(MD) by construction.
+     - startup row, 60 of 60 cases in signoff.
+   * - 14
+     - The drain terms of M2 through M2C, M5 and M6 use most of the line row even with
+       headroom, and M2C cannot saturate with its gate on VDD.
+     - blocks line
+     - Self-cascodes on M5 and M6, M2C gated from VG and held to its drop.
+     - line row, 3.98 mV/V at worst in signoff.
+   * - 15
+     - A capacitance at G whose only shown job is start-up is a start-up circuit.
+     - eases a requirement
+     - MC is sized by the stability criterion alone: without it the loop oscillates at 125 C
+       at every corner, and 370 um2 is the least value meeting 10 % overshoot at every corner.
+       Start-up was run after that, at that value.
+     - the stability rows in signoff; doc/scheme_study.md (the record with and without MC).
+   * - 16
+     - The separate feed's M9 has almost no window at the cold corner, and its current reaches
+       R_ref through MD and costs line.
+     - blocks line at -40 C
+     - No M9: the output feed makes M6 the feed, and M6C holds its drain.
+     - line row at -40 C (3.98 mV/V at ss).
+   * - 17
+     - Compensation and cold start need about the same capacitance, so a damping chosen after
+       the start result is a start-up capacitor under another name.
+     - eases a requirement if done wrong
+     - The criterion (10 % overshoot on a 20 mV step at 125 C, 1.5 uV of tail swing) was fixed
+       first and sized MC; no loop-break bench exists yet, so no phase margin was measured.
+     - the project's stability bench and rows in signoff/vref500.toml; tests/test_measure.py
+       and tests/test_benches.py.
+   * - 18
+     - No small-signal model and no stuck-state check: a sized block could oscillate or stay
+       dead unseen, and a limit cycle inside the 5 % band passes the startup row.
+     - blocks the second target
+     - The stability bench fails on a swing over 1.5 uV in the last 50 us; the solver's poles
+       and the search's finalist runs wait for those stages.
+     - stability_tail row in signoff; pending rows bortune:solver and bortune:search.
+   * - 19
+     - Zeroing the slope at 27 C spends most of the tc row on curvature.
+     - blocks tc
+     - Not met. The curvature is larger than the review's estimate: about -2.2 uV/K2 from the
+       CTAT part, because R1's overdrive follows V(A) while R_ref's does not. Four attempts are
+       recorded; the row stays open.
+     - tc row (pending, 397 ppm/C at worst); doc/scheme_study.md.
+   * - 20
+     - Junction leakage of the large drains moves TC by more than the prediction row allows.
+     - blocks tc_prediction
+     - The solver will carry it. M2's drain and source leakage lift VREF by about 10 mV over
+       the last 15 C of the sweep here.
+     - Not yet covered (pending row bortune:solver).
+   * - 21
+     - Gating every stack from VG closes a positive loop whose gain magnifies every error.
+     - blocks tc and tc_prediction
+     - The solver will report the gain. The committed core shows the loop: two sizings one R_ref
+       segment apart moved VREF from about 540 to 380 mV and TC from 220 to 1600 ppm/C, and
+       VREF's mismatch spread is 0.045 of its mean.
+     - Not yet covered by a gain figure (pending row bortune:solver); vref_sigma stretch row.
 
 Found while building
 --------------------
@@ -195,9 +292,11 @@ Found while building
        junction leakage of M6C's drain while R_ref is open, so it meets dc_start_vref, which has
        a lower bound only. The fault planned against dc_start_vref would not be caught there.
      - a planned fault would pass
-     - The fault is to be held against dc_start_current or startup, which both fail on the
-       dead-state copy. Not added yet.
-     - doc/dead_state.md (a run outside CI); pending row bortune:fault:stack_gates_node_d.
+     - The fault is held against startup, which the output-fed core now passes. With every
+       stack on D the block settles outside the window or not at all (18 of 18 cases failed
+       on the schematic at tt, ss and ff, 1.62 V).
+     - signoff's faults check (stack_gates_node_d, fails spec:startup);
+       tests/test_faults.py (the patch moves exactly the stack gates).
    * - B2
      - Under signoff's ngspice start-up file (ngbehavior=hsa), the upward sweep restarts with
        gmin stepping at most points between 1.3 and 1.98 V, so the sweep rule refuses every

@@ -11,6 +11,17 @@ LAYOUT_FAULTS = {
 }
 
 
+def patched_copy(tmp_path, patch):
+    """A copy of the tree with one fault's patch applied; the patch must say it is a test bug."""
+    tree = copy_tree(tmp_path)
+    text = (ROOT / "tests" / "faults" / patch).read_text()
+    assert text.lower().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "--forward", "--silent"], input=text, cwd=tree,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return tree
+
+
 def emitted_script(tree):
     result = bortune(tree, "emit", "designs/vref500", "--out", "out")
     assert result.returncode == 0, result.stderr
@@ -24,12 +35,7 @@ def clean_script(emitted):
 
 @pytest.mark.parametrize("patch, removed", sorted(LAYOUT_FAULTS.items()))
 def test_layout_fault_removes_exactly_its_call(tmp_path, clean_script, patch, removed):
-    tree = copy_tree(tmp_path)
-    text = (ROOT / "tests" / "faults" / patch).read_text()
-    assert text.lower().startswith("deliberate test bug")
-    applied = subprocess.run(["patch", "-p1", "--forward", "--silent"], input=text, cwd=tree,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    tree = patched_copy(tmp_path, patch)
     faulty = emitted_script(tree)
     gone = [line for line in clean_script if line not in faulty]
     added = [line for line in faulty if line not in clean_script]
@@ -39,15 +45,20 @@ def test_layout_fault_removes_exactly_its_call(tmp_path, clean_script, patch, re
 
 def test_rref_double_gives_twice_the_segments_of_the_same_length(tmp_path):
     from bortune import sizing
-    tree = copy_tree(tmp_path)
-    text = (ROOT / "tests" / "faults" / "rref_double.patch").read_text()
-    assert text.lower().startswith("deliberate test bug")
-    applied = subprocess.run(["patch", "-p1", "--forward", "--silent"], input=text, cwd=tree,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    tree = patched_copy(tmp_path, "rref_double.patch")
     clean = sizing.load(ROOT / "designs" / "vref500").stacks["RREF"]
     faulty = sizing.load(tree / "designs" / "vref500").stacks["RREF"]
     assert faulty.segments == 2 * clean.segments
     assert faulty.segment_l == clean.segment_l
     others = sizing.load(tree / "designs" / "vref500")
     assert others.devices == sizing.load(ROOT / "designs" / "vref500").devices
+
+
+def test_stack_gates_node_d_moves_only_the_stack_gates(tmp_path):
+    from bortune import reference, sizing
+    tree = patched_copy(tmp_path, "stack_gates_node_d.patch")
+    clean = reference.devices(sizing.load(ROOT / "designs" / "vref500"))
+    faulty = reference.devices(sizing.load(tree / "designs" / "vref500"))
+    changed = [(a, b) for a, b in zip(clean, faulty) if a != b]
+    assert changed and all(a.stack and a.g == "VG" and b.g == "D" for a, b in changed)
+    assert len(changed) == sum(1 for device in clean if device.stack)

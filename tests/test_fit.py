@@ -61,8 +61,9 @@ def test_ptat_voltage_of_m2_over_m3_agrees_with_n_vt_ln_m(tmp_path):
     nodes = data["corners"]["tt"]["nodes"]
     currents = {name: data["corners"]["tt"]["devices"][name]["id"][k] for name in ("M2", "M3")}
     vb, vc, vd = nodes["B"][k], nodes["C"][k], nodes["D"][k]
-    scale, measured = sweep(tmp_path, [("m3", 10.0, 1.0, 1, vd, 0.0, 0.0),
-                                       ("m2", 320.0, 1.0, 32, vc - vb, vb, 0.0)], 25.0)
+    m3, m2 = data["devices"]["M3"], data["devices"]["M2"]
+    scale, measured = sweep(tmp_path, [("m3", m3["w"], m3["l"], m3["nf"], vd, 0.0, 0.0),
+                                       ("m2", m2["w"], m2["l"], m2["nf"], vc - vb, vb, 0.0)], 25.0)
     delta = (gate_at(scale, measured["m3"], currents["M3"])
              - gate_at(scale, measured["m2"], currents["M2"]))
 
@@ -76,9 +77,9 @@ def test_ptat_voltage_of_m2_over_m3_agrees_with_n_vt_ln_m(tmp_path):
         return n * vt * np.log(id_a / (it * w * (1 + p["lam"] * vds))) + vth
 
     # n VT ln(m I3 / I2) and the threshold lift of M2 when both share n
-    predicted = (gate(fits["M3"], 10.0, currents["M3"], vd, 0.0)
-                 - gate(fits["M2"], 320.0, currents["M2"], vc - vb, vb))
-    m = 32
+    predicted = (gate(fits["M3"], m3["w"], currents["M3"], vd, 0.0)
+                 - gate(fits["M2"], m2["w"], currents["M2"], vc - vb, vb))
+    m = (m2["w"] / m2["l"]) / (m3["w"] / m3["l"])
     n_vt_ln_m = fits["M3"]["n"] * K_Q * 298.15 * np.log(m * currents["M3"] / currents["M2"])
     # the lifted source of M2 keeps the PTAT voltage well below n VT ln(m I3 / I2)
     assert 0.5 * n_vt_ln_m < delta < 0.9 * n_vt_ln_m

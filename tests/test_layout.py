@@ -1,11 +1,16 @@
+import re
 from pathlib import Path
 
 import pytest
 
+from bortune import reference
 from bortune.emit import layout, probe
-from conftest import bortune, copy_tree
+from bortune.kit import NFET
+from bortune.sizing import load
+from conftest import CASES, ROOT, bortune, copy_tree
 
 FIXTURES = Path(__file__).parent / "fixtures" / "magic"
+SIZINGS = [ROOT / "designs" / "vref500", CASES / "xschem" / "sizing.json"]
 
 
 def test_generated_fingers_give_stripes_and_gate_pads():
@@ -70,6 +75,60 @@ def test_smallest_floorplan_picks_least_area_in_either_order(monkeypatch):
     assert layout.smallest(None, None).width == 120
     monkeypatch.setattr(layout, "widths", lambda s: [120, 90, 100])
     assert layout.smallest(None, None).width == 120
+
+
+def placed(sizing):
+    """Group and well of every item the floorplan draws, by item name."""
+    out = {}
+    for well, groups in layout.floorplan(sizing):
+        for group in groups:
+            for item in group:
+                assert item.name not in out
+                out[item.name] = (group, well, item)
+    return out
+
+
+@pytest.mark.parametrize("path", SIZINGS, ids=lambda path: path.parent.name)
+def test_floorplan_draws_every_core_device_and_segment_once(path):
+    sizing = load(path)
+    items = placed(sizing)
+    for name, (model, *_) in reference.CORE.items():
+        _, well, item = items[name]
+        assert well == ("n" if model == NFET else "p")
+    segments = [device for device in reference.devices(sizing) if device.stack]
+    chunks = [item for _, _, item in items.values()
+              if item.name.split("_")[0] in reference.STACK_ENDS]
+    drawn = sum(item.shape.nf for item in chunks)
+    assert drawn == len(segments)
+    assert [name for name, (_, _, item) in items.items() if item.strap] == ["M4"]
+
+
+@pytest.mark.parametrize("path", SIZINGS, ids=lambda path: path.parent.name)
+def test_capacitor_stands_alone_on_its_terminals(path):
+    sizing = load(path)
+    group, well, item = placed(sizing)["MC"]
+    assert [member.name for member in group] == ["MC"]
+    assert well == "n" and item.gate == "G" and not (item.strap or item.tie)
+    stripes = sorted(k for lead in item.leads if lead.net == "VSS" for k in lead.stripes)
+    assert stripes == list(range(item.shape.nf + 1))
+    assert {lead.net for lead in item.leads} == {"VSS"}
+
+
+@pytest.mark.parametrize("path", SIZINGS, ids=lambda path: path.parent.name)
+def test_diode_routes_its_gate_to_its_drain_net(path):
+    group, well, item = placed(load(path))["MD"]
+    assert well == "n" and item.gate == "VG" and not item.strap
+    assert {lead.net for lead in item.leads} == {"VG", "VREF"}
+    assert "VG" in layout.gate_nets(group)
+
+
+def test_emitted_script_draws_each_core_device_once(emitted):
+    lines = (emitted / "vref500.tcl").read_text().splitlines()
+    names = [line.split()[2] for line in lines if line.startswith("fet ")]
+    stacks = tuple(f"{stack}_" for stack in reference.STACK_ENDS)
+    dummies = [name for name in names if re.fullmatch(r"D(M\d+|R\d+)[LR]", name)]
+    core = [name for name in names if not name.startswith(stacks) and name not in dummies]
+    assert sorted(core) == sorted(reference.CORE)
 
 
 def test_emitted_script_draws_each_ring_and_the_strap_once(emitted):

@@ -392,3 +392,139 @@ def test_a_figure_that_is_not_finite_is_never_printed(tmp_path, monkeypatch, cap
     with pytest.raises(measure.MeasureError, match="psrr_10k_db is not a finite number"):
         measure.run(argparse.Namespace(bench="psrr", cell="vref500"))
     assert capsys.readouterr().out == ""
+
+
+# the stability bench: a supply step at 100 us, a 400 us run
+STEP = measure.STEP_AT_US * 1e-6
+RING = 2 * math.pi * 150e3
+
+
+def settling(after):
+    return 1 - np.exp(-after / 5e-6)
+
+
+def ringing(overshoot):
+    # a second-order step response whose first peak, at pi / RING, overshoots by this fraction
+    decay = RING * math.log(1 / overshoot) / math.pi
+    return lambda after: 1 - np.exp(-decay * after) * (np.cos(RING * after)
+                                                         + decay / RING * np.sin(RING * after))
+
+
+def step_run(response, change=0.02, g_swing=0.0, vref_swing=0.0):
+    """time, G and VREF of a run whose G moves by change after the step, with swings (V) on G
+    and VREF over the last 50 us; the grid holds the first peak of a ringing response."""
+    time = np.union1d(np.linspace(0, 400e-6, 8001), [STEP + math.pi / RING])
+    g = 1.2 + change * response(np.clip(time - STEP, 0, None))
+    vref = 0.45 + 0.1 * (g - 1.2)
+    tail = time >= time[-1] - 50e-6
+    alternating = np.where(np.arange(tail.sum()) % 2, 0.5, -0.5)
+    g[tail] += g_swing * alternating
+    vref[tail] += vref_swing * alternating
+    return time, g, vref
+
+
+def test_clean_damped_response_passes():
+    overshoot, swing = measure.step_response(*step_run(settling))
+    assert overshoot == pytest.approx(0.0, abs=1e-9) and swing == pytest.approx(0.0, abs=1e-9)
+
+
+# a thousandth of the limit either side of it
+@pytest.mark.parametrize("fraction", [0.1001, 0.0999], ids=["over", "under"])
+def test_ringing_overshoot_near_the_limit(fraction):
+    overshoot, _ = measure.step_response(*step_run(ringing(fraction)))
+    assert overshoot == pytest.approx(fraction * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("g_swing, vref_swing", [(1.5015, 1.2), (1.2, 1.5015), (1.4985, 1.2),
+                                                 (1.2, 1.4985)],
+                         ids=["g_over", "vref_over", "g_under", "vref_under"])
+def test_tail_swing_takes_the_larger_of_g_and_vref(g_swing, vref_swing):
+    run = step_run(settling, g_swing=g_swing * 1e-6, vref_swing=vref_swing * 1e-6)
+    _, swing = measure.step_response(*run)
+    assert swing == pytest.approx(max(g_swing, vref_swing), rel=1e-6)
+
+
+def test_downward_step_counts_its_overshoot_downward():
+    overshoot, _ = measure.step_response(*step_run(ringing(0.05), change=-0.02))
+    assert overshoot == pytest.approx(5.0, rel=1e-9)
+    assert measure.step_response(*step_run(settling, change=-0.02))[0] == \
+        pytest.approx(0.0, abs=1e-9)
+
+
+def test_response_under_a_millivolt_cannot_be_judged():
+    with pytest.raises(measure.MeasureError, match="0.999 mV .* under the 1 mV"):
+        measure.step_response(*step_run(ringing(0.05), change=0.999e-3))
+    assert measure.step_response(*step_run(ringing(0.05), change=-1.001e-3))[0] == \
+        pytest.approx(5.0, rel=1e-9)
+
+
+def test_stability_run_that_is_short_or_coarse_fails():
+    run = np.array(step_run(settling))
+    with pytest.raises(measure.MeasureError, match="covers 0 to 399.95 us"):
+        measure.step_response(*run[:, :-1])
+    # the grid's points lie 50 ns apart: one left out makes a 100 ns gap, two a 150 ns one
+    late = np.searchsorted(run[0], 300e-6)
+    measure.step_response(*np.delete(run, [late], axis=1))
+    with pytest.raises(measure.MeasureError, match="150 ns apart after the step, more than 100"):
+        measure.step_response(*np.delete(run, [late, late + 1], axis=1))
+
+
+def test_stability_figures_from_the_written_file(tmp_path):
+    write(tmp_path / "stability.txt", ["time", "v(xdut.g)", "v(vref)"],
+          np.column_stack(step_run(ringing(0.05))))
+    values = measure.figures("stability", tmp_path, (0.4, 0.6))
+    assert values["overshoot_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert values["tail_swing_uv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("time v(xdut.g) v(vref)\n0 1.2 0.45\n1e-6 1.2 0.45O\n", "not a number"),
+    ("time v(xdut.g)\n0 1.2\n", "expected 3 columns, found 2")],
+    ids=["missing", "garbled", "short"])
+def test_stability_without_a_readable_file_fails_in_one_line(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "stability.txt").write_text(text)
+    result = bortune(ROOT, "measure", "stability", "vref500", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert message in one_line(result)
+    assert result.stdout == ""
+
+
+# the op bench: vds and vdsat of each device's copy, from one operating point
+OP_CASE = ROOT / "tests" / "cases" / "measure" / "op.txt"
+
+
+def test_op_margins_print_from_an_ngspice_file(tmp_path):
+    # ngspice wrote this file in signoff's op run at tt, -40 C, 1.62 V; a node voltage stands
+    # ahead of the vectors that the deck named
+    (tmp_path / "op.txt").write_text(OP_CASE.read_text())
+    result = bortune(ROOT, "measure", "op", "vref500", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    hand = {"m1_margin_mv": 134.99148172 - 41.281150597, "m2_margin_mv": 469.55758964 - 32.572147137,
+            "m5_margin_mv": 97.364188039 - 35.438690309, "m5c_margin_mv": 335.07123185 - 34.704073882,
+            "m6_margin_mv": 110.93477592 - 35.438757613, "m6c_margin_mv": 198.86849618 - 34.644615296,
+            "m2c_drop_mv": 70.895542441}
+    assert printed == pytest.approx(hand, abs=1e-3)
+
+
+def test_op_margins_are_magnitudes_for_the_pmos_alone():
+    point = dict.fromkeys(measure.headroom_vectors(), 0.0)
+    point.update(m6_vds=-0.30, m6_vdsat=-0.10, m1_vds=-0.05, m1_vdsat=0.10, m2c_vds=0.02)
+    values = measure.headroom(point)
+    assert values["m6_margin_mv"] == pytest.approx(200.0)
+    assert values["m1_margin_mv"] == pytest.approx(-150.0)
+    assert values["m2c_drop_mv"] == pytest.approx(20.0)
+
+
+def test_op_file_without_a_copy_vector_fails(tmp_path):
+    names, table = measure.read_columns(OP_CASE)
+    keep = [index for index, name in enumerate(names) if name != "m6c_vdsat"]
+    write(tmp_path / "op.txt", [names[index] for index in keep], [table[keep, 0]])
+    with pytest.raises(measure.MeasureError, match="holds no vector m6c_vdsat"):
+        measure.figures("op", tmp_path, (0.4, 0.6))
+    # ngspice writes no file at all when a vector of wrdata is missing
+    (tmp_path / "op.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.figures("op", tmp_path, (0.4, 0.6))

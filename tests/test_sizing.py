@@ -8,7 +8,7 @@ from bortune.kit import Kit, KitError, check_corner
 DESIGN = "designs/vref500"
 
 
-def first_cut():
+def design_sizing():
     with open(f"{DESIGN}/sizing.json") as handle:
         return json.load(handle)
 
@@ -74,14 +74,14 @@ def test_missing_sizing_fails_and_writes_nothing(tmp_path):
 
 
 def test_missing_device_is_named(tmp_path):
-    data = first_cut()
+    data = design_sizing()
     del data["devices"]["M2C"]
     with pytest.raises(sizing.SizingError, match="M2C"):
         sizing.load(write(tmp_path, data))
 
 
 def test_unknown_kit_fails(tmp_path):
-    data = first_cut()
+    data = design_sizing()
     data["kit"] = "nokit"
     with pytest.raises(KitError, match="nokit"):
         sizing.load(write(tmp_path, data))
@@ -96,22 +96,23 @@ def test_unknown_corner_fails():
 
 
 def test_m2_keeps_its_own_width_when_m3_changes(tmp_path):
-    data = first_cut()
+    data = design_sizing()
     data["devices"]["M3"]["w"] /= 2
     changed = sizing.load(write(tmp_path, data))
-    assert changed.devices["M2"].w == first_cut()["devices"]["M2"]["w"]
+    assert changed.devices["M2"].w == design_sizing()["devices"]["M2"]["w"]
 
 
-def test_gate_area_of_first_cut_matches_hand_sum():
-    # M1 2x4, M2 320x1, M2C 4x1, M3 10x1, M4 200x2, M5 400x2, M6 200x2, M6C 100x1, M7 2.5x1,
-    # M8 0.42x18, stacks 0.5 wide and 360 + 229.8 + 229.2 um long in all
-    hand = 8 + 320 + 4 + 10 + 400 + 800 + 400 + 100 + 2.5 + 7.56 + 0.5 * (360 + 229.8 + 229.2)
+def test_gate_area_of_the_design_matches_hand_sum():
+    # M1 4x2, M2 800x1, M2C 1x4, M3 100x1, M4 50x1, M5 100x1, M5C 400x0.5, M6 50x1,
+    # M6C 300x0.5, MD 1x10, MC 37x10, stacks 0.5 wide and 157.5 + 95.75 + 114.6 um long in all
+    hand = (8 + 800 + 4 + 100 + 50 + 100 + 200 + 50 + 150 + 10 + 370
+            + 0.5 * (157.5 + 95.75 + 114.6))
     assert reference.gate_area(sizing.load(DESIGN)) == pytest.approx(hand, rel=1e-9)
 
 
 def test_stack_segments_are_separate_devices_in_series():
     devices = [d for d in reference.devices(sizing.load(DESIGN)) if d.stack == "R2"]
-    assert len(devices) == 12
+    assert len(devices) == 5
     assert all(d.l == pytest.approx(19.15) for d in devices)
     assert devices[0].d == "B" and devices[-1].s == "VSS"
     for upper, lower in zip(devices, devices[1:]):
@@ -134,7 +135,7 @@ def test_stack_with_too_few_segments_or_an_off_grid_split_fails():
 @pytest.mark.parametrize("cell", ["../../sacrificial", "vref/500", "", "5vref", "vref 500",
                                   ".hidden", 500])
 def test_cell_name_that_is_no_plain_identifier_is_refused(tmp_path, cell):
-    data = first_cut()
+    data = design_sizing()
     data["cell"] = cell
     with pytest.raises(sizing.SizingError, match="cell name"):
         sizing.load(write(tmp_path, data))
@@ -155,7 +156,7 @@ def test_stack_at_the_trapped_width_is_refused_naming_it():
 
 
 def sized(tmp_path, name, entry, group="devices"):
-    data = first_cut()
+    data = design_sizing()
     data[group][name] = entry
     return sizing.load(write(tmp_path, data))
 
@@ -163,9 +164,9 @@ def sized(tmp_path, name, entry, group="devices"):
 @pytest.mark.parametrize("w, refused_l, accepted_l", [(0.42, 19.97, 19.965),
                                                       (0.465, 20.0, 19.995)])
 def test_pfet_trap_boundaries(tmp_path, w, refused_l, accepted_l):
-    assert sized(tmp_path, "M8", {"w": w, "l": accepted_l, "nf": 1}).devices["M8"].l == accepted_l
-    with pytest.raises(sizing.SizingError, match="M8: a pfet .* stops ngspice at ss"):
-        sized(tmp_path, "M8", {"w": w, "l": refused_l, "nf": 1})
+    assert sized(tmp_path, "M6C", {"w": w, "l": accepted_l, "nf": 1}).devices["M6C"].l == accepted_l
+    with pytest.raises(sizing.SizingError, match="M6C: a pfet .* stops ngspice at ss"):
+        sized(tmp_path, "M6C", {"w": w, "l": refused_l, "nf": 1})
 
 
 def test_nfet_trap_boundary(tmp_path):
@@ -176,7 +177,7 @@ def test_nfet_trap_boundary(tmp_path):
 
 def test_untrapped_widths_run_at_the_longest_length(tmp_path):
     sized(tmp_path, "M1", {"w": 0.43, "l": 20.0, "nf": 1})
-    sized(tmp_path, "M8", {"w": 0.47, "l": 20.0, "nf": 1})
+    sized(tmp_path, "M6C", {"w": 0.47, "l": 20.0, "nf": 1})
 
 
 @pytest.mark.xfail(strict=True, reason="the sizing check knows only single-finger traps; a "
@@ -197,7 +198,7 @@ def test_stack_errors_name_the_stack(tmp_path):
 
 
 def test_unknown_stack_is_reported_as_a_stack(tmp_path):
-    data = first_cut()
+    data = design_sizing()
     data["stacks"]["R4"] = {"w": 0.5, "length": 40.0}
     with pytest.raises(sizing.SizingError, match=r"stacks missing \[\], unknown \['R4'\]"):
         sizing.load(write(tmp_path, data))

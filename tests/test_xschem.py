@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 from bortune import reference
-from bortune.emit.xschem import NetlistError, check_netlist, netlist, write_schematic
+from bortune.emit import xschem
+from bortune.emit.xschem import (NetlistError, XschemError, check_netlist, kit_instances, netlist,
+                                 write_schematic)
 from bortune.kit import Kit
 from bortune.sizing import load
 
@@ -39,6 +41,32 @@ def test_netlist_holds_the_reference_devices(sizing, emitted):
     assert lines[0] == "* vref500.spice: netlisted by xschem from vref500.sch, which bortune emit wrote"
     assert not any(line.startswith("** sch_path: /") for line in lines)
     check_netlist(spice, reference.devices(sizing))
+
+
+def test_schematic_draws_every_device_once_in_its_own_place(sizing, written):
+    sch, _ = written
+    names = [device.name for device in reference.devices(sizing)]
+    assert kit_instances(sch) == names
+    assert set(xschem.CORE_PLACES) == set(reference.CORE)
+    spots = list(xschem.places(reference.devices(sizing)).values())
+    assert len(set(spots)) == len(spots)
+
+
+def test_capacitor_and_diode_terminals_follow_the_topology(emitted):
+    _, _, spice = emitted
+    nets = {card.split()[0]: card.split()[1:5] for card in cards(spice) if card[:1] == "X"}
+    assert nets["XMC"] == ["VSS", "G", "VSS", "VSS"]
+    assert nets["XMD"] == ["VG", "VG", "VREF", "VSS"]
+    assert nets["XM6C"][0] == "VG"
+    stacks = [name for name in nets if name[1:].startswith(tuple(reference.STACK_ENDS))]
+    assert stacks and all(nets[name][1] == "VG" for name in stacks)
+
+
+def test_device_without_a_place_fails(sizing, monkeypatch, tmp_path):
+    places = {name: spot for name, spot in xschem.CORE_PLACES.items() if name != "MC"}
+    monkeypatch.setattr(xschem, "CORE_PLACES", places)
+    with pytest.raises(XschemError, match="no place for device MC"):
+        write_schematic(sizing, tmp_path)
 
 
 def test_emit_is_repeatable(sizing, written, tmp_path):
@@ -89,8 +117,8 @@ def test_check_catches_a_changed_width(sizing, emitted, tmp_path):
 
 
 def test_check_catches_a_missing_device(sizing, emitted, tmp_path):
-    copy = edited(emitted[2], tmp_path, r"^XM7 .*\n(\+.*\n)*", "")
-    with pytest.raises(NetlistError, match=r"missing \['M7'\]"):
+    copy = edited(emitted[2], tmp_path, r"^XMD .*\n(\+.*\n)*", "")
+    with pytest.raises(NetlistError, match=r"missing \['MD'\]"):
         check_netlist(copy, reference.devices(sizing))
 
 

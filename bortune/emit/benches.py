@@ -6,17 +6,71 @@ deck wrote there. Every deck feeds the block from {vdd} and loads VREF with 1 pF
 """
 
 from bortune.kit import NFET
-from bortune.reference import STACK_GATE
+from bortune.reference import CORE, STACK_GATE, devices as block_devices
 
-BENCHES = ("op", "tc", "line", "dcsweep", "startup", "psrr")
+BENCHES = ("op", "tc", "line", "dcsweep", "startup", "psrr", "stability")
 
 # the plan's settling window after the end of the ramp, plus margin to see VREF stay
 STARTUP_TAIL_US = 300
 
+# devices whose headroom the op bench prints: the saturated ones by VDS - VDSAT, and M2C, held
+# in triode on purpose, by its VDS alone
+SATURATED = ("M1", "M2", "M5", "M5C", "M6", "M6C")
+TRIODE = ("M2C",)
+
+# the stability bench: VDD steps up by STEP_V in STEP_RISE_NS at STEP_AT_US, and the run ends at
+# STOP_US; its internal step of at most MAX_STEP_NS resolves the loop's ringing near 150 kHz
+STEP_AT_US = 100
+STEP_V = 0.02
+STEP_RISE_NS = 100
+STOP_US = 400
+PRINT_STEP_NS = 20
+MAX_STEP_NS = 100
+
+
+def net_probe(net):
+    """A net of the block as the bench reaches it: the ports by name, the others inside xdut."""
+    if net == "VSS":
+        return "0"
+    return net if net in ("VDD", "VREF") else f"xdut.{net.lower()}"
+
 
 def stack_gate_probe(sizing):
-    net = STACK_GATE[sizing.scheme]
-    return net if net == "VDD" else f"xdut.{net.lower()}"
+    return net_probe(STACK_GATE[sizing.scheme])
+
+
+def copy_name(device):
+    return f"xcopy_{device.lower()}"
+
+
+def headroom_vectors():
+    """The op bench's vectors, DEVICE_vds and DEVICE_vdsat of each copy, with their probes."""
+    return {f"{device.lower()}_{quantity}":
+            f"@m.{copy_name(device)}.m{CORE[device][0]}[{quantity}]"
+            for device in SATURATED + TRIODE for quantity in ("vds", "vdsat")}
+
+
+def headroom_copies(sizing):
+    """Copies of the devices whose headroom the op bench prints, at their nets' voltages.
+
+    Each copy has its device's model, W, L and nf, and each of its terminals is held by an E
+    source at the voltage of the device's net in the block, so the copy's vds and vdsat are the
+    device's while the block carries no load from it.
+    """
+    devices = {device.name: device for device in block_devices(sizing)}
+    sources, copies = [], []
+    for name in SATURATED + TRIODE:
+        device = devices[name]
+        nodes = []
+        for net in (device.d, device.g, device.s, device.b):
+            node = "0" if net == "VSS" else f"copy_{net.lower()}"
+            line = f"ECOPY_{net} {node} 0 {net_probe(net)} 0 1"
+            if node != "0" and line not in sources:
+                sources.append(line)
+            nodes.append(node)
+        copies.append(f"{copy_name(name).upper()} {' '.join(nodes)} {device.model} "
+                      f"W={device.w:g} L={device.l:g} nf={device.nf}")
+    return sources + copies
 
 
 def head(sizing, bench, what, source):
@@ -31,11 +85,19 @@ def control(lines):
 def deck(sizing, bench, source):
     load = "CL VREF 0 1p"
     if bench == "op":
-        return head(sizing, bench, "VREF at the run's supply and temperature", source) + [
-            "VSUP VDD 0 {vdd}", load] + control([
-                "op",
-                "let vref_mv = v(VREF) * 1000",
-                'echo "vref_mv = $&vref_mv"'])
+        copied = SATURATED + TRIODE
+        return head(sizing, bench, "VREF and the headroom of the core's devices at the run's "
+                    "supply and temperature", source) + [
+            "VSUP VDD 0 {vdd}", load,
+            f"* {', '.join(copied)} copied at their nets' voltages for their vds and vdsat, as",
+            "* the extracted netlist renumbers the block's own devices",
+        ] + headroom_copies(sizing) + control([
+            "op",
+            "let vref_mv = v(VREF) * 1000",
+            'echo "vref_mv = $&vref_mv"',
+        ] + [f"let {name} = {probe}" for name, probe in headroom_vectors().items()] + [
+            "* an op plot has no scale, so ngspice writes one of its vectors ahead of these",
+            "wrdata op.txt " + " ".join(headroom_vectors())])
     if bench == "tc":
         top = sizing.stacks["RREF"]
         gate = stack_gate_probe(sizing)
@@ -91,6 +153,15 @@ def deck(sizing, bench, source):
                 "ac dec 20 100 1meg",
                 "let vref_magnitude = abs(v(VREF))",
                 "wrdata psrr.txt vref_magnitude"])
+    if bench == "stability":
+        step_end_us = STEP_AT_US + STEP_RISE_NS / 1000
+        return head(sizing, bench, f"G and VREF after VDD steps up by {STEP_V * 1000:g} mV at "
+                    f"{STEP_AT_US} us", source) + [
+            f"VSUP VDD 0 dc {{vdd}} pwl(0 {{vdd}} {STEP_AT_US}u {{vdd}} {step_end_us:g}u "
+            f"{{vdd + {STEP_V:g}}})", load] + control([
+                "* from the operating point, so that the step alone moves the loop",
+                f"tran {PRINT_STEP_NS}n {STOP_US}u 0 {MAX_STEP_NS}n",
+                "wrdata stability.txt v(xdut.g) v(VREF)"])
     raise ValueError(f"unknown bench '{bench}'")
 
 

@@ -88,21 +88,32 @@ def chunk_item(name, segments):
     return Item(name, shape, first.g, leads)
 
 
+# matched groups in drawn order, each with the device whose fingers its end dummies copy
+MATCHED = ((("M5", "M4", "M6"), "M4"), (("M3", "M2"), "M3"))
+
+
 def floorplan(sizing, row_width_um=None):
     """Rows of groups of items, top to bottom, each row tagged with its well.
 
     Matched groups (the mirror, the sensing pair, each row of stack segments) keep a dummy at
-    each end. Groups fill rows first-fit, in order, up to the width of the widest group.
+    each end. Every other core device stands alone without dummies, the MOS capacitor MC too.
+    Groups fill rows first-fit, in order, up to the width of the widest group.
     """
     devices = {d.name: d for d in reference.devices(sizing)}
     item = {name: fet_item(devices[name]) for name in reference.CORE}
     item["M4"].strap = True
 
-    mirror = [dummy_item("DM4L", item["M4"]), item["M5"], item["M4"], item["M6"],
-              dummy_item("DM4R", item["M4"])]
-    pair = [dummy_item("DM3L", item["M3"]), item["M3"], item["M2"], dummy_item("DM3R", item["M3"])]
-    groups = {"p": [mirror, [item["M6C"]], [item["M8"]]],
-              "n": [pair, [item["M1"]], [item["M2C"]], [item["M7"]]]}
+    wells = {NFET: "n", PFET: "p"}
+    groups, matched = {"p": [], "n": []}, set()
+    for members, like in MATCHED:
+        group = ([dummy_item(f"D{like}L", item[like])] + [item[name] for name in members]
+                 + [dummy_item(f"D{like}R", item[like])])
+        groups[wells[item[like].shape.model]].append(group)
+        matched.update(members)
+    for name in reference.CORE:
+        if name not in matched:
+            groups[wells[item[name].shape.model]].append([item[name]])
+
     widest = max(row_width(group) for well in groups.values() for group in well)
     if row_width_um:
         widest = units(row_width_um)
@@ -426,7 +437,9 @@ def item_routes(item, channel, verticals):
     return out
 
 
-WIDTH_STEPS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
+# 1.0 to 2.0 in steps of 0.02, fine enough to find each width at which a stack row takes one
+# segment more
+WIDTH_STEPS = tuple(1 + k / 50 for k in range(51))
 
 
 def widths(sizing):

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from bortune.kit import NFET
-from bortune.reference import PORTS, STACK_GATE, devices as block_devices
+from bortune.reference import PORTS, ROLES, STACK_GATE, devices as block_devices
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2\n* written by bortune emit; do not edit\n}\n"
 KIT_PREFIX = "sky130_fd_pr__"
@@ -40,12 +40,14 @@ def decimal(value):
 
 # schematic
 
-# Core devices drawn as the circuit reads: the mirror on top with M6C under M6, the core nMOS
-# below with M2 under its cascode, and each stack as a chain whose segments share their pins.
+# Core devices drawn as the circuit reads: the mirror on top with M5C under M5, the tracking
+# feed M6, M6C and MD as one column over the RREF stack that VREF heads, the core nMOS below
+# the mirror with M2 under its cascode and the capacitor MC at the left on G, and each stack as
+# a chain whose segments share their pins.
 CORE_PLACES = {
-    "M8": (-400, -300), "M4": (-200, -300), "M5": (0, -300), "M6": (200, -300),
-    "M6C": (200, -240),
-    "M7": (-400, -60), "M1": (-200, -60), "M3": (0, -60), "M2C": (200, -60), "M2": (200, 0),
+    "M4": (-200, -300), "M5": (0, -300), "M6": (400, -300),
+    "M5C": (0, -240), "M6C": (400, -240), "MD": (400, -180),
+    "MC": (-400, -60), "M1": (-200, -60), "M3": (0, -60), "M2C": (200, -60), "M2": (200, 0),
 }
 STACK_COLUMNS = {"R1": -200, "R2": 200, "RREF": 400}
 STACK_TOP = 120
@@ -56,12 +58,14 @@ def places(items):
     out = {}
     rank = {}
     for device in items:
-        if device.stack:
+        if device.stack in STACK_COLUMNS:
             index = rank.get(device.stack, 0)
             rank[device.stack] = index + 1
             out[device.name] = (STACK_COLUMNS[device.stack], STACK_TOP + index * CHAIN_PITCH)
-        else:
+        elif not device.stack and device.name in CORE_PLACES:
             out[device.name] = CORE_PLACES[device.name]
+        else:
+            raise XschemError(f"the schematic has no place for device {device.name}")
     return out
 
 
@@ -71,6 +75,10 @@ def schematic_text(sizing):
     lines = [HEADER + "G {}\nK {}\nV {}\nS {}\nE {}"]
     lines.append(f"T {{{sizing.cell}: MOS-only voltage reference, stack gates on {gate}}} "
                  f"-440 -440 0 0 0.5 0.5 {{}}")
+
+    # what each core device does, left of the stacks
+    for index, (name, role) in enumerate(ROLES.items()):
+        lines.append(f"T {{{name}: {role}}} -640 {STACK_TOP + index * 25} 0 0 0.25 0.25 {{}}")
 
     # ports
     for index, port in enumerate(PORTS):

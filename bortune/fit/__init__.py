@@ -6,6 +6,7 @@ from pathlib import Path
 
 from bortune import files
 from bortune.fit.spice import FitError
+from bortune.reference import CAPACITORS
 
 GENERATOR = "python3 -m bortune fit (generated, do not edit)"
 DIGITS = 6
@@ -61,7 +62,7 @@ def fit_corner(corner, grid_result, own_result, biases, plan):
                         kind, table, instances), "vref500": {}} for kind in ("nfet", "pfet")}
     mid = len(sweeps.OWN_TEMPS) // 2
     for name in sorted(devices):
-        if "_" in name:
+        if "_" in name or name in CAPACITORS:
             continue
         device, record = devices[name], records[name]
         lifted = abs(record["vsb"][mid]) > sweeps.LIFTED

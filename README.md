@@ -13,7 +13,7 @@ SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` firs
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the upward-sweep stand-in, then `signoff run` | 8 min 25 s |
+| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the DC-sweep stand-in, then `signoff run` | 8 min 25 s |
 | `make check` | every unit test, then the same recipe for every block | 9 min 37 s |
 | `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
 | `make fit` | refreshes the device fits in `data/fits` (doc/fits.md) | 40 s |
@@ -47,7 +47,7 @@ Each command is `python3 -m bortune COMMAND`, run from the project's root with `
 | `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
 | `fit [--out DIR] [--biases] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner |
 | `plot CELL OUT.png` | draws VREF against temperature at every corner from the last signoff run |
-| `continuation CELL [--jobs N]` | runs the upward DC sweep on the extracted netlist in ngspice's default mode |
+| `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode |
 
 A design folder holds `sizing.json`, whose kit must be the one `PDK` names. Every command checks
 its input first and stops with one line naming what is wrong. Its outputs are written into
@@ -58,8 +58,11 @@ ngspice logs.
 Each block's testbenches are ngspice decks that `emit` writes next to its views
 (`designs/vref500/benches/`, doc/benches.md), and `measure` turns what they wrote into the
 figures that signoff judges. `continuation` is an own run of the upward DC sweep that stands in
-for the rows signoff can't judge (see `signoff/pending`). A crashed run fails it whatever the
-pending list holds, while a measured miss is open only when `signoff/pending` lists it.
+for the rows signoff can't judge (see `signoff/pending`), with a second run that sweeps down from
+1.98 V and back up, so that a second DC solution shows as two branches (doc/continuation.md). A
+crashed run or a second branch fails it whatever the pending list holds, while a measured miss
+is open only when `signoff/pending` lists it. The block's own `stability` bench and its headroom
+rows are in `signoff/vref500.toml` beside the locked rows.
 
 ## Tests
 

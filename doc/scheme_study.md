@@ -1,10 +1,149 @@
-# Stack-gate bias and start-up
+# Stack-gate bias, headroom and start-up
+
+The block now carries the output-fed tracking core of the core probes (sections 4b to 4d). M6's
+copy of the summed current flows through its self-cascode M6C into VG, through the nfet diode MD
+into VREF and through R_ref to VSS, so VG = VREF + Vgs(MD) sits upstream of VREF and gates all
+three stacks. M5 has a self-cascode too (M5C), M2C passes M2's current to G with its gate on VG,
+and MC is the loop's compensation at G, a MOS capacitor to VSS. `bortune/reference.py` holds the
+topology and `designs/vref500/sizing.md` the sizes and each device's job.
+
+The sizing was found with plain ngspice decks on the schematic netlist (the kit's junction
+formulas on every device, combined models, one thread a run, gmin = 1e-15 for every transient
+and DC sweep), in scratch folders outside the flow whose decks are not committed. Each candidate
+below is given by its changes from the committed sizing, which is enough to rebuild it. Figures
+marked "signoff" come from the whole `signoff run` of the extracted layout in `make
+signoff-vref500`; the others are schematic runs.
+
+## Headroom and area at the cold corner
+
+The binding point is ss or fs, -40 C, 1.62 V. On the input side, M4's diode takes about 1.0 V,
+which leaves G near 0.62 V, and A sits at Vgs3 near 0.50 V, so M1 lives in G - A. On the output
+side, M6 and M6C take what VG = VREF + Vgs(MD) leaves below VDD. The budget was closed with the
+levers below, without a change of structure at G beyond the self-cascodes.
+
+| Node at -40 C, 1.62 V | ss | fs |
+|---|---|---|
+| G | 0.621 V | 0.668 V |
+| A | 0.504 V | 0.521 V |
+| D | 1.215 V | 1.251 V |
+| VG | 1.328 V | 1.365 V |
+| VREF | 0.485 V | 0.498 V |
+
+| Device | VDS - VDSAT, ss / fs (schematic) | Least over the five corners (signoff, op bench) |
+|---|---|---|
+| M1 | 75 / 106 mV | 73.8 mV (ss) |
+| M2 | 438 / 456 mV | 414 mV (sf) |
+| M5 | 60 / 66 mV | 57.7 mV (sf) |
+| M5C | 276 / 233 mV | 231 mV (fs) |
+| M6 | 73 / 80 mV | 71.1 mV (sf) |
+| M6C | 150 / 105 mV | 103 mV (fs) |
+| M2C (triode, its drop) | 63 / 92 mV | printed only |
+
+The op bench prints these margins at every corner and signoff holds them at 50 mV or more at
+-40 C and 1.62 V (the headroom rows of `signoff/vref500.toml`). M9 of the separate-feed form
+does not exist here: M6 is the feed.
+
+| Lever | What it did at ss and fs, -40 C, 1.62 V | Area |
+|---|---|---|
+| Mirror at L = 1 instead of 2 at the same W/L of 50 (M4, M5, M6 at 50/1, 100/1, 50/1) | Vsg4 unchanged; the gate capacitance from G to VDD falls about four times, which moves the loop's compensation into MC and lets MC start the block (below) | -600 um2 |
+| Self-cascodes M5C 400/0.5 and M6C 300/0.5, gates on G | line from 8.2 to 2.9 mV/V (M5C); each costs M5 or M6 about 0.1 V of drain voltage | +350 um2 |
+| M1 at 4/2 instead of 2/4 | VDSAT of M1 from 63 to 41 mV, so 22 mV more margin | 0 |
+| M3 100/1 with M2 800/1 instead of 50/1 with 400/1 (m = 8 both) | V(A) lower by about n VT ln 2, and with the M1 change M1's drain-source voltage at ss rose from 82 to 109 mV; twice M2's junction leakage | +450 um2 |
+| MD at 1/10 instead of 0.5/20 | VG about 0.14 V lower at ss, so M6C keeps 137 and 94 mV of margin at ss and fs where 0.5/20 left it -6 and -22 mV | 0 |
+| Branch currents | 1.0 to 1.24 uA from VDD (signoff); the three stacks are 184 um2 at 0.5 um width, so a lower current would cost little stack area but raise the stacks' share of the box | |
+| MC, sized by the stability criterion | 370 um2 | +370 um2 |
+
+The gate area is 2025.9 um2 (`python3 -m bortune area designs/vref500`) and the layout's box
+11506 um2 (signoff), inside the 15000 um2 row.
+
+## Compensation at G
+
+The criterion was fixed before the capacitance: after a 20 mV supply step at 125 C, node G may
+overshoot its final change by at most 10 %, and a settled run may swing by no more than 1.5 uV
+over its last 50 us, at every corner. No loop-break bench exists yet, so no phase margin was
+measured. The project's `stability` bench holds the criterion in every signoff run.
+
+Without MC the loop oscillates at 125 C at every corner: G swings by 209 to 266 mV peak to peak
+over the last 50 us of the step run, near 120 kHz. The overshoot at ss, the worst corner, falls
+with the capacitance as below (MC at L = 10 um, schematic):
+
+| MC | 100 um2 | 200 um2 | 300 um2 | 320 um2 | 340 um2 | 360 um2 | 370 um2 |
+|---|---|---|---|---|---|---|---|
+| Overshoot at ss, 125 C | oscillates | 48 % | 23 % | 19 % | 15 % | 10.8 % | 8.9 % |
+
+370 um2 is the least value on a 10 um2 step that meets the criterion at every corner (4.7 to
+8.9 % on the schematic, 3.0 to 7.1 % and at most 0.12 uV of tail swing in signoff, where the
+wiring adds capacitance at G). MC goes to VSS, not VDD. To VDD it would keep the mirror's gate
+drive still on a supply ripple and help PSRR, but it would not divide the ramp.
+
+Start-up was run only after that, at 370 um2: 60 of 60 cases on the schematic and 60 of 60 in
+signoff (worst 146.7 us after a 1 us ramp at sf, -40 C, 1.62 V). The capacitance starts the
+block because the mirror is small. On the probe's mirror at L = 2 the same criterion needs only
+about 250 to 300 um2 (15 to 19 % overshoot at 200 um2, 2.5 to 6 % at 300 um2), and at 280 um2
+none of the ten cold 1.62 V cases started (G stuck near 0.85 V, A charged to about 0.36 V),
+because the larger gate capacitance from G to VDD then outweighs MC on the ramp.
+
+## Ramp race and DC uniqueness
+
+With the output feed VG always leads VREF by Vgs(MD), so the race of the separate feed is gone
+by construction, and the startup bench shows both ramps at every corner.
+
+The upward sweep cannot be judged by signoff (the 'tool:' rows of `signoff/pending`). Its
+stand-in in ngspice's default mode measured 0.463 uA and 454 mV at worst where the sweep is a
+continuation, and the downward sweep from 1.98 V to 0 and back found one branch at each of
+those points. At -40 C at every corner, and at 27 C at four corners, ngspice restarts the sweep
+while the block is still off at leakage currents, so DC uniqueness there is shown by the
+transient alone.
+
+## Line
+
+3.98 mV/V at worst (signoff, ss, -40 C), 1.59 mV/V at best. The probe's core without M5C
+measured 8.2 mV/V at about 410 mV on the schematic; M5's drain, which follows VDD volt for
+volt, was the term left after M6C.
+
+## TC: analysis and attempts
+
+The tc row is missed: 255 to 397 ppm/C at the 15 corner-supply points (signoff, worst sf at
+1.98 V, 274 at tt, 1.8 V). VREF(T) is a hump: at tt and 1.8 V it rises from 482 mV at
+-40 C to 500 mV near 20 C and falls to 478 mV at 110 C, with M2's junction leakage lifting the
+last 15 C by about 10 mV.
+
+A triode stack's resistance rises with temperature at about the mobility's rate, 5400 ppm/K
+here, less the relative rise of its overdrive, (dVov/dT) / Vov. R2's nodes sit near B and
+R_ref's at a flat VREF, so their overdrive barely moves and they rise at 5409 and 5084 ppm/K. R1
+spans 0 to V(A), and V(A) falls by 1.35 mV/K, so R1's mean overdrive (about 0.5 V) rises by about
+0.68 mV/K and R1 rises at only 3425 ppm/K. R_ref/R1 therefore rises by about 1650 ppm/K while
+V(A) falls by 3340 ppm/K, and their product, the CTAT part of VREF, has a curvature of about
+-2.2 uV/K2 (the product's cross term alone is -1.7). The PTAT part, V(B) R_ref/R2, is straight
+within -0.04 uV/K2. Balanced at its best, a curvature of -2.25 uV/K2 leaves about 15 mV over
+-40 to 125 C, near 190 ppm/C at 500 mV, before corners and supply. The slope also differs by
+corner: sf at 1.98 V tilts one way while ss at 1.62 V tilts the other.
+
+| Attempt | Change from the committed sizing | Result |
+|---|---|---|
+| 1 | the probe's S8 sizing (mirror at L = 2, MD 0.6/20, R1, R2, R_ref 11, 5 and 7 segments) | 211 to 398 ppm/C; the same hump |
+| 2 | half the pair (M3 50/1, M2 400/1) against leakage, MD strong at 0.42/20, R1 10 x 19.5, R_ref 7 x 19.1 | 155 ppm/C at tt, 1.8 V, the best of 18 R1/R2 pairs; MD at 0.42/20 stops ngspice at ss (the kit's trap) and M6C runs out of compliance at fs, -40 C, 1.62 V (line 67 mV/V there) |
+| 3 | MD from 0.5/10 to 0.5/20 and 1/10 with R1 and R_ref on a grid (16 sizings), then a Nelder-Mead search over R1, R2, R_ref, MD's length and M3 (44 sizings) | worst of seven corner-supply points 297 ppm/C or more, and those sizings had VREF under 400 mV or margins under 60 mV; a stronger MD cuts the curvature (-3.0 against -4.5 ppm/K2 of VREF at 0.5/20) but costs the compliance of M6C |
+| 4 | the stacks as nfet_01v8_lvt, 12 segment counts | the hump stays at 12 to 17 mV, best 185 ppm/C at tt, 1.8 V |
+
+The tc row stays open with this analysis. The lever it points at is a CTAT resistor whose
+overdrive does not follow V(A): R1 gated from a node that rises by half of what V(A) falls, or
+a higher gate for R1 alone inside the supply's room, neither of which this core has. The
+m3_half_width fault waits for a passing tc row.
+
+## PSRR
+
+2.96 dB at worst (signoff, ss, 125 C, 1.98 V), 6.5 dB at best. MC draws jwC times the ripple
+through M4, so PSRR at 10 kHz is about I4 / (VREF w C): with I4 near 0.25 uA, VREF 0.5 V and
+about 3 pF of MC this is near 8 dB by hand. The stretch row stays missed while MC is there.
+
+## First study: four schemes on the first cut
 
 The triode stacks R1, R2 and R_ref need a gate voltage VG, and the choice of VG decides both the
 line row and the start-up rows. We studied four candidates, each MOS-only, with no start-up
 device, M6 cascoded by M6C and the mirrors long. None holds the line row and the start-up rows
-together at every corner. The supply scheme of the first cut stays in `designs/vref500`, because
-no candidate does better on both, and the rows stay pending with the figures below.
+together at every corner. The supply scheme of the first cut stayed in `designs/vref500` until the output-fed core
+above replaced it.
 
 Every candidate was hand-sized near 500 mV with a near-zero slope at tt, 27 C and 1.8 V and run on
 its schematic netlist (the kit's junction formulas on every device) with the project's own
@@ -15,7 +154,7 @@ listed here in enough detail to rebuild it. The dcsweep bench refuses every run 
 candidate under signoff's ngspice settings (see `signoff/pending`), so its column quotes the
 default-mode stand-in, `python3 -m bortune continuation vref500`, over all five corners.
 
-## Results
+### Results
 
 | Candidate | Worst line (mV/V) | Line at tt, -40 / 27 / 125 C | Start-up cases that fail (of 36) | Worst TC (ppm/C) | Worst supply current | Stand-in dcsweep |
 |---|---|---|---|---|---|---|
@@ -27,7 +166,7 @@ default-mode stand-in, `python3 -m bortune continuation vref500`, over all five 
 The start-up verdicts were run again at gmin = 1e-12 for candidates 1, 2 and 4 at tt, ss and ff,
 and gave the same verdict in every case. Candidate 3 was not run at 1e-12.
 
-### 1. Supply scheme (first cut)
+#### 1. Supply scheme (first cut)
 
 The stack gates and the gate of M2C are on VDD. In the zero state the stacks conduct, yet nothing
 above them does. On the 1 us ramp the mirror's gate node G is held near VDD by about 13 pF of pMOS
@@ -40,7 +179,7 @@ moves VREF by 690, 710 and 140 to 250 mV/V at tt (runs with one stack's gate on 
 diagnosis only), and what is left is their difference, positive when cold and negative when hot.
 With every stack gate and M2C on an ideal 1.8 V, the devices alone leave about 10 mV/V.
 
-### 2. Tracking scheme
+#### 2. Tracking scheme
 
 VG = VREF + Vgs of MD, an nfet diode of 0.5/20 from VG to VREF, fed by M9, a pfet 200/2 (nf 10)
 from VDD with its gate on G. The stacks and M2C are gated on VG; R1, R2 and R_ref become 270.2,
@@ -60,7 +199,7 @@ across it), multiplied by that loop: with M9's drain held still by an ideal sour
 figure falls to 6.1, 2.7 and 2.2 mV/V at tt. The plan's 3.3 to 4.6 mV/V at 320 mV does not carry
 over to 500 mV.
 
-### 3. Clamp with pull-up (own)
+#### 3. Clamp with pull-up (own)
 
 VG is clamped by two nfet diodes of 1/4 fed by M9, a quarter copy of M4, with a weak always-on
 pull-up of 20 pfets of 0.42/20 in series (gates on VSS) from VDD, and M2C's gate on the clamp's
@@ -73,7 +212,7 @@ attempt along these lines, a tracking variant with a 1/10 diode, reached 6.3, 6.
 tt but only 0.10 V of top-segment overdrive and an ill-conditioned level (VREF 287 to 482 mV over
 small changes), and its start-up on a retuned copy failed every case at tt.
 
-### 4. Small mirror for the fast ramp (own sizing of the supply scheme)
+#### 4. Small mirror for the fast ramp (own sizing of the supply scheme)
 
 Since the mirror's gate capacitance decides the race at G, the mirror was cut about 32 times
 (M4, M5, M6 at 25/0.5, 50/0.5, 25/0.5), with M2 and M3 at L = 0.5 um (160/0.5 and 5/0.5) and M1 at
@@ -89,13 +228,13 @@ M1 (16/4) makes 125 C stable again but loses the start at -40 C, 1.62 V. The sho
 also turn the 50 % rise of the branch currents from 1.62 to 1.98 V into shifts of k6 and of I2,
 and the line figure at -40 C is nearly four times that of the first cut.
 
-## Choice
+### Choice at the time
 
-The first cut's supply scheme stays. Candidate 4 trades its start-up failure at the cold corners
+The first cut's supply scheme stayed. Candidate 4 trades its start-up failure at the cold corners
 for an oscillation at the hot one and a line figure up to four times worse, and candidates 2 and 3
 fail start-up everywhere. The first cut keeps the best line figure at -40 and 27 C and the fewest
-failing cases of the four, and it is already drawn, so `designs/vref500/sizing.json` is unchanged
-and its whole signoff run stands (`signoff/pending` holds its figures).
+failing cases of the four, and it was already drawn, so it kept its layout until the output-fed
+core replaced it.
 
 These attempts point at the lever. Any scheme that starts on the fast ramp must move G by most of
 its working |Vgs| within the few microseconds that A takes to decay through R1, and the gate
@@ -105,12 +244,13 @@ capacitance but the ramp does not couple G to VDD. For line, the one fix that wo
 elements is a stack gate that does not move with VDD; a gate for M2C near 0.9 V that is still
 lifted in the zero state would take about 4 mV/V more off at -40 C.
 
-## The solver's view of the supply scheme
+### The solver's view of the supply scheme
 
-The solver needs three groups of equations for the chosen scheme. They are written here in the
-thesis's terms, with the additions that the fits must carry named as such.
+These equations were written for the supply scheme of the first cut. The output-fed core needs
+its own (VG from MD, the self-cascodes, the VG loop), which the solver will carry. They are
+written here in the thesis's terms, with the additions that the fits must carry named as such.
 
-### Stacks and VG
+#### Stacks and VG
 
 With the supply scheme VG = VDD, so the gate voltage needs no equation of its own. A stack of N
 equal segments from node X to VSS, every gate on VG and every body on VSS, carries one current
@@ -125,7 +265,7 @@ never solves for the stack's inner nodes. R1 = V(A) / I(V(A)), R2 = V(B) / I(V(B
 R_ref = VREF / I(VREF). The top segment of R_ref stays in triode while VG - VREF - Vth(VREF) > 0,
 and the plan asks for at least 0.2 V of it at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V.
 
-### Start-up criterion at node D
+#### Start-up criterion at node D
 
 In the zero state M1 is off and V(A) = V(B) = 0. The mirror diode M4 carries only what leaks out of
 G: I1 (M1 off, Vgs1 = V(D) near 0, Vds1 = V(G)), I2 (M2 off, through M2C, which is on with its
@@ -140,7 +280,7 @@ starts, yet the 1 us ramp leaves G held near VDD by the mirror's gate capacitanc
 criterion cannot see. It is necessary and not sufficient, and the search must still run the
 startup transients on its finalists.
 
-### Drain terms and line sensitivity
+#### Drain terms and line sensitivity
 
 With the stack gates on VDD the line sensitivity has a stack part and a drain part. With
 w_C = I_CTAT / (I_CTAT + I_PTAT), w_P = I_PTAT / (I_CTAT + I_PTAT), and

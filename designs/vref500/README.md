@@ -1,10 +1,12 @@
 # vref500
 
-A start-up-free, MOS-only voltage reference for SKY130 at 500 mV, in its hand-sized first cut
-(`sizing.md` says how it was sized). The stack gates sit on VDD. Every figure below is from the
-whole `signoff run signoff/vref500.toml` (through `make all`) of the commit that carries this page,
-on the extracted netlist, at the five corners of the specification. The worst figure is the one
-that `signoff` reported in its `spec/table.md`.
+A start-up-free, MOS-only voltage reference for SKY130 at 500 mV, built on the output-fed
+tracking core: every stack is gated from VG = VREF + Vgs(MD), which the mirror's self-cascoded
+output feeds, and MC compensates the loop at G (`sizing.md` gives the sizes and each device's
+job, `doc/scheme_study.md` the budget and the records). Every figure below is from the whole
+`signoff run signoff/vref500.toml` in `make signoff-vref500` of the commit that carries this
+page, on the extracted netlist, at the five corners of the specification, as signoff reported
+it in its `spec/table.md`.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -14,26 +16,36 @@ that `signoff` reported in its `spec/table.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vref_low | at least 400 mV | 469.5 mV | sf, 1.98 V | met |
-| vref_high | at most 600 mV | 537.4 mV | fs, 1.62 V | met |
-| tc | at most 150 ppm/C | 414.4 ppm/C | fs, 1.62 V (76.9 at tt, 1.8 V) | missed |
-| supply_current | at most 3 uA | 1.70 uA | ff, 1.98 V | met |
-| line | at most 10 mV/V | 54.4 mV/V | fs, 125 C (11.8 at tt, 27 C) | missed |
-| startup | at most 200 us | no settle (1e6) | 1 us ramp at -40 and 27 C, every corner | missed |
+| vref_low | at least 400 mV | 445.4 mV | sf, 1.62 V | met |
+| vref_high | at most 600 mV | 525.6 mV | fs, 1.98 V | met |
+| tc | at most 150 ppm/C | 396.6 ppm/C | sf, 1.98 V (273.6 at tt, 1.8 V) | missed |
+| supply_current | at most 3 uA | 1.244 uA | ff, 1.98 V | met |
+| line | at most 10 mV/V | 3.98 mV/V | ss, -40 C | met |
+| startup | at most 200 us | 146.7 us | sf, 1 us ramp, -40 C, 1.62 V | met, 60 of 60 |
 | dc_start_current | at least 0.1 uA | not judged | every corner | open (tool) |
 | dc_start_vref | at least 400 mV | not judged | every corner | open (tool) |
-| area | at most 15000 um2 | 13492 um2 | layout | met |
+| area | at most 15000 um2 | 11506 um2 | layout | met |
 | vref_prediction, tc_prediction, current_prediction | at most 10 % | not measured | | open (no solver yet) |
-| vref_sigma (stretch) | at most 0.015 | 0.0125 | tt, 30 mismatch samples | met |
-| psrr (stretch) | at least 40 dB | 10.5 dB | fs, 125 C, 1.62 V | missed |
+| vref_sigma (stretch) | at most 0.015 | 0.045 | tt, 30 mismatch samples | missed |
+| psrr (stretch) | at least 40 dB | 2.96 dB | ss, 125 C, 1.98 V | missed |
 
-The dc_start rows are not judged under signoff's ngspice settings (see `signoff/pending`). Their
-stand-in in ngspice's default mode measures at least 0.50 uA and 472 mV where the sweep is a
-clean continuation, and finds restarts at -40 C at every corner and at 27 C at ss, ff and sf.
+The project adds its own rows beside the locked ones:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| stability_overshoot, G after a 20 mV supply step at 125 C | at most 10 % | 7.09 % | ss |
+| stability_tail, swing over the last 50 us | at most 1.5 uV | 0.118 uV | sf |
+| headroom of M1, M2, M5, M5C, M6, M6C at -40 C, 1.62 V | at least 50 mV | 57.7 mV (M5) | sf |
+
+The dc_start rows are not judged under signoff's ngspice settings (see `signoff/pending`).
+Their stand-in in ngspice's default mode measures at least 0.463 uA and 454 mV where the sweep
+is a continuation (every corner at 125 C, ff at 27 C), where the sweep down and back finds one
+branch, and it finds restarts at -40 C at every corner and at 27 C at four corners.
 
 ![VREF against temperature at the five corners, 1.8 V](vref500_tc.png)
 
 The curves come from the tc runs of the same signoff run, drawn by
-`python3 -m bortune plot vref500 designs/vref500/vref500_tc.png`. Above about 105 C VREF rises
-again at every corner. The schematic netlist with the kit's junction areas shows the same rise,
-and the hand-sizing runs without junction areas did not, so it comes from junction leakage.
+`python3 -m bortune plot vref500 designs/vref500/vref500_tc.png`. Each is a hump about 20 mV
+high with its top between 5 and 25 C, which is why the tc row is missed (doc/scheme_study.md
+traces it to R1's overdrive following V(A)). Above about 105 C VREF rises again at every corner,
+through the junction leakage of M2's drain and source.
