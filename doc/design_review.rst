@@ -110,8 +110,8 @@ Plan review
        each layout fault's patch to a copy and checks the emitted script lost exactly its call,
        and checks that rref_double gives R_ref twice its segments at the same length (a
        stack may name its segment count, so the count doubles without passing 20 um);
-       signoff's faults check on guard_ring_left_out, mirror_strap_open, stack_gates_node_d and
-       rref_double in CI.
+       signoff's faults check on guard_ring_left_out, mirror_strap_open and rref_double in CI,
+       and on stack_gates_node_d with --release (finding B4).
    * - 10
      - The CI budget left out make, the fits, the search and the faults' reruns.
      - blocks landing
@@ -295,8 +295,9 @@ Found while building
      - The fault is held against startup, which the output-fed core now passes. With every
        stack on D the block settles outside the window or not at all (18 of 18 cases failed
        on the schematic at tt, ss and ff, 1.62 V).
-     - signoff's faults check (stack_gates_node_d, fails spec:startup);
-       tests/test_faults.py (the patch moves exactly the stack gates).
+     - signoff's faults check with --release (stack_gates_node_d, fails spec:startup), which
+       caught it in one whole run outside CI (finding B4); tests/test_faults.py (the patch
+       moves exactly the stack gates).
    * - B2
      - Under signoff's ngspice start-up file (ngbehavior=hsa), the upward sweep restarts with
        gmin stepping at most points between 1.3 and 1.98 V, so the sweep rule refuses every
@@ -315,6 +316,19 @@ Found while building
        VG - VREF - Vth(VREF).
      - doc/benches.md (the copy's threshold against the segment's own, 631.712 against
        631.721 mV); the crossings table was rerun with it.
+
+   * - B4
+     - Each startup run begins with an upward DC sweep from 0 V at gmin = 1e-15 for its
+       reference value. On the output-fed core most points below about 0.6 V fall back to
+       ngspice's transient op (38 of 61 at ff, -40 C), so the 60 startup runs take 2437 s of
+       ngspice time and the spec check 1684 s on two cores, and the node-D fault's 60 runs on
+       the dead block took 2466 s in a run outside CI. With that fault in CI the run would pass
+       60 minutes.
+     - CI's time limit
+     - The bound stays: the reference is still an upward sweep in steps of 10 mV at
+       gmin = 1e-15. The stack_gates_node_d fault runs with --release, and a pending row says
+       it is not run in CI.
+     - doc/ci_time.md; pending row bortune:fault:stack_gates_node_d_in_ci.
 
 A newcomer's trial
 ------------------
