@@ -258,8 +258,9 @@ below; doc/scheme_study.md holds the runs.
      - Zeroing the slope at 27 C spends most of the tc row on curvature.
      - blocks tc
      - Not met. The curvature is larger than the review's estimate: about -2.2 uV/K2 from the
-       CTAT part, because R1's overdrive follows V(A) while R_ref's does not. Four attempts are
-       recorded; the row stays open.
+       CTAT part, because R1's overdrive follows V(A) while R_ref's does not. Five attempts are
+       recorded; the fifth (R1 gated from D) removes the hump but not yet with M1's headroom,
+       and the row stays open.
      - tc row (pending, 397 ppm/C at worst); doc/scheme_study.md.
    * - 20
      - Junction leakage of the large drains moves TC by more than the prediction row allows.
@@ -270,10 +271,16 @@ below; doc/scheme_study.md holds the runs.
    * - 21
      - Gating every stack from VG closes a positive loop whose gain magnifies every error.
      - blocks tc and tc_prediction
-     - The solver will report the gain. The committed core shows the loop: two sizings one R_ref
-       segment apart moved VREF from about 540 to 380 mV and TC from 220 to 1600 ppm/C, and
-       VREF's mismatch spread is 0.045 of its mean.
-     - Not yet covered by a gain figure (pending row bortune:solver); vref_sigma stretch row.
+     - The solver will report the gain. A second simulation on the committed core (the stack
+       gates broken off VG and driven 1 mV either side of VG's own value) gives a loop gain of
+       -0.12 at ss and fs, -40 C, 1.62 V, -0.51 at tt, 27 C, 1.8 V and -0.86 at ff, 125 C,
+       1.98 V: raising the stack gates lowers R_ref, whose top segment has the least overdrive,
+       more than it raises the currents, so this loop is negative and attenuates errors. The
+       case's positive sign does not hold here; the search's bound of 0.5 on the gain should
+       apply to its magnitude with the sign reported. VREF's mismatch spread (0.045 of its mean)
+       comes from elsewhere, the small mirror first.
+     - doc/scheme_study.md (the second simulation, for the solver to hold its Jacobian
+       against); pending row bortune:solver; vref_sigma stretch row.
 
 Found while building
 --------------------

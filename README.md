@@ -13,15 +13,15 @@ SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` firs
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the DC-sweep stand-in, then `signoff run` | 8 min 25 s |
-| `make check` | every unit test, then the same recipe for every block | 9 min 37 s |
+| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the DC-sweep stand-in, then `signoff run` | not timed alone; its spec check takes 29 min |
+| `make check` | every unit test, then the same recipe for every block | 38 min |
 | `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
-| `make fit` | refreshes the device fits in `data/fits` (doc/fits.md) | 40 s |
+| `make fit` | refreshes the device fits in `data/fits` (doc/fits.md) | 31 s for the fit itself |
 | `make lock` | copies the locked specification into `signoff/` | |
 
-The two times were measured on clean clones of main at the commit "Fits on fixed floating-point
-paths, written again on them", each run confined to two cores with `taskset`, from the end of
-the venv install to the verdict (doc/ci_time.md). `make` and `make check` print their progress
+The time of `make check` was measured on a clean clone of main at the commit "The node-D fault
+runs with --release", confined to two cores with `taskset`, from the end of the venv install to
+the verdict (doc/ci_time.md). `make` and `make check` print their progress
 as they go, and the fit and the stand-in print a line for each finished ngspice run.
 
 The last line of `make` is the verdict of `signoff run`. Only SIGNOFF PASS means that the block

@@ -60,8 +60,8 @@ The stacks are fitted at 0.5 um because an nfet of 0.42 um stops ngspice at ss a
 L = 18.5 um. A weak-inversion window of 1 to 50 nA per square covers M3 and the mirror. M2 runs at
 0.3 nA per square, below the window, so it relies on its own-bias fit.
 
-The own-bias deck holds every device of the first cut (M1 to M8, M2C, M6C and all 42 stack
-segments) at its own terminal voltages, which follow temperature through `pwl(temper, ...)`
+The own-bias deck holds every device of the block (the core's transistors and every stack
+segment; the MOS capacitor MC carries no DC current and is left out) at its own terminal voltages, which follow temperature through `pwl(temper, ...)`
 sources in one `.dc temp` sweep from -40 to 125 C in 5 C steps. Around each own bias it adds
 gate steps of 15 and 30 mV each way, drain steps of a quarter of the smallest Vds (at most 0.1 V)
 and, for lifted sources, body steps of 50 mV. The own biases come from an operating-point sweep
@@ -69,8 +69,8 @@ over temperature of the schematic netlist `build/views/vref500/vref500.spice` at
 They are committed as `data/fits/vref500_bias.json`, written by
 `python3 -m bortune fit --biases`, and the fit reads them, so `make fit` does not need the built
 views. The same sweep classifies each device near 27 C: triode where Vds < vdsat, weak inversion
-where vdsat < 2 VT, saturation otherwise. M1 and M8 come out in saturation, M2C and the stack
-segments in triode, and every other device in weak inversion.
+where vdsat < 2 VT, saturation otherwise. On the output-fed core M2C and MD come out in
+saturation, the stack segments in triode, and every other device in weak inversion.
 
 A missing ngspice, a non-zero exit, an error line in the log (a model that cannot be found or a
 negative Pclm, for example), an unparsed line in a data file or a run over 600 s raises
@@ -80,7 +80,7 @@ negative Pclm, for example), an unparsed line in a data file or a run over 600 s
 
 `scipy.optimize.least_squares` fits each law. The grid fits give one parameter set per kind,
 corner, length and region, with residuals in gate voltage (mV) for weak inversion and saturation
-and in current (%) for triode. The own-bias fits give one set per device of the first cut, and one
+and in current (%) for triode. The own-bias fits give one set per device of the block, and one
 set per stack over all its segments, so the stack law applies to the stack as a whole. The
 unstepped own points weigh ten times the steps, because the budgets hold at the own bias. Every
 entry records its rms and worst residual and its point count.
@@ -97,59 +97,54 @@ The budgets are figured at each device's own bias over temperature, model agains
 | Kp | 2 % | worst relative error of the model's current at the own gate voltage (saturation and triode only; in weak inversion Kp only enters through It, and its error is the Vth figure) |
 
 The table gives each budget's worst figure per corner and the device that set it, from the files
-that `make fit` wrote into `data/fits` at the commit "Fits on fixed floating-point paths, written
-again on them" (the same to three digits as the earlier files). M2C sets most of the worst
-figures, so the figure without it is given as well. The last column is the worst current error of
-the closed-form stack law against the stacks' own currents.
+that `make fit` wrote into `data/fits` for the output-fed core (the commit "Output-fed tracking
+core for vref500"). The last column is the worst current error of the closed-form stack law
+against the stacks' own currents.
 
 | Corner | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) | stack law (%) |
 |---|---|---|---|---|---|
-| tt | 2400 (M2C), 141 (R1) without M2C | 5.13 (M4) | 38 (M2C), 9.61 (R1) without M2C | 17 (M2C), 1.71 (M1) without M2C | 0.20 |
-| ss | 1660 (M2C), 141 (R1) without M2C | 5.08 (M4) | 52.4 (M2C), 9.89 (R1) without M2C | 20.5 (M2C), 1.73 (M1) without M2C | 0.21 |
-| ff | 2970 (M2C), 140 (R1) without M2C | 5.17 (M4) | 30.3 (M2C), 9.31 (R1) without M2C | 13.5 (M2C), 1.70 (M1) without M2C | 0.19 |
-| sf | 2310 (M2C), 139 (R1) without M2C | 5.15 (M4) | 43.8 (M2C), 8.84 (R1) without M2C | 6.2 (M2C), 1.75 (M1) without M2C | 0.21 |
-| fs | 7290 (M2C), 144 (R1) without M2C | 5.12 (M4) | 331 (M2C), 10.6 (R1) without M2C | 35.1 (M2C), 1.68 (M1) without M2C | 0.19 |
+| tt | 126 (R1) | 5.46 (M6) | 2.19 (R1) | 0.811 (M2C) | 0.11 |
+| ss | 151 (R1) | 5.35 (M6) | 2.78 (R1) | 0.792 (M2C) | 0.11 |
+| ff | 106 (R1) | 5.56 (M6) | 1.82 (RREF) | 0.836 (M2C) | 0.10 |
+| sf | 97.8 (R1) | 5.47 (M6) | 1.74 (RREF) | 0.884 (M2C) | 0.12 |
+| fs | 156 (R1) | 5.45 (M6) | 3.0 (R1) | 0.741 (M2C) | 0.12 |
 
 The devices at tt, as an example of how the figures spread:
 
 | Device | Law | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) |
 |---|---|---|---|---|---|
-| M1 | saturation | 41.1 | | 0.654 | 1.71 |
-| M2 | weak | 18.9 | 0.898 | 0.148 | |
-| M2C | triode | 2400 | | 38 | 17 |
-| M3 | weak | 7.87 | 0.777 | 0.0566 | |
-| M4 | weak | 46.9 | 5.13 | 0.399 | |
-| M5 | weak | 47.3 | 5.06 | 0.403 | |
-| M6 | weak | 47.2 | 5.07 | 0.402 | |
-| M6C | weak | 29.9 | 4.63 | 0.231 | |
-| M7 | weak | 14.6 | 1.07 | 0.12 | |
-| M8 | saturation | 8.4 | | 0.117 | 0.0618 |
-| R1 | triode | 141 | | 9.61 | 0.91 |
-| R2 | triode | 89.1 | | 2.07 | 0.137 |
-| RREF | triode | 114 | | 7.4 | 0.689 |
+| M1 | weak | 10.2 | 0.721 | 0.0809 | |
+| M2 | weak | 36.6 | 1.62 | 0.285 | |
+| M2C | saturation | 26.8 | | 0.322 | 0.811 |
+| M3 | weak | 2.31 | 0.216 | 0.0226 | |
+| M4 | weak | 38.6 | 5.38 | 0.349 | |
+| M5 | weak | 36.9 | 5.43 | 0.332 | |
+| M5C | weak | 53.1 | 3.6 | 0.549 | |
+| M6 | weak | 37 | 5.46 | 0.333 | |
+| M6C | weak | 67.1 | 4.5 | 0.65 | |
+| MD | saturation | 17.3 | | 0.144 | 0.198 |
+| R1 | triode | 126 | | 2.19 | 0.399 |
+| R2 | triode | 44.3 | | 0.544 | 0.0829 |
+| RREF | triode | 78.3 | | 1.98 | 0.327 |
 
 ### What is missed
 
-The dVgs/dT budget is missed at every corner by every device except M8 at ss. The best
-weak-inversion device, M3, is near 8 uV/K, and M2 is near 19 uV/K. The error curves are smooth,
+The dVgs/dT budget is missed at every corner by every device but M3, which meets it at 2.1 to
+2.5 uV/K. M2 is near 36 uV/K and the stacks reach 98 to 156 uV/K. The error curves are smooth,
 so this is not noise: the thesis's forms, even with the square temperature terms added, do not
-follow the kit's Vgs(T) to 3 uV/K over 165 K.
+follow the kit's Vgs(T) to 3 uV/K over 165 K for devices away from M3's bias.
 
-The n budget is missed everywhere. The nMOS weak-inversion devices are at 0.75 to 1.1 %. The pMOS
-mirror (M4 to M6, M6C) is at about 5 %, because ngspice's n for these devices falls from about 2.36
-at -40 C to 1.49 at 125 C, which the law's quadratic n(T) follows only roughly.
+The n budget is met by M3 (0.2 to 0.24 %) and missed by the other weak-inversion devices: M1 near
+0.7 %, M2 at 1.5 to 1.8 % and the pMOS mirror at 3.6 to 5.6 %, because ngspice's n for the
+mirror falls steeply with temperature, which the law's quadratic n(T) follows only roughly.
 
-The Vth budget is met by every transistor except M2C, and missed by the stacks (R1 and RREF near
-7 to 11 mV, R2 at 2.1 mV). For a triode segment this figure is the current error times the
-overdrive of about 1 V, so a 1 % current error already reads as 10 mV. The stack law itself
-agrees with the stacks' own currents within 0.21 % at every corner.
+The Vth budget is met by every transistor (0.66 mV at worst, M6C at sf) and missed by the
+stacks (R1 and RREF up to 3.0 mV). For a triode segment this figure is the current error times
+the overdrive, so a current error of a few tenths of a percent already reads as 2 mV. The Kp
+budget is met everywhere (0.88 % at worst, M2C at sf). M2C now runs saturated at 27 C with its
+gate on VG, where the first cut's triode M2C missed it by up to 35 %.
 
-The Kp budget is met by M1, M8 and the stacks and missed by M2C. M2C runs with 0.4 to 35 mV across
-it (below VT when cold), where the triode law does not describe the kit's device. It carries M2's
-current in series and drops almost nothing, so its figures matter little to the solver, but they
-are misses and are reported as such.
-
-No budget has been loosened. All of these belong in `signoff/pending` with the figures above.
+No budget has been loosened. The misses are in `signoff/pending` with the figures above.
 
 ## In CI
 

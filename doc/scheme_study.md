@@ -92,8 +92,27 @@ The upward sweep cannot be judged by signoff (the 'tool:' rows of `signoff/pendi
 stand-in in ngspice's default mode measured 0.463 uA and 454 mV at worst where the sweep is a
 continuation, and the downward sweep from 1.98 V to 0 and back found one branch at each of
 those points. At -40 C at every corner, and at 27 C at four corners, ngspice restarts the sweep
-while the block is still off at leakage currents, so DC uniqueness there is shown by the
-transient alone.
+while the block is still off at leakage currents, so DC uniqueness is not shown at those
+points. The transient start-up passes there, which is necessary for uniqueness but does not show
+it.
+
+## The VG loop
+
+Every stack is gated from VG, and VG follows VREF, so the core holds a second loop besides the
+self-biasing one. Its gain was measured by a second simulation (diagnosis only): the stack
+gates were taken off VG onto an ideal source set to VG's own value, moved 1 mV either side,
+and VG's change read with the rest of the core closed.
+
+| Point | VG | Loop gain dVG / dVgates | dVREF / dVgates |
+|---|---|---|---|
+| ss, -40 C, 1.62 V | 1.3275 V | -0.115 | -0.227 |
+| fs, -40 C, 1.62 V | 1.3653 V | -0.119 | -0.233 |
+| tt, 27 C, 1.8 V | 1.2785 V | -0.509 | -0.546 |
+| ff, 125 C, 1.98 V | 1.1503 V | -0.864 | -0.834 |
+
+The loop is negative here. Raising the gates lowers all three stacks, but R_ref, whose top
+segment has the least overdrive, falls most, so VREF and VG fall. The plan expected a positive
+gain near 0.56 for the probe's sizing; the solver's Jacobian is to be held against this table.
 
 ## Line
 
@@ -125,11 +144,14 @@ corner: sf at 1.98 V tilts one way while ss at 1.62 V tilts the other.
 | 2 | half the pair (M3 50/1, M2 400/1) against leakage, MD strong at 0.42/20, R1 10 x 19.5, R_ref 7 x 19.1 | 155 ppm/C at tt, 1.8 V, the best of 18 R1/R2 pairs; MD at 0.42/20 stops ngspice at ss (the kit's trap) and M6C runs out of compliance at fs, -40 C, 1.62 V (line 67 mV/V there) |
 | 3 | MD from 0.5/10 to 0.5/20 and 1/10 with R1 and R_ref on a grid (16 sizings), then a Nelder-Mead search over R1, R2, R_ref, MD's length and M3 (44 sizings) | worst of seven corner-supply points 297 ppm/C or more, and those sizings had VREF under 400 mV or margins under 60 mV; a stronger MD cuts the curvature (-3.0 against -4.5 ppm/K2 of VREF at 0.5/20) but costs the compliance of M6C |
 | 4 | the stacks as nfet_01v8_lvt, 12 segment counts | the hump stays at 12 to 17 mV, best 185 ppm/C at tt, 1.8 V |
+| 5 | R1 alone gated from D (D - A = Vgs1, which falls with temperature) with M1 in stronger inversion, R2 two segments of 9 to 18 um, R_ref five of 17 um; 45 sizings over M1 (0.42/8 to 6/4), M3 and M2 (25/1 to 100/1, 200/1 to 800/1) | the hump is gone: R1's overdrive now falls with temperature and its cross term with V(A) turns positive. With M3 50/1, M2 400/1, M1 2/4 the worst of six corner-supply points is 127 ppm/C (78 to 127), but M1 keeps -10 mV of margin and line is 10.3 to 10.9 mV/V at -40 C. With M3 100/1, M2 400/1, M1 4/4 M1 keeps 35 mV, line is 1.1 to 1.9 mV/V at -40 C and TC 127 to 248 ppm/C, VREF flat within 1 mV to 110 C at tt and then lifted 14 mV by 125 C, 8 mV of it by M2's junctions. A Nelder-Mead search over R1, R2, R_ref and M2 (20 sizings, M1 4/4, M3 100/1) then met the slope at one corner only: sf and ff tilt one way while ss and fs tilt the other, and the worst of eight corner-supply points stayed at 205 ppm/C or more, with M1 at 16 to 46 mV of margin. Stability, start-up and DC uniqueness were not run on these |
 
-The tc row stays open with this analysis. The lever it points at is a CTAT resistor whose
-overdrive does not follow V(A): R1 gated from a node that rises by half of what V(A) falls, or
-a higher gate for R1 alone inside the supply's room, neither of which this core has. The
-m3_half_width fault waits for a passing tc row.
+The tc row stays open with this analysis. Attempt 5 shows the lever: a CTAT resistor whose
+overdrive does not rise as V(A) falls. What it still needs is M1's headroom at the cold corner,
+less junction area on M2 (a lower m) for the hot end, a new MC by the stability criterion, and
+the start-up and upward-sweep runs, since R1 on D is also what kept the core probes' section 4d
+dead on the ramp. That is work for the next sizing, not done here. The m3_half_width fault waits
+for a passing tc row.
 
 ## PSRR
 
