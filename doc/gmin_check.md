@@ -25,3 +25,8 @@ its stderr, so the first point's own stepping counted as a restart too. It now r
 ngspice's order (doc/continuation.md). On the schematic netlist of the first cut, which gives
 the same 4 under the old count, the sweep at tt, -40 C restarts 2 times; the verdict (refused)
 stands.
+
+On the output-fed core the start-up verdict was checked again on its schematic netlist with plain
+ngspice decks of the startup bench's conditions, outside the flow: all 60 cases (five corners,
+-40, 27 and 125 C, 1.62 and 1.98 V, both ramps) start at gmin = 1e-12 as at 1e-15, the slowest
+settling 106 us after its ramp.
