@@ -410,11 +410,16 @@ def test_a_failing_ngspice_fails_the_check_though_every_row_is_pending(tmp_path)
 ONE_POINT = CASES / "continuation" / "one_point.limits.toml"
 
 
+def one_point_run(tmp_path, netlist):
+    """The stand-in at tt, 27 C alone on one of the test netlists, with real ngspice."""
+    root = run_root(tmp_path, CASES / "continuation" / netlist, ONE_POINT)
+    return root, bortune(root, "continuation", "vref500", "--jobs", "2",
+                         env={"PYTHONPATH": str(ROOT)})
+
+
 def test_a_truncated_netlist_fails_the_check_in_ngspice_itself(tmp_path):
     # at one point, tt and 27 C: each run loads the models for some seconds before it fails
-    root = run_root(tmp_path, CASES / "continuation" / "vref500_truncated.spice", ONE_POINT)
-    result = bortune(root, "continuation", "vref500", "--jobs", "2",
-                     env={"PYTHONPATH": str(ROOT)})
+    _, result = one_point_run(tmp_path, "vref500_truncated.spice")
     assert result.returncode == 1, result.stdout
     assert result.stdout.splitlines()[-1] == \
         "CONTINUATION FAIL: 2 run(s) crashed or wrote no vectors (tt temp=27, " \
@@ -424,9 +429,7 @@ def test_a_truncated_netlist_fails_the_check_in_ngspice_itself(tmp_path):
 
 
 def test_a_block_with_one_solution_passes_in_ngspice(tmp_path):
-    root = run_root(tmp_path, CASES / "continuation" / "beta_multiplier.spice", ONE_POINT)
-    result = bortune(root, "continuation", "vref500", "--jobs", "2",
-                     env={"PYTHONPATH": str(ROOT)})
+    root, result = one_point_run(tmp_path, "beta_multiplier.spice")
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert lines[0].startswith("dc_start_current tt temp=27: met: 0.8")
@@ -439,9 +442,7 @@ def test_a_block_with_one_solution_passes_in_ngspice(tmp_path):
 
 
 def test_the_dead_state_shows_two_branches_in_ngspice(tmp_path):
-    root = run_root(tmp_path, CASES / "continuation" / "vref500_dead_state.spice", ONE_POINT)
-    result = bortune(root, "continuation", "vref500", "--jobs", "2",
-                     env={"PYTHONPATH": str(ROOT)})
+    _, result = one_point_run(tmp_path, "vref500_dead_state.spice")
     assert result.returncode == 1, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert lines[2].startswith("hysteresis tt temp=27: two branches: at 1.")
