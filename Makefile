@@ -10,7 +10,7 @@ JOBS ?=
 SIGNOFF_JOBS = $(if $(JOBS),-j $(JOBS))
 BORTUNE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all views check test emit lock fit fits $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
+.PHONY: all views check test emit lock fit fits predict $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS)) $(addprefix predictions-,$(BLOCKS))
 
 all: signoff-vref500
 
@@ -19,10 +19,18 @@ views: $(addprefix views-,$(BLOCKS))
 $(addprefix views-,$(BLOCKS)): views-%:
 	$(BORTUNE) build designs/$*
 
+# The predictions from the sizing and the committed device tables, which the tc bench's post
+# step holds against ngspice; signoff compares them with the committed
+# designs/CELL/predictions.json. They live outside build/views, so that a fault that remakes
+# the views leaves them as the clean sizing made them. FIT_ENV fixes the code paths of the
+# linear algebra, as for the fits.
+$(addprefix predictions-,$(BLOCKS)): predictions-%:
+	$(FIT_ENV) $(BORTUNE) predict designs/$* --out build/predictions/$*.json $(BORTUNE_JOBS)
+
 # The upward-sweep rows can't be judged under signoff's ngspice settings (signoff/pending), so
 # an own run of the same deck in ngspice's default mode stands in for them. It runs first, so
 # that signoff's verdict is the last line printed; a failed stand-in still fails the recipe.
-$(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits
+$(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits predictions-%
 	signoff extract $(SIGNOFF_JOBS) --out build/signoff-extract/$* signoff/$*.toml
 	status=0; $(BORTUNE) continuation $(BORTUNE_JOBS) $* || status=1; \
 	signoff run $(SIGNOFF_JOBS) signoff/$*.toml || status=1; exit $$status
@@ -46,6 +54,10 @@ check: test
 	@status=0; for block in $(BLOCKS); do \
 		$(MAKE) --no-print-directory signoff-$$block || status=1; \
 	done; exit $$status
+
+# committed predictions, refreshed from the sizings and data/fits
+predict:
+	for block in $(BLOCKS); do $(FIT_ENV) $(BORTUNE) predict designs/$$block $(BORTUNE_JOBS) || exit 1; done
 
 # committed views, refreshed from the sizings
 emit:

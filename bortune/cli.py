@@ -116,18 +116,22 @@ COMMANDS = {
     "build": "emit into build/views and draw the layout with Magic into build/gds",
     "area": "print the summed gate area of a design's sizing",
     "measure": "print a bench's figures from the run folder that SIGNOFF_DIR names",
-    "fit": "fit the thesis's device laws to ngspice sweeps at every corner",
+    "fit": "fit the thesis's device laws to ngspice sweeps at every corner, and characterise "
+           "every device geometry of designs/vref500 alone into its tables",
+    "predict": "solve a design's node equations from its sizing and the committed device "
+               "tables at every corner and supply of its limits, and write its predictions",
     "plot": "draw VREF against temperature at every corner from the last signoff run",
     "continuation": "run the upward DC sweep and a down-and-back sweep on the extracted netlist "
                     "in ngspice's default mode",
 }
-OWN_MODULES = ("measure", "fit", "plot", "continuation")
+OWN_MODULES = ("measure", "fit", "predict", "plot", "continuation")
 
 
 def errors():
     from bortune import continuation, measure
     from bortune.fit.spice import FitError
-    return (sizing_module.SizingError, KitError, probe.ProbeError, xschem.XschemError,
+    from bortune.solver import SolverError
+    return (SolverError, sizing_module.SizingError, KitError, probe.ProbeError, xschem.XschemError,
             xschem.NetlistError, BuildError, files.OutputError, measure.MeasureError, FitError,
             continuation.ContinuationError, OSError)
 

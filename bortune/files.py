@@ -65,6 +65,26 @@ def run_all(function, jobs, workers, what):
     return results
 
 
+def run_processes(function, jobs, workers, what):
+    """As run_all, on worker processes, for pure-Python work that threads would serialise;
+    function must be a module-level function and every job picklable."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    if workers == 1:
+        results = []
+        for done, job in enumerate(jobs, start=1):
+            results.append(function(job))
+            print(f"{what}: {done} of {len(jobs)} runs done", file=sys.stderr, flush=True)
+        return results
+    results = [None] * len(jobs)
+    with ProcessPoolExecutor(workers) as pool:
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            print(f"{what}: {done} of {len(jobs)} runs done", file=sys.stderr, flush=True)
+    return results
+
+
 # staged outputs
 
 def staging(name):

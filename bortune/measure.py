@@ -315,6 +315,66 @@ def figures(bench, folder, window):
     raise MeasureError(f"unknown bench '{bench}'")
 
 
+def predictions_path(cell, root="."):
+    """The predictions that the build wrote for the cell (python3 -m bortune predict)."""
+    return Path(root) / "build" / "predictions" / f"{cell}.json"
+
+
+def load_predictions(path):
+    data = files.read_json(path, MeasureError, "predictions")
+    if not isinstance(data, dict) or "corners" not in data or "temps" not in data:
+        raise MeasureError(f"predictions {path} hold no corners and temperatures")
+    return data
+
+
+def predicted_supply(predictions, corner, vdd):
+    """The predictions at one corner and supply; a missing one fails, it is never a zero."""
+    corners = predictions["corners"]
+    if corner not in corners:
+        raise MeasureError(f"the predictions hold no corner '{corner}'")
+    supplies = corners[corner].get("supplies", {})
+    for key, entry in supplies.items():
+        try:
+            if abs(float(key) - vdd) < 1e-6:
+                return entry
+        except ValueError:
+            raise MeasureError(f"the predictions at {corner} name a supply '{key}'") from None
+    raise MeasureError(f"the predictions at {corner} hold no supply of {vdd:g} V")
+
+
+def prediction_errors(predictions, corner, vdd, temps, vref, current):
+    """The tc bench's three prediction figures, in percent.
+
+    vref: the greatest |predicted - simulated| / simulated VREF over the sweep; tc: |predicted
+    - simulated| / simulated box TC; idd: |predicted - simulated| / simulated supply current at
+    the temperature of the greatest simulated current.
+    """
+    entry = predicted_supply(predictions, corner, vdd)
+    temps = np.asarray(temps, float)
+    grid = np.asarray(predictions["temps"], float)
+    if grid.shape != temps.shape or np.max(np.abs(grid - temps)) > 1e-6:
+        raise MeasureError("the predictions' temperatures are not the tc bench's")
+    try:
+        vref_pred = np.asarray(entry["vref_mv"], float) / 1e3
+        idd_pred = np.asarray(entry["idd_ua"], float) / 1e6
+        tc_pred = float(entry["tc_ppm"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the predictions at {corner}, {vdd:g} V lack vref_mv, idd_ua or "
+                           "tc_ppm") from None
+    if vref_pred.shape != temps.shape or idd_pred.shape != temps.shape:
+        raise MeasureError(f"the predictions at {corner}, {vdd:g} V have another length than "
+                           "the sweep")
+    vref = np.asarray(vref, float)
+    supply = np.abs(np.asarray(current, float))
+    if np.any(vref <= 0) or np.any(supply <= 0):
+        raise MeasureError("the simulated VREF or supply current is not positive everywhere")
+    _, _, tc_sim = box_tc(temps, vref)
+    hottest = int(np.argmax(supply))
+    return {"vref_pred_err_pct": float(np.max(np.abs(vref_pred - vref) / vref)) * 100,
+            "tc_pred_err_pct": abs(tc_pred - tc_sim) / tc_sim * 100,
+            "idd_pred_err_pct": abs(idd_pred[hottest] - supply[hottest]) / supply[hottest] * 100}
+
+
 def read_log(folder):
     path = Path(folder) / "run.log"
     try:
@@ -338,8 +398,20 @@ def arguments(parser):
                         help="cell whose locked limits give VREF's window")
 
 
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    return name
+
+
 def run(args):
-    values = figures(args.bench, environment_folder(), output_window(args.cell))
+    folder = environment_folder()
+    values = figures(args.bench, folder, output_window(args.cell))
+    if args.bench == "tc":
+        temps, vref, current = read_table(Path(folder) / "tc.txt", 6)[:3]
+        values.update(prediction_errors(load_predictions(predictions_path(args.cell)),
+                                        corner_name(), parameter("vdd"), temps, vref, current))
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"{', '.join(bad)} is not a finite number")

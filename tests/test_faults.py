@@ -62,3 +62,28 @@ def test_stack_gates_node_d_moves_only_the_stack_gates(tmp_path):
     changed = [(a, b) for a, b in zip(clean, faulty) if a != b]
     assert changed and all(a.stack and a.g == "VG" and b.g == "D" for a, b in changed)
     assert len(changed) == sum(1 for device in clean if device.stack)
+
+
+def test_ptat_slope_sign_moves_every_predicted_curve_far_off(tmp_path):
+    import json
+
+    tree = copy_tree(tmp_path, ("bortune", "designs", "signoff"))
+    text = (ROOT / "tests" / "faults" / "ptat_slope_sign.patch").read_text()
+    assert text.lower().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "--forward", "--silent"], input=text, cwd=tree,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result = bortune(tree, "predict", "designs/vref500", "--fits", ROOT / "data" / "fits",
+                     "--out", "faulty.json")
+    assert result.returncode == 0, result.stderr
+    clean = json.loads((ROOT / "designs" / "vref500" / "predictions.json").read_text())
+    faulty = json.loads((tree / "faulty.json").read_text())
+    for corner, entry in clean["corners"].items():
+        for supply, figures in entry["supplies"].items():
+            wrong = faulty["corners"][corner]["supplies"][supply]
+            # the level at 27 C stays; the curve and its TC move far past the 10 % rows
+            level = lambda values: sum(values[13:15]) / 2
+            assert level(wrong["vref_mv"]) == pytest.approx(level(figures["vref_mv"]), rel=0.01)
+            worst = max(abs(a - b) / b for a, b in zip(wrong["vref_mv"], figures["vref_mv"]))
+            assert worst > 0.10, (corner, supply, worst)
+            assert abs(wrong["tc_ppm"] - figures["tc_ppm"]) / figures["tc_ppm"] > 0.5

@@ -528,3 +528,108 @@ def test_op_file_without_a_copy_vector_fails(tmp_path):
     (tmp_path / "op.txt").unlink()
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.figures("op", tmp_path, (0.4, 0.6))
+
+
+# prediction figures of the tc bench's post step
+
+def predictions(vref_mv, idd_ua, tc_ppm, corner="tt", supply="1.8"):
+    return {"temps": list(TEMPS), "corners": {corner: {"supplies": {supply: {
+        "vref_mv": list(vref_mv), "idd_ua": list(idd_ua), "tc_ppm": tc_ppm}}}}}
+
+
+def simulated():
+    vref = 0.5 + 2e-6 * (TEMPS - 27.0) ** 2 / 10
+    idd = 1e-6 * (1.0 - 0.002 * (TEMPS - 27.0))
+    return vref, idd
+
+
+def test_prediction_errors_of_an_exact_prediction_are_zero():
+    vref, idd = simulated()
+    tc = measure.box_tc(TEMPS, vref)[2]
+    data = predictions(vref * 1e3, idd * 1e6, tc)
+    errors = measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    assert errors == pytest.approx({"vref_pred_err_pct": 0.0, "tc_pred_err_pct": 0.0,
+                                    "idd_pred_err_pct": 0.0}, abs=1e-9)
+
+
+def test_prediction_errors_just_past_ten_percent_read_past_it():
+    vref, idd = simulated()
+    tc = measure.box_tc(TEMPS, vref)[2]
+    data = predictions(vref * 1e3 * 1.1001, idd * 1e6 * 1.1001, tc * 1.1001)
+    errors = measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    assert all(value > 10.0 for value in errors.values()), errors
+    data = predictions(vref * 1e3 * 1.0999, idd * 1e6 * 1.0999, tc * 1.0999)
+    errors = measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    assert all(value < 10.0 for value in errors.values()), errors
+
+
+@pytest.mark.parametrize("where", [3, 30])
+def test_vref_error_is_the_greatest_over_the_sweep_wherever_it_lies(where):
+    vref, idd = simulated()
+    tc = measure.box_tc(TEMPS, vref)[2]
+    predicted = vref.copy()
+    predicted[where] *= 1.05
+    predicted[33 - where] *= 1.02
+    errors = measure.prediction_errors(predictions(predicted * 1e3, idd * 1e6, tc), "tt", 1.8,
+                                       TEMPS, vref, -idd)
+    assert errors["vref_pred_err_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("hottest", [0, 33])
+def test_current_error_is_taken_at_the_greatest_simulated_current(hottest):
+    vref, _ = simulated()
+    idd = np.full(len(TEMPS), 1e-6)
+    idd[hottest] = 2e-6
+    predicted = idd.copy()
+    predicted[hottest] *= 1.03
+    predicted[33 - hottest] *= 1.5
+    errors = measure.prediction_errors(predictions(vref * 1e3, predicted * 1e6, 1.0), "tt",
+                                       1.8, TEMPS, vref, -idd)
+    assert errors["idd_pred_err_pct"] == pytest.approx(3.0)
+
+
+def test_tc_error_holds_both_senses():
+    vref, idd = simulated()
+    tc = measure.box_tc(TEMPS, vref)[2]
+    for factor in (0.8, 1.2):
+        errors = measure.prediction_errors(predictions(vref * 1e3, idd * 1e6, tc * factor),
+                                           "tt", 1.8, TEMPS, vref, -idd)
+        assert errors["tc_pred_err_pct"] == pytest.approx(20.0)
+
+
+def test_a_corner_or_supply_that_the_predictions_lack_fails():
+    vref, idd = simulated()
+    data = predictions(vref * 1e3, idd * 1e6, 1.0)
+    with pytest.raises(measure.MeasureError, match="no corner 'ss'"):
+        measure.prediction_errors(data, "ss", 1.8, TEMPS, vref, -idd)
+    with pytest.raises(measure.MeasureError, match="no supply of 1.62 V"):
+        measure.prediction_errors(data, "tt", 1.62, TEMPS, vref, -idd)
+
+
+def test_predictions_on_another_temperature_grid_or_length_fail():
+    vref, idd = simulated()
+    data = predictions(vref * 1e3, idd * 1e6, 1.0)
+    data["temps"] = list(TEMPS + 1.0)
+    with pytest.raises(measure.MeasureError, match="temperatures"):
+        measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    data = predictions(vref[:-1] * 1e3, idd * 1e6, 1.0)
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    data = predictions(vref * 1e3, idd * 1e6, 1.0)
+    del data["corners"]["tt"]["supplies"]["1.8"]["tc_ppm"]
+    with pytest.raises(measure.MeasureError, match="lack"):
+        measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+
+
+def test_missing_empty_and_garbled_predictions_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.load_predictions(tmp_path / "none.json")
+    (tmp_path / "empty.json").write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.load_predictions(tmp_path / "empty.json")
+    (tmp_path / "garbled.json").write_text("{\"corners\": ")
+    with pytest.raises(measure.MeasureError, match="not valid JSON"):
+        measure.load_predictions(tmp_path / "garbled.json")
+    (tmp_path / "other.json").write_text("{\"generator\": \"x\"}")
+    with pytest.raises(measure.MeasureError, match="no corners"):
+        measure.load_predictions(tmp_path / "other.json")

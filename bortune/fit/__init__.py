@@ -111,11 +111,20 @@ def arguments(parser):
                         "this process may use)")
 
 
-def targets(biases):
+# the design whose device tables the fit writes; its sizing gives the geometries
+TABLE_DESIGN = Path("designs/vref500")
+
+
+def table_name(cell):
+    return f"{cell}_tables.json"
+
+
+def targets(biases, cell="vref500"):
     from bortune.fit import bias
     from bortune.kit import CORNERS
 
     names = [f"{corner}/{kind}.json" for corner in CORNERS for kind in ("nfet", "pfet")]
+    names += [f"{corner}/{table_name(cell)}" for corner in CORNERS]
     if biases:
         names.append(bias.BIAS_FILE.name)
     return names
@@ -125,18 +134,21 @@ def run(args):
     import shutil
     import time
 
+    from bortune import sizing as sizing_module
     from bortune.fit import bias, spice, sweeps
     from bortune.kit import CORNERS, from_environment
+    from bortune.solver import tables
 
     start = time.monotonic()
     out = Path(args.out)
-    names = targets(args.biases)
+    design = sizing_module.load(TABLE_DESIGN)
+    names = targets(args.biases, design.cell)
     files.check_writable([(out / name, False) for name in names])
     kit = from_environment()
     if RUN_FOLDER.exists():
         shutil.rmtree(RUN_FOLDER)
     staging = files.staging("fit")
-    jobs_count = files.workers(args.jobs, 2 * len(CORNERS))
+    jobs_count = files.workers(args.jobs, 3 * len(CORNERS))
     try:
         bias_file = bias.BIAS_FILE
         if args.biases:
@@ -151,16 +163,23 @@ def run(args):
             job, plan = sweeps.own_job(corner, kit.models, RUN_FOLDER, biases)
             jobs.append(job)
             plans.append(plan)
-        results = spice.run_all(jobs, jobs_count)
-        fitted = {}
+        table_jobs = [tables.job(design, corner, kit.models, RUN_FOLDER) for corner in CORNERS]
+        results = spice.run_all(table_jobs + jobs, jobs_count)
+        table_results, results = results[:len(CORNERS)], results[len(CORNERS):]
+        fitted, device_tables = {}, {}
         for k, corner in enumerate(CORNERS):
             grid, own = results[2 * k], results[2 * k + 1]
             fitted[corner] = fit_corner(corner, (*grid, grids[k]), own, biases, plans[k])
+            device_tables[corner] = tables.build(design, corner, *table_results[k],
+                                                 table_jobs[k][3])
     except FitError as error:
         raise FitError(f"{error} (the run folder {RUN_FOLDER} is kept)") from None
     for corner, kinds in fitted.items():
         for kind, data in kinds.items():
             write_json(staging / corner / f"{kind}.json", data)
+        write_json(staging / corner / table_name(design.cell),
+                   {"generator": tables.GENERATOR, "corner": corner, "cell": design.cell,
+                    **device_tables[corner]}, compact=True)
     files.install([(staging / name, out / name) for name in names])
     files.remove(staging)
     if not args.keep:

@@ -1,0 +1,255 @@
+"""The solver: node equations, slope model, design check and the predict command."""
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bortune import sizing as sizing_module
+from bortune.fit import FitError, read_json
+from bortune.models import thermal_voltage
+from bortune.solver import SolverError, check, circuit, predict, slope, tables
+from conftest import ROOT, bortune, copy_tree, one_line
+
+DESIGN = ROOT / "designs" / "vref500"
+FITS = ROOT / "data" / "fits"
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return sizing_module.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def typical(sizing):
+    return predict.load_tables(FITS, "tt", sizing.cell)
+
+
+@pytest.fixture(scope="module")
+def solved(sizing, typical):
+    return predict.solve_at(sizing, typical, 27.0, 1.8)
+
+
+@pytest.fixture(scope="module")
+def hot_curve(sizing, typical):
+    return predict.curve(sizing, typical, 1.8)
+
+
+# the slope model
+
+def test_integrated_curve_follows_the_directly_solved_one(hot_curve):
+    # the architecture's unit test: the level at 27 C plus the integral of the slope model
+    # against the solved VREF at every temperature of the tc grid, within 0.2 mV
+    gap = np.max(np.abs(hot_curve["vref"] - hot_curve["vref_direct"]))
+    assert gap < 0.2e-3, f"{gap * 1e3:.3f} mV"
+
+
+def test_slope_terms_sum_to_the_slope_of_the_direct_solution(hot_curve):
+    temps = np.asarray(hot_curve["temps"])
+    numeric = np.gradient(hot_curve["vref_direct"], temps)
+    middle = slice(4, -4)
+    assert np.max(np.abs(hot_curve["slope"][middle] - numeric[middle])) < 20e-6
+
+
+def test_ctat_and_ptat_terms_have_their_signs(solved):
+    block, x = solved
+    parts = slope.terms(block, x)
+    assert set(parts) == set(slope.TERMS)
+    assert parts["ctat"] < -1e-3 and parts["ptat"] > 1e-3
+
+
+def test_zero_slope_and_balance_on_a_known_quadratic():
+    temps = np.arange(-40.0, 125.1, 5.0)
+    # V = 0.5 - 1e-6 (T - 60)^2 / 2 + 2e-5 T: slope 2e-5 - 1e-6 (T - 60), zero at 80 C
+    values = 0.5 - 1e-6 * (temps - 60.0) ** 2 / 2 + 2e-5 * temps
+    slopes = 2e-5 - 1e-6 * (temps - 60.0)
+    assert slope.zero_slope(temps, slopes) == pytest.approx([80.0])
+    # the chord's slope is the slope at the middle of the span, 42.5 C
+    assert slope.balance_temperature(temps, slopes, values) == pytest.approx(42.5)
+
+
+def test_zero_slope_finds_both_crossings_in_either_order():
+    temps = np.array([0.0, 10.0, 20.0, 30.0])
+    assert slope.zero_slope(temps, np.array([1.0, -1.0, -1.0, 1.0])) == pytest.approx([5, 25])
+    assert slope.zero_slope(temps, np.array([-1.0, 1.0, 1.0, -1.0])) == pytest.approx([5, 25])
+
+
+def test_balance_is_none_where_the_slope_never_meets_the_chord():
+    temps = np.array([0.0, 10.0, 20.0])
+    values = np.array([0.0, 1.0, 2.0])
+    assert slope.balance_temperature(temps, np.array([0.2, 0.2, 0.2]), values) is None
+
+
+def test_integration_of_a_constant_slope_is_a_straight_line():
+    temps = np.arange(-40.0, 125.1, 5.0)
+    curve = slope.integrate(temps, np.full(len(temps), 1e-4), 27.0, 0.5)
+    assert curve == pytest.approx(0.5 + 1e-4 * (temps - 27.0), abs=1e-12)
+
+
+# hand calculations at one point
+
+def test_supply_current_is_the_sum_of_the_branch_currents(solved):
+    block, x = solved
+    point = block.point(x)
+    mirror = sum(point["currents"][name] for name in ("M4", "M5", "M6"))
+    # the rest is the junction leakage of the pMOS drains into the wells, a few pA at 27 C
+    assert point["idd"] == pytest.approx(mirror, rel=1e-4)
+    assert point["currents"]["M4"] == pytest.approx(point["currents"]["M1"]
+                                                    + point["currents"]["M2C"], rel=1e-3)
+
+
+def test_ptat_voltage_against_n_vt_ln_m_i3_over_i2(sizing, solved):
+    block, x = solved
+    point = block.point(x)
+    currents = point["currents"]
+    table = block.library["M3"]
+    u = x[block.n_nodes + [e.name for e in block.elements].index("M3")]
+    v = block.voltages(x)
+    n = check.local_slope(table, u, v["D"], 0.0) / float(thermal_voltage(27.0))
+    hand = n * float(thermal_voltage(27.0)) * np.log(sizing.m_ratio * currents["M3"]
+                                                    / currents["M2"])
+    # M2's source sits at B with its body on VSS, so its body effect takes about a fifth off
+    # (finding 1 of the design review); a factor of 2 or a sign would fall outside
+    assert 0.6 < point["nodes"]["B"] / hand < 1.0
+
+
+def test_m2_drain_junction_at_125_c_against_ngspice(tmp_path, sizing, typical):
+    from bortune.fit import spice
+    from bortune.kit import from_environment
+
+    block, x = predict.solve_at(sizing, typical, 125.0, 1.8)
+    v = block.voltages(x)
+    table = block.library["M2"]
+    predicted = float(table.junction("drain", v["C"])[0] + table.junction("source", v["B"])[0])
+    fet = sizing.devices["M2"]
+    body = ["VD d 0 {:.6f}".format(v["C"]), "VG g 0 {:.6f}".format(v["A"]),
+            "VS s 0 {:.6f}".format(v["B"]), "VB 0 b 0",
+            spice.fet_line("M2", spice.model_name("nfet"), "d", "g", "s", "b", fet.w, fet.l,
+                           fet.nf), ".temp 125"]
+    text, files = spice.deck("M2 alone at its solved point, 125 C", from_environment().models,
+                             "tt", body, "op", ["i(vb)"], "m2")
+    _, values = spice.run(text, files, tmp_path, ["i(vb)"])
+    simulated = abs(float(values["i(vb)"][0]))
+    # the body current of the device alone holds both junctions
+    assert predicted == pytest.approx(simulated, rel=0.05)
+    assert simulated > 1e-9
+
+
+def test_loop_gain_against_the_second_simulation(sizing, solved):
+    # the core issue's second simulation on the schematic (stack gates off VG on a source moved
+    # 1 mV either side, tt, 27 C, 1.8 V) gave -0.509
+    block, x = solved
+    assert check.loop_gain(block, x) == pytest.approx(-0.509, rel=0.05)
+
+
+def test_loop_gain_of_a_broken_loop_is_zero(sizing, typical, solved):
+    # with the stacks on a still source, moving another still source does nothing to VG
+    block, x = solved
+    vg = x[block.index["VG"]]
+    opened = circuit.Circuit(sizing, typical, 27.0, 1.8, gate_override=vg)
+    y = opened.solve(x)
+    assert y[opened.index["VREF"]] == pytest.approx(x[block.index["VREF"]], abs=1e-9)
+
+
+def test_top_overdrive_near_the_tc_benchs_figure(sizing, typical):
+    # the tc bench on the extracted block printed 0.127 to 0.129 V of overdrive at R_ref's top
+    # when cold (doc/crossings.md); the triode law's threshold read from the table comes close
+    block, x = predict.solve_at(sizing, typical, 27.0, 1.8)
+    for t_c in range(20, -41, -20):
+        block, x = predict.solve_at(sizing, typical, float(t_c), 1.8, x)
+    report = check.report(sizing, typical, block, x)
+    assert 0.10 < report["rref_top_overdrive_v"] < 0.16
+
+
+# bad input
+
+def test_a_point_just_outside_a_window_is_refused(sizing, typical):
+    library = tables.library(typical, 27.0)
+    table = library["M3"]
+    edge = table.vds[-1]
+    assert table.inside(table.axis[3], edge + 0.9e-3, 0.0)[0]
+    assert not table.inside(table.axis[3], edge + 1.1e-3, 0.0)[0]
+    assert not table.inside(table.axis[-1] + 1e-6, table.vds[2], 0.0)[0]
+
+
+def test_tables_of_another_geometry_are_refused(sizing, typical):
+    changed = json.loads(json.dumps(typical))
+    changed["tables"]["M3"]["w"] = 50.0
+    with pytest.raises(SolverError, match="fit must run again"):
+        circuit.Circuit(sizing, changed, 27.0, 1.8)
+
+
+def test_a_temperature_outside_the_tables_is_refused(typical):
+    with pytest.raises(FitError, match="outside"):
+        tables.library(typical, 130.0)
+
+
+def test_missing_empty_and_garbled_table_files_fail(tmp_path, sizing):
+    folder = tmp_path / "fits" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(FitError, match="cannot read"):
+        predict.load_tables(tmp_path / "fits", "tt", sizing.cell)
+    (folder / "vref500_tables.json").write_text("")
+    with pytest.raises(FitError, match="empty"):
+        predict.load_tables(tmp_path / "fits", "tt", sizing.cell)
+    (folder / "vref500_tables.json").write_text("{\"generator\": \"x\", \"tables\"")
+    with pytest.raises(FitError, match="not valid JSON"):
+        predict.load_tables(tmp_path / "fits", "tt", sizing.cell)
+    (folder / "vref500_tables.json").write_text("{\"generator\": \"x\", \"corner\": \"tt\"}")
+    with pytest.raises(FitError, match="no 'temps'"):
+        predict.load_tables(tmp_path / "fits", "tt", sizing.cell)
+
+
+def test_a_garbled_table_entry_fails(typical):
+    changed = json.loads(json.dumps(typical))
+    changed["tables"]["M3"]["vgs"] = changed["tables"]["M3"]["vgs"][:-1]
+    with pytest.raises(FitError, match="shape"):
+        tables.library(changed, 27.0)
+
+
+@pytest.fixture(scope="module")
+def small_tree(tmp_path_factory):
+    tree = copy_tree(tmp_path_factory.mktemp("predict"), ("bortune", "designs", "signoff"))
+    return tree
+
+
+def test_predict_without_table_files_says_so_in_one_line(small_tree):
+    line = one_line(bortune(small_tree, "predict", "designs/vref500", "--fits", "nofits",
+                            "--out", "out.json"))
+    assert "nofits/tt/vref500_tables.json" in line and "cannot read" in line
+    assert not (small_tree / "out.json").exists()
+
+
+def test_predict_refuses_the_kit_nokit(small_tree):
+    sizing_file = small_tree / "designs" / "vref500" / "sizing.json"
+    data = json.loads(sizing_file.read_text())
+    data["kit"] = "nokit"
+    (small_tree / "nokit").mkdir(exist_ok=True)
+    (small_tree / "nokit" / "sizing.json").write_text(json.dumps(data))
+    line = one_line(bortune(small_tree, "predict", "nokit", "--out", "out.json"))
+    assert "nokit" in line
+
+
+def test_predict_keeps_the_old_file_when_it_fails(small_tree):
+    out = small_tree / "kept.json"
+    out.write_text("old\n")
+    one_line(bortune(small_tree, "predict", "designs/vref500", "--fits", "nofits",
+                     "--out", "kept.json"))
+    assert out.read_text() == "old\n"
+
+
+# the committed predictions
+
+def test_committed_predictions_name_their_generator_and_every_corner_and_supply():
+    data = json.loads((DESIGN / "predictions.json").read_text())
+    assert next(iter(data)) == "generator" and "predict" in data["generator"]
+    assert data["ngspice_runs"] == 0
+    assert sorted(data["corners"]) == ["ff", "fs", "sf", "ss", "tt"]
+    for corner in data["corners"].values():
+        assert sorted(corner["supplies"]) == ["1.62", "1.8", "1.98"]
+        assert sorted(corner["line_mv_per_v"]) == ["-40", "125", "27"]
+        for entry in corner["supplies"].values():
+            assert len(entry["vref_mv"]) == len(data["temps"]) == 34
