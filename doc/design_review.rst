@@ -26,7 +26,13 @@ Plan review
      - blocks tc
      - The slope model is the total derivative of the solved operating point, each term named,
        and Vref(T) is integrated from it. V(B) is checked against a two-device ngspice run.
-     - Not yet covered: the solver is not built (pending row bortune:solver).
+     - The slope model (bortune/solver/slope.py) is the total derivative of the solved point,
+       with the terms ctat, ptat (M2 with its body effect), rref_r1, rref_r2, mirror, feed and
+       leakage; VREF(T) is the level at 27 C plus its integral. V(B) is held against
+       n VT ln(m I3 / I2) with M3's local n (0.74 of it at tt, 27 C: M2's body effect).
+       tests/test_solver.py: the integrated curve against the directly solved one within
+       0.2 mV, the terms against the numerical slope of the direct solution, the V(B) hand
+       calculation; the tc_prediction and vref_prediction rows at every corner and supply.
    * - 2
      - Line sensitivity scales with VREF, so the first cut's figures become 22, 14 and
        12.5 mV/V at 500 mV even with an ideal stack gate, and the thesis's laws carry no drain
@@ -58,8 +64,12 @@ Plan review
        R_ref/R2 within 1.5 %), and the slope-sign fault is held against vref_prediction.
      - tests/test_models.py holds that a 2 mV tilt of Vth(T) and a 1 % change of n each move a
        box-method TC by more than 10 %. The fits measure the slope budgets at each device's own
-       bias and miss them (doc/fits.md; the pending rows that start bortune:fits). The slope-sign fault waits
-       for the solver (bortune:fault:ptat_slope_sign).
+       bias and miss them (doc/fits.md; the pending rows that start bortune:fits). The solver
+       does not use those laws: it reads device tables of each geometry alone, whose route
+       and error doc/fits.md gives. The slope-sign fault (ptat_slope_sign) is held against
+       both tc_prediction and vref_prediction, as two named [[fault]] entries that CI runs;
+       tests/test_faults.py holds that the patch moves every predicted curve more than 10 %
+       and every predicted TC more than 50 %.
    * - 5
      - A ring stage delay that counts one edge predicts the frequency about twice too high.
      - blocks freq_prediction
@@ -251,9 +261,10 @@ below; doc/scheme_study.md holds the runs.
      - No small-signal model and no stuck-state check: a sized block could oscillate or stay
        dead unseen, and a limit cycle inside the 5 % band passes the startup row.
      - blocks the second target
-     - The stability bench fails on a swing over 1.5 uV in the last 50 us; the solver's poles
-       and the search's finalist runs wait for those stages.
-     - stability_tail row in signoff; pending rows bortune:solver and bortune:search.
+     - The stability bench fails on a swing over 1.5 uV in the last 50 us. The solver has the
+       loop's Jacobian but no node capacitances, so it gives no poles yet; the search's
+       finalist runs wait for the search.
+     - stability_tail row in signoff; pending rows bortune:solver:poles and bortune:search.
    * - 19
      - Zeroing the slope at 27 C spends most of the tc row on curvature.
      - blocks tc
@@ -261,13 +272,21 @@ below; doc/scheme_study.md holds the runs.
        CTAT part, because R1's overdrive follows V(A) while R_ref's does not. Five attempts are
        recorded; the fifth (R1 gated from D) removes the hump but not yet with M1's headroom,
        and the row stays open.
-     - tc row (pending, 397 ppm/C at worst); doc/scheme_study.md.
+     - tc row (pending, 397 ppm/C at worst); doc/scheme_study.md. The solver names the
+       curvature and places the zero: predictions.json gives the slope at every temperature,
+       the curvature at 27 C (-6.1 to -8.7 uV/K2 over the corners' supplies), the temperatures
+       of zero slope and the balance temperature, where the slope equals the chord's;
+       tests/test_solver.py holds both against a known parabola.
    * - 20
      - Junction leakage of the large drains moves TC by more than the prediction row allows.
      - blocks tc_prediction
-     - The solver will carry it. M2's drain and source leakage lift VREF by about 10 mV over
-       the last 15 C of the sweep here.
-     - Not yet covered (pending row bortune:solver).
+     - Every drain and source junction is in the solver's node equations, from tables of the
+       junctions of each device alone. M2's drain and source leakage lift VREF by about 10 mV
+       over the last 15 C of the sweep here; in the slope model the leakage term reaches
+       +1.9 mV/K at 125 C (tt, 1.8 V).
+     - tests/test_solver.py: M2's junction leakage at its solved point at 125 C (4.98 nA)
+       against the body current of an ngspice operating point of M2 alone (5.04 nA), within
+       5 %; the tc_prediction rows.
    * - 21
      - Gating every stack from VG closes a positive loop whose gain magnifies every error.
      - blocks tc and tc_prediction
@@ -279,8 +298,11 @@ below; doc/scheme_study.md holds the runs.
        case's positive sign does not hold here; the search's bound of 0.5 on the gain should
        apply to its magnitude with the sign reported. VREF's mismatch spread (0.045 of its mean)
        comes from elsewhere, the small mirror first.
-     - doc/scheme_study.md (the second simulation, for the solver to hold its Jacobian
-       against); pending row bortune:solver; vref_sigma stretch row.
+     - The solver reports the gain from its Jacobian at three points of every corner
+       (predictions.json, check): -0.510 at tt, 27 C, 1.8 V against the second simulation's
+       -0.509, -0.120 and -0.125 at ss and fs cold against -0.115 and -0.119, -0.852 at ff hot
+       against -0.864. tests/test_solver.py holds the tt point within 5 %; vref_sigma stretch
+       row.
 
 Found while building
 --------------------

@@ -13,10 +13,11 @@ SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` firs
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | the main job on the default block, `vref500`: views, layout, device fits, `signoff extract`, the DC-sweep stand-in, then `signoff run` | not timed alone; its spec check takes 29 min |
+| `make` | the main job on the default block, `vref500`: views, layout, device fits and tables, the predictions, `signoff extract`, the DC-sweep stand-in, then `signoff run` | not timed alone; its spec check takes 29 min |
 | `make check` | every unit test, then the same recipe for every block | 38 min |
 | `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
-| `make fit` | refreshes the device fits in `data/fits` (doc/fits.md) | 31 s for the fit itself |
+| `make fit` | refreshes the device fits and the device tables in `data/fits` (doc/fits.md) | 31 s for the fit itself, before the tables; 39 s with them on 8 cores |
+| `make predict` | refreshes the committed predictions, `designs/vref500/predictions.json`, from the sizing and `data/fits` (doc/solver.md); `make predictions-vref500` writes them into `build/predictions` for the tc bench | 50 s on one core |
 | `make lock` | copies the locked specification into `signoff/` | |
 
 The time of `make check` was measured on a clean clone of main at the commit "The node-D fault
@@ -45,7 +46,8 @@ Each command is `python3 -m bortune COMMAND`, run from the project's root with `
 | `build DESIGN [--out DIR]` | emits into `build/views/CELL` and draws the layout with Magic into `build/gds` and `build/mag/CELL` |
 | `area DESIGN` | prints the summed gate area of a design's sizing |
 | `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
-| `fit [--out DIR] [--biases] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner |
+| `fit [--out DIR] [--biases] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner, and characterises every device geometry of `designs/vref500` alone into its tables |
+| `predict DESIGN [--out FILE] [--fits DIR] [--jobs N]` | solves the design's node equations from its sizing and the committed device tables at every corner and supply of its limits, and writes its predictions (no ngspice run) |
 | `plot CELL OUT.png` | draws VREF against temperature at every corner from the last signoff run |
 | `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode |
 

@@ -146,6 +146,49 @@ gate on VG, where the first cut's triode M2C missed it by up to 35 %.
 
 No budget has been loosened. The misses are in `signoff/pending` with the figures above.
 
+## Device tables for the solver
+
+The solver (doc/solver.md) does not use the laws above. The probes found that the thesis's forms
+cannot follow the kit's Vgs(T) to 3 uV/K for devices in moderate inversion, and that own-bias
+fits hold only near their bias, while a search needs predictions for sizings that were never
+simulated. So the fit also characterises every device geometry of `designs/vref500`'s sizing
+alone and writes `data/fits/<corner>/vref500_tables.json` (bortune/solver/tables.py): one deck a
+corner, every device with ideal sources on its terminals and its gate swept from 0 to 2.5 V in
+5 mV steps at -40 to 125 C in 15 C steps. The gate sweeps past the supply so that every grid
+point the block can reach has known neighbours at every temperature. The tables hold the gate
+voltage at grid points of current per square (two a decade over a window of four decades), of
+drain bias and of body bias, each device's window following from its place in the topology; a
+stack segment's grid is conductance per square, linear from 10 to 290 uS in 20 uS steps. The
+junction currents of each drain and source come from copies of the device with the other
+junction's area and perimeter set to zero, and the drain junction's current is taken off the
+channel's before the table is read backwards. These are ngspice's numbers rounded to six
+digits; there is no least-squares step, so the files are the same bytes on every run of the
+same ngspice (signoff's rebuilt check compared them in the whole run of the commit "Solver and
+predictions").
+
+The route was chosen by the error of the predictions it gives, held against the tc runs of the
+last whole signoff run before the solver (the output-fed core, extracted, five corners and three
+supplies). Worst over the 15 points:
+
+| Grid | VREF | box TC | supply current |
+|---|---|---|---|
+| three points a decade; drain grids of 6 to 8 points, the mirror outputs' from 20 to 450 mV; segments 20 to 300 uS in 20 uS | 0.35 % | 4.4 % (ff, 1.98 V) | 0.39 % |
+| as above but with coarser drain and body grids, the mirror outputs' drain grid 20, 50, 100, 170, 280, 450 mV (run at tt and sf, 1.8 V only) | 2.0 % | 14.3 % (sf, 1.8 V) | 2.3 % |
+| two points a decade, fine mirror drain grid, segments 10 to 280 uS in 30 uS with five drain and body points | 0.45 % | 7.5 % (tt, 1.98 V) | 0.4 % |
+| two points a decade, fine mirror drain grid, fine segment grid (the committed route) | 0.48 % | 5.0 % | 0.36 % |
+
+The mirror outputs M5 and M6 sit 100 to 140 mV from their sources, where the weak-inversion
+drain factor 1 - exp(-Vds / VT) still bends, so their drain grid must be fine there; the stacks'
+segments need the fine conductance grid. The committed tables are about 370 kB a corner, 1.8 MB
+in all, most of it the three stacks' segment tables.
+
+Held against the extracted block in the whole signoff run of the commit "Solver and
+predictions" (`make signoff-vref500 JOBS=7`), the committed route gives at worst 0.48 % on VREF
+(sf, 1.62 V), 4.96 % on the box TC (ss, 1.98 V) and 0.36 % on the supply current (ff, 1.62 V).
+Not measured: the error on a sizing other than the committed one. The windows are wide enough
+for the devices to move by a decade or more, but no second sizing has been characterised and
+simulated yet.
+
 ## In CI
 
 A fit takes under a minute, so CI fits again on every landing rather than trusting the committed
@@ -169,7 +212,8 @@ CI pins NumPy and SciPy to the versions that wrote the files.
 
 ## Run time
 
-`make fit`, confined to two cores with `taskset`, took 40 s on 2 workers: five operating-point
-runs for the biases, then the 10 sweep runs and the fitting. On all 8 cores of this machine it
-took 25 s on 8 workers. `make fits` in the CI run of doc/ci_time.md
+`make fit`, confined to two cores with `taskset`, took 40 s on 2 workers before the device
+tables were added: five operating-point runs for the biases, then the 10 sweep runs and the
+fitting. With the five table decks (15 to 25 s of ngspice each) it took 39 s on all 8 cores of
+this machine, for the commit "Solver and predictions". `make fits` in the CI run of doc/ci_time.md
 wrote files identical to `data/fits`, and so did `make fit` on a second clean clone.

@@ -1,0 +1,113 @@
+# The solver and its predictions
+
+`python3 -m bortune predict designs/vref500` solves the block's node equations at every corner of
+`signoff/vref500.limits.toml` and every supply of its tc row, on the tc bench's temperature grid
+(-40 to 125 C in 5 C steps), and writes `designs/vref500/predictions.json`. It reads the sizing
+and the committed device tables in `data/fits/<corner>/vref500_tables.json`, and runs no ngspice:
+the file says so in its `ngspice_runs` key. `make predictions-vref500` writes the same file into
+`build/predictions/vref500.json`, where the tc bench's post step reads it, and signoff's rebuilt
+check compares the two. The code is in `bortune/solver/`.
+
+## Device tables
+
+Each device geometry of the sizing is characterised alone, with ideal sources on its terminals,
+never inside the block (`bortune/solver/tables.py`, run by `python3 -m bortune fit`; see
+doc/fits.md for the route and its measured error). A table holds, at temperature nodes 15 C apart,
+the gate-source voltage that carries a given current per square at a grid of drain and body
+biases. For the weak-inversion devices this is the thesis's eq. 3.13 read locally: the value at a
+grid point is the law's threshold at that current (It pinned there) and the local n is the slope
+between grid points; the saturated devices (square law, eq. 2.11) are read the same way. A stack
+segment's table is in conductance per square I / (Vds W / L), on a linear grid, because in the
+triode law (eq. 2.7) the gate voltage is linear in it. The junction currents of each drain and
+source are tables of their own, from copies of the device with the other junction's area and
+perimeter set to zero, and every table's channel current is the drain current less its drain
+junction's. Temperature enters through a cubic spline over the nodes (the temperature
+polynomials of Vth and n), the drain and body biases through cubic interpolation between grid
+points: those are the additions to the thesis's laws, named as such in the code.
+
+Each device has a window of biases that its place in the topology sets (`WINDOWS`). A solved
+point outside its window, or next to a grid point that the device cannot reach at the solve's
+temperature, is refused with a message that names the device.
+
+## Node equations
+
+The unknowns are the voltage of every node but VDD and VSS (A, B, C, D, E, F, G, VG, VREF and the
+stacks' 17 inner nodes) and, for each of the 10 transistors and 20 stack segments, the logarithm
+of its current (or conductance) per square: 56 in all. The equations are Kirchhoff's at every node,
+with every drain and source junction in the sum, and one device law per device: the table's gate
+voltage at that current equals the one the nodes give. They are written from
+`bortune.reference` (the topology and the stack-gate scheme), so a change of topology there reaches
+the solver. A damped Newton iteration on a central-difference Jacobian solves them, each device
+starting at the current that its table gives at typical node voltages; a temperature sweep starts
+at 27 C and marches out both ways from each neighbour's solution.
+
+## Slope model
+
+`bortune/solver/slope.py`: at a solution, dx/dT = -J^-1 dr/dT. Only the tables and the junctions
+hold temperature, so dr/dT has a row per device law and one per node, and each row's share of
+dVREF/dT is a named term: ctat (M3), ptat (M2, with its body effect), rref_r1 and rref_r2 (the
+stacks' drift, R_ref's own part split between the two ratios by the currents of R1 and R2), mirror
+(M4, M5, M6, M5C, M6C), feed (M1, M2C, MD) and leakage (every junction). The predicted VREF(T) is
+the level at 27 C from the direct solution plus the integral of the slope model (a cubic spline
+through the slopes, integrated), so a wrong term moves the predicted curve; that is what the
+ptat_slope_sign fault plants. The file also gives the slope at every temperature, the terms at
+27 C, the curvature at 27 C (the slope's own derivative), the temperatures where the slope is
+zero, and the balance temperature: where the slope equals the chord's slope over the span, which
+is where a zero of the slope leaves the curve's two ends level (the middle of the span for a
+parabola).
+
+## Design check
+
+`bortune/solver/check.py`, per corner at -40 C and 1.62 V, 27 C and 1.8 V, 125 C and 1.98 V:
+the saturation margin of every transistor (vds less 2 Id / gm, the gm/Id estimate of vdsat),
+its weak-inversion margin (decades of current below the point where its local n has risen to
+1.2 times its weak-inversion value), the overdrive of the top segments of R_ref and R1 (the
+triode law's threshold read from the segment table, at 50 mV of drain voltage as the tc bench's
+copy has it), and the gain of the VG loop from the Jacobian of the circuit with the stacks' gates
+moved onto a source held at VG. The start-up criterion at node D is not computed: the tables hold
+no off-state currents yet (pending row bortune:solver:startup_d).
+
+## Checks of the solver against second simulations and hand calculations
+
+All in `tests/test_solver.py`, on the committed tables at tt:
+
+| Figure | Solver | Against | Run |
+|---|---|---|---|
+| integrated VREF(T) against the directly solved one, 27 C level, 1.8 V | within 0.2 mV (the test's bar) | | unit test |
+| supply current at 27 C, 1.8 V | 0.831794 uA | I4 + I5 + I6 = 0.831789 uA (the rest is well leakage) | unit test |
+| V(B) at 27 C, 1.8 V | 106.8 mV | n VT ln(m I3 / I2) = 144.3 mV with M3's local n of 1.506; 0.74 of it, the body effect of M2 (finding 1) | unit test, bar 0.6 to 1.0 |
+| M2's junction leakage at 125 C, 1.8 V (drain and source) | 4.98 nA | 5.04 nA, the body current of an ngspice operating point of M2 alone at the solved terminal voltages | unit test, bar 5 % |
+| VG loop gain at 27 C, 1.8 V | -0.510 | -0.509, the second simulation of the core issue (doc/scheme_study.md, "The VG loop") | unit test, bar 5 % |
+| R_ref's top overdrive at -40 C, 1.8 V | between 0.10 and 0.16 V | 0.127 to 0.129 V, the tc bench on the extracted block (doc/crossings.md) | unit test |
+
+The loop gain from the solver at the other points of the second simulation, from the committed
+predictions: -0.120 at ss and -0.125 at fs (-40 C, 1.62 V), against -0.115 and -0.119; -0.852 at ff,
+125 C, 1.98 V, against -0.864.
+
+The triode law's threshold and BSIM's vth (which the tc bench uses) differ when hot: at 125 C the
+table's threshold of R_ref's top segment at VREF is 575 mV at tt, against BSIM's 551 mV, and
+cold they agree within 2 mV (700 against 701 mV). The solver's hot overdrive therefore reads
+about 24 mV lower than the tc bench's.
+
+## Run time
+
+`python3 -m bortune predict designs/vref500 --jobs 1` took 50 s confined to one core with
+`taskset -c 0`, and 21 s on five worker processes, on this machine, with no ngspice run: per
+corner, three temperature sweeps of 35 solved points with the slope model at each, 21 line points
+and the check at three points. Both wrote the same bytes as the committed file.
+
+## Figures of the committed design
+
+From the whole `make signoff-vref500 JOBS=7` at the commit "Solver and predictions", on the
+extracted block, against the predictions of that commit (rows of signoff/vref500.limits.toml,
+each at most 10 %):
+
+| Row | Worst | Where | Least |
+|---|---|---|---|
+| vref_prediction | 0.475 % | sf, 1.62 V | 0.130 % (fs, 1.98 V) |
+| tc_prediction | 4.96 % | ss, 1.98 V | 0.050 % (fs, 1.8 V) |
+| current_prediction | 0.358 % | ff, 1.62 V | 0.013 % (tt, 1.8 V) |
+
+In the same run the faults ptat_slope_sign (tc_prediction at 3053 to 4592 %) and
+ptat_slope_sign_vref (vref_prediction at 105.5 to 116.9 %) were caught, with 15 of 15 values
+outside the row.
