@@ -359,6 +359,18 @@ Found while building
        it is not run in CI.
      - doc/ci_time.md; pending row bortune:fault:stack_gates_node_d_in_ci.
 
+   * - B5
+     - The solver's first saturation margin took vdsat as 2 Id / gm, which in weak inversion is
+       2 n VT: 1.7 to 2.7 times BSIM's vdsat, on which the op bench's headroom rows stand (M5
+       96 against 35 mV at tt, -40 C, 1.8 V). M5 and M6 then read near zero margin where the
+       bench gives 58 to 80 mV, so a search bounded on it would refuse what signoff accepts.
+     - a design check at odds with the rows it stands for
+     - vdsat = 2 Id / (gm n_w), with n_w the device's weak-inversion n: 2 VT in weak
+       inversion, about (Vgs - Vth) / n in strong. Over the five corners at -40 C, 1.62 V it
+       reads 2 to 33 mV below the bench's margins.
+     - tests/test_solver.py (five devices at ss, -40 C, 1.62 V against the op bench's figures
+       of the whole signoff run, doc/solver.md).
+
 A newcomer's trial
 ------------------
 

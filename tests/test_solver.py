@@ -253,3 +253,75 @@ def test_committed_predictions_name_their_generator_and_every_corner_and_supply(
         assert sorted(corner["line_mv_per_v"]) == ["-40", "125", "27"]
         for entry in corner["supplies"].values():
             assert len(entry["vref_mv"]) == len(data["temps"]) == 34
+
+
+@pytest.mark.parametrize("device, bench", [("M1", 73.8287), ("M2", 438.325), ("M5", 59.313),
+                                           ("M6", 72.7292), ("M5C", 274.999)])
+def test_saturation_margins_near_the_op_benchs_at_ss_cold(device, bench):
+    # the op bench's VDS - VDSAT (BSIM's vdsat) at ss, -40 C, 1.62 V on the extracted block, in
+    # the whole signoff run of the commit "Solver and predictions"; the solver's estimate
+    # 2 Id / (gm n_w) reads 2 to 33 mV lower there, so it errs on the safe side, and a factor
+    # of 2 in vdsat (2 Id / gm alone) would put M5 and M6 near zero
+    sizing = sizing_module.load(DESIGN)
+    data = predict.load_tables(FITS, "ss", sizing.cell)
+    block, x = predict.solve_at(sizing, data, 27.0, 1.62)
+    for t_c in range(20, -41, -5):
+        block, x = predict.solve_at(sizing, data, float(t_c), 1.62, x)
+    margin = check.report(sizing, data, block, x)["devices"][device]["saturation_margin_mv"]
+    assert bench - 40.0 < margin < bench + 5.0
+
+
+def tilted_tc(sizing, data, monkeypatch=None, ptat_scale=1.0):
+    """The predicted box TC at tt, 1.8 V, with the PTAT term scaled."""
+    if ptat_scale != 1.0:
+        original = slope.terms
+
+        def scaled(block, x, output="VREF"):
+            parts = original(block, x, output)
+            parts["ptat"] *= ptat_scale
+            return parts
+        monkeypatch.setattr(slope, "terms", scaled)
+    result = predict.curve(sizing, data, 1.8)
+    return predict.box_tc(result["temps"], result["vref"])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending bortune:case:slope_sensitivity): "
+                   "on the committed design, 277 ppm/C at tt, 1.8 V, 1 % of PTAT slope moves the "
+                   "predicted box TC by 8.6 % and 2 mV of tilt in M3 by 9.7 %")
+def test_one_percent_of_ptat_slope_moves_the_predicted_tc_past_the_row(sizing, typical,
+                                                                        monkeypatch, hot_curve):
+    # finding 4: the budget is set on slopes because a 1 % error in the PTAT slope moves the
+    # box TC by more than the 10 % row
+    clean = predict.box_tc(hot_curve["temps"], hot_curve["vref"])
+    moved = tilted_tc(sizing, typical, monkeypatch, ptat_scale=1.01)
+    assert abs(moved - clean) / clean > 0.10
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending bortune:case:slope_sensitivity): "
+                   "on the committed design, 277 ppm/C at tt, 1.8 V, 1 % of PTAT slope moves the "
+                   "predicted box TC by 8.6 % and 2 mV of tilt in M3 by 9.7 %")
+def test_two_millivolts_of_tilt_in_m3_moves_the_predicted_tc_past_the_row(sizing, typical,
+                                                                         hot_curve):
+    # finding 4: 2 mV of tilt in Vgs3(T) over the span moves the box TC by more than 10 %
+    tilted = json.loads(json.dumps(typical))
+    temps = tilted["temps"]
+    table = tilted["tables"]["M3"]["vgs"]
+
+    def shift(values, amount):
+        if isinstance(values, list):
+            return [shift(item, amount) for item in values]
+        return None if values is None else values + amount
+    tilted["tables"]["M3"]["vgs"] = [shift(layer, 2e-3 * (t_c + 40.0) / 165.0)
+                                     for layer, t_c in zip(table, temps)]
+    clean = predict.box_tc(hot_curve["temps"], hot_curve["vref"])
+    moved = tilted_tc(sizing, tilted)
+    assert abs(moved - clean) / clean > 0.10
+
+
+def test_one_percent_of_ptat_slope_is_more_than_a_tenth_of_the_tc_row(sizing, typical,
+                                                                       monkeypatch, hot_curve):
+    # the same shift in absolute terms: more than 10 % of a design that sits at the tc row's
+    # 150 ppm/C, which is what makes the slope budgets binding once the TC is met
+    clean = predict.box_tc(hot_curve["temps"], hot_curve["vref"])
+    moved = tilted_tc(sizing, typical, monkeypatch, ptat_scale=1.01)
+    assert abs(moved - clean) > 15.0

@@ -3,9 +3,12 @@
 Per corner, at the three points that bound the block (cold at the lowest supply, typical, hot
 at the highest supply):
 
-- saturation margin of every transistor, vds - vdsat with vdsat taken as 2 Id / gm (the gm/Id
-  estimate of the saturation voltage: 2 n VT in weak inversion, Vgs - Vth in strong), gm from
-  the local slope of its table,
+- saturation margin of every transistor, vds - vdsat, with vdsat = 2 Id / (gm n_w): the gm/Id
+  estimate 2 Id / gm (2 n VT in weak inversion, Vgs - Vth in strong inversion) divided by the
+  device's weak-inversion slope factor n_w, which gives 2 VT in weak inversion and about
+  (Vgs - Vth) / n in strong inversion, as BSIM's vdsat, which the op bench's headroom rows use,
+  does; gm is the local slope of its table, n_w its least local n along the table's axis at
+  its own biases,
 - weak-inversion margin, in decades of current: how far the device's current per square lies
   below the point where its local n (dVgs / (VT d ln I)) has risen to 1.2 times its
   weak-inversion value, at its own drain and body bias,
@@ -37,19 +40,20 @@ def local_slope(table, u, vds, vsb, step=1e-3):
                  / (2 * step))
 
 
-def weak_margin_decades(table, u, vds, vsb, t_c):
-    """Decades from the device's current to where its local n reaches WEAK_RISE times its
-    least value along the table's axis, at its own biases."""
+def weak_slope(table, u, vds, vsb):
+    """The least local slope dVgs / d ln I along the table's axis at the device's own biases
+    (n VT of its weak inversion), and the decades from its current up to where the slope has
+    risen to WEAK_RISE times that."""
     axis = np.linspace(table.axis[0], table.axis[-1], 81)
     slopes = np.array([local_slope(table, a, vds, vsb) for a in axis])
-    known = np.isfinite(slopes)
+    known = np.isfinite(slopes) & (slopes > 0)
     if known.sum() < 3:
         raise SolverError(f"the table of {table.name} gives no slope at its own biases")
-    least = np.nanmin(slopes[known])
-    risen = np.flatnonzero(known & (slopes > WEAK_RISE * least) & (axis > axis[np.nanargmin(
-        np.where(known, slopes, np.inf))]))
+    lowest = int(np.argmin(np.where(known, slopes, np.inf)))
+    least = float(slopes[lowest])
+    risen = np.flatnonzero(known & (slopes > WEAK_RISE * least) & (axis > axis[lowest]))
     top = axis[risen[0]] if len(risen) else axis[-1]
-    return float((top - u) / np.log(10.0))
+    return least, float((top - u) / np.log(10.0))
 
 
 def threshold(table, vds, vsb):
@@ -87,10 +91,11 @@ def report(sizing, data, block, x):
         u = x[block.n_nodes + k]
         vgs, vds, vsb = block.terminals(element, v)[:3]
         slope = local_slope(table, u, vds, vsb)
-        entry = {"vds_v": float(vds), "vdsat_v": 2 * slope,
-                 "saturation_margin_mv": (vds - 2 * slope) * 1e3, "n_local": slope / vt}
-        entry["weak_margin_decades"] = weak_margin_decades(table, u, vds, vsb, block.t_c)
-        devices[element.name] = entry
+        least, weak = weak_slope(table, u, vds, vsb)
+        vdsat = 2 * slope / (least / vt)
+        devices[element.name] = {
+            "vds_v": float(vds), "vdsat_v": vdsat, "saturation_margin_mv": (vds - vdsat) * 1e3,
+            "n_local": slope / vt, "n_weak": least / vt, "weak_margin_decades": weak}
     tops = {}
     for stack, node in (("RREF", "VREF"), ("R1", "A")):
         table = block.library[stack]

@@ -59,7 +59,9 @@ parabola).
 ## Design check
 
 `bortune/solver/check.py`, per corner at -40 C and 1.62 V, 27 C and 1.8 V, 125 C and 1.98 V:
-the saturation margin of every transistor (vds less 2 Id / gm, the gm/Id estimate of vdsat),
+the saturation margin of every transistor (vds less 2 Id / (gm n_w): the gm/Id estimate of
+vdsat divided by the device's weak-inversion n, which gives 2 VT in weak inversion and about
+(Vgs - Vth) / n in strong inversion, as BSIM's vdsat does),
 its weak-inversion margin (decades of current below the point where its local n has risen to
 1.2 times its weak-inversion value), the overdrive of the top segments of R_ref and R1 (the
 triode law's threshold read from the segment table, at 50 mV of drain voltage as the tc bench's
@@ -79,6 +81,13 @@ All in `tests/test_solver.py`, on the committed tables at tt:
 | M2's junction leakage at 125 C, 1.8 V (drain and source) | 4.98 nA | 5.04 nA, the body current of an ngspice operating point of M2 alone at the solved terminal voltages | unit test, bar 5 % |
 | VG loop gain at 27 C, 1.8 V | -0.510 | -0.509, the second simulation of the core issue (doc/scheme_study.md, "The VG loop") | unit test, bar 5 % |
 | R_ref's top overdrive at -40 C, 1.8 V | between 0.10 and 0.16 V | 0.127 to 0.129 V, the tc bench on the extracted block (doc/crossings.md) | unit test |
+
+| saturation margins at ss, -40 C, 1.62 V | M1 65.6, M2 431.1, M5 38.9, M5C 243.4, M6 52.8 mV | the op bench's VDS - VDSAT on the extracted block: 73.8, 438.3, 59.3, 275.0, 72.7 mV | unit test, bar 40 mV below to 5 mV above |
+
+Over the five corners at -40 C and 1.62 V the solver's margins of M1, M2, M5, M5C, M6 and M6C read
+2 to 33 mV below the op bench's, the pMOS devices by the most. A first definition, vdsat =
+2 Id / gm alone, read 1.7 to 2.7 times BSIM's vdsat (M5 96 against 35 mV at tt, -40 C, 1.8 V)
+and put M5's margin near zero where the bench gives 62 mV; that comparison changed it.
 
 The loop gain from the solver at the other points of the second simulation, from the committed
 predictions: -0.120 at ss and -0.125 at fs (-40 C, 1.62 V), against -0.115 and -0.119; -0.852 at ff,
