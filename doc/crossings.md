@@ -4,7 +4,10 @@ The locked corners pair slow devices with high resistance and capacitance (ss) a
 with low (ff). We ran the `tc` bench and the `startup` bench once more outside CI on the
 extracted output-fed core with the pairings crossed: ss devices with res and cap low, and ff
 devices with res and cap high (`signoff sim` on a scratch configuration under `build/` that adds
-the two corners to `signoff/vref500.toml`).
+the two corners to `signoff/vref500.toml`). Those runs came before the solver: the tc bench's
+post step now also prints the prediction figures and fails on a corner that
+`build/predictions/vref500.json` lacks, so a new crossings run of the tc bench needs
+predictions for the crossed corners first (signoff/pending, bortune:crossings).
 
 | Corner | VDD (V) | VREF min to max (mV) | TC (ppm/C) | IDD max (uA) | Overdrive of R_ref's top segment at VREF, -40 / 125 C (V) |
 |---|---|---|---|---|---|
