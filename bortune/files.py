@@ -54,30 +54,14 @@ def workers(jobs, runs):
     return max(1, min(jobs or cores(), runs))
 
 
-def run_all(function, jobs, workers, what):
-    """function(job) of every job on workers threads, in job order; a line per finished run."""
-    results = [None] * len(jobs)
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
-        for done, future in enumerate(as_completed(futures), start=1):
-            results[futures[future]] = future.result()
-            print(f"{what}: {done} of {len(jobs)} runs done", file=sys.stderr, flush=True)
-    return results
-
-
-def run_processes(function, jobs, workers, what):
-    """As run_all, on worker processes, for pure-Python work that threads would serialise;
-    function must be a module-level function and every job picklable."""
+def run_all(function, jobs, workers, what, processes=False):
+    """function(job) of every job on workers threads, in job order; a line per finished run.
+    With processes, on worker processes, for pure-Python work that threads would serialise;
+    function must then be a module-level function and every job picklable."""
     from concurrent.futures import ProcessPoolExecutor
 
-    if workers == 1:
-        results = []
-        for done, job in enumerate(jobs, start=1):
-            results.append(function(job))
-            print(f"{what}: {done} of {len(jobs)} runs done", file=sys.stderr, flush=True)
-        return results
     results = [None] * len(jobs)
-    with ProcessPoolExecutor(workers) as pool:
+    with (ProcessPoolExecutor if processes else ThreadPoolExecutor)(workers) as pool:
         futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
         for done, future in enumerate(as_completed(futures), start=1):
             results[futures[future]] = future.result()

@@ -268,17 +268,21 @@ def parameter(name):
         raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {value!r}") from None
 
 
-def figures(bench, folder, window):
-    """The figures of one run of a bench, from the files in its run folder."""
+def figures(bench, folder, window, predicted=None):
+    """The figures of one run of a bench, from the files in its run folder; for the tc bench,
+    with predicted = (predictions, corner, vdd), the prediction figures too."""
     folder = Path(folder)
     if bench == "tc":
         temps, vref, current, gate, source, vth = read_table(folder / "tc.txt", 6)
         low, high, tc = box_tc(temps, vref)
         overdrive = gate - source - vth
-        return {"vref_min_mv": low * 1e3, "vref_max_mv": high * 1e3, "tc_ppm": tc,
-                "idd_max_ua": float(np.max(-current)) * 1e6,
-                "rref_top_overdrive_cold_v": float(overdrive[0]),
-                "rref_top_overdrive_hot_v": float(overdrive[-1])}
+        values = {"vref_min_mv": low * 1e3, "vref_max_mv": high * 1e3, "tc_ppm": tc,
+                  "idd_max_ua": float(np.max(-current)) * 1e6,
+                  "rref_top_overdrive_cold_v": float(overdrive[0]),
+                  "rref_top_overdrive_hot_v": float(overdrive[-1])}
+        if predicted is not None:
+            values.update(prediction_errors(*predicted, temps, vref, current))
+        return values
     if bench == "line":
         vdd, vref = read_table(folder / "line.txt", 2)
         return {"line_mv_per_v": line_sensitivity(vdd, vref)}
@@ -406,12 +410,11 @@ def corner_name():
 
 
 def run(args):
-    folder = environment_folder()
-    values = figures(args.bench, folder, output_window(args.cell))
+    predicted = None
     if args.bench == "tc":
-        temps, vref, current = read_table(Path(folder) / "tc.txt", 6)[:3]
-        values.update(prediction_errors(load_predictions(predictions_path(args.cell)),
-                                        corner_name(), parameter("vdd"), temps, vref, current))
+        predicted = (load_predictions(predictions_path(args.cell)), corner_name(),
+                     parameter("vdd"))
+    values = figures(args.bench, environment_folder(), output_window(args.cell), predicted)
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"{', '.join(bad)} is not a finite number")

@@ -387,7 +387,7 @@ def test_psrr_with_negative_magnitudes_prints_no_figure(tmp_path):
 
 def test_a_figure_that_is_not_finite_is_never_printed(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(measure, "figures", lambda bench, folder, window:
+    monkeypatch.setattr(measure, "figures", lambda bench, folder, window, predicted=None:
                         {"line_mv_per_v": 5.0, "psrr_10k_db": math.nan})
     with pytest.raises(measure.MeasureError, match="psrr_10k_db is not a finite number"):
         measure.run(argparse.Namespace(bench="psrr", cell="vref500"))
@@ -633,3 +633,14 @@ def test_missing_empty_and_garbled_predictions_files_fail(tmp_path):
     (tmp_path / "other.json").write_text("{\"generator\": \"x\"}")
     with pytest.raises(measure.MeasureError, match="no corners"):
         measure.load_predictions(tmp_path / "other.json")
+
+
+def test_the_tc_post_fails_without_a_predictions_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError, match="cannot read predictions "
+                                                   "build/predictions/vref500.json"):
+        measure.run(argparse.Namespace(bench="tc", cell="vref500"))
+    assert capsys.readouterr().out == ""

@@ -187,7 +187,7 @@ def run(args):
 
     workers = files.workers(args.jobs, len(corners))
     jobs = [(sizing, data[process], supplies) for _, process in corners]
-    results = files.run_processes(_corner_job, jobs, workers, "predict")
+    results = files.run_all(_corner_job, jobs, workers, "predict", processes=True)
     body = {"cell": sizing.cell, "sizing": sizing.path.as_posix(), "fits": str(args.fits),
             "temps": list(TC_TEMPS), "ngspice_runs": 0,
             "corners": {name: {"process": process, **result}
