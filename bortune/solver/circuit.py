@@ -21,7 +21,6 @@ CURRENT_SCALE = 1e-7
 # node voltages that start every solve; the inner stack nodes divide their stack evenly
 START = {"A": 0.40, "B": 0.10, "C": 0.55, "D": 1.0, "E": -0.12, "F": -0.11, "G": -0.85,
          "VG": 1.25, "VREF": 0.48}
-START_CURRENT = 1e-7
 
 
 @dataclass
@@ -254,7 +253,7 @@ class Circuit:
                 if not ok[i] or not np.isfinite(values[i]):
                     raise SolverError(
                         f"{self.elements[k].name} leaves its characterised window at "
-                        f"{self.t_c:g} C, {self.vdd:g} V (ln current per square {u[i]:.3g}, "
+                        f"{self.t_c:g} C, {self.vdd:g} V (ln current or conductance per square {u[i]:.3g}, "
                         f"vds {terms[i, 1]:.3g} V, vsb {terms[i, 2]:.3g} V)")
 
     # figures of a solved point
