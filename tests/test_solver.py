@@ -285,9 +285,10 @@ def tilted_tc(sizing, data, monkeypatch=None, ptat_scale=1.0):
     return predict.box_tc(result["temps"], result["vref"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending bortune:case:slope_sensitivity): "
-                   "on the committed design, 277 ppm/C at tt, 1.8 V, 1 % of PTAT slope moves the "
-                   "predicted box TC by 8.6 % and 2 mV of tilt in M3 by 9.7 %")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending "
+                   "bortune:case:slope_sensitivity): on the committed design, 277 ppm/C at "
+                   "tt, 1.8 V, 1 % of PTAT slope moves the predicted box TC by 8.6 % and 2 mV "
+                   "of tilt in M3 by 9.7 %")
 def test_one_percent_of_ptat_slope_moves_the_predicted_tc_past_the_row(sizing, typical,
                                                                         monkeypatch, hot_curve):
     # finding 4: the budget is set on slopes because a 1 % error in the PTAT slope moves the
@@ -297,9 +298,10 @@ def test_one_percent_of_ptat_slope_moves_the_predicted_tc_past_the_row(sizing, t
     assert abs(moved - clean) / clean > 0.10
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending bortune:case:slope_sensitivity): "
-                   "on the committed design, 277 ppm/C at tt, 1.8 V, 1 % of PTAT slope moves the "
-                   "predicted box TC by 8.6 % and 2 mV of tilt in M3 by 9.7 %")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending "
+                   "bortune:case:slope_sensitivity): on the committed design, 277 ppm/C at "
+                   "tt, 1.8 V, 1 % of PTAT slope moves the predicted box TC by 8.6 % and 2 mV "
+                   "of tilt in M3 by 9.7 %")
 def test_two_millivolts_of_tilt_in_m3_moves_the_predicted_tc_past_the_row(sizing, typical,
                                                                          hot_curve):
     # finding 4: 2 mV of tilt in Vgs3(T) over the span moves the box TC by more than 10 %

@@ -253,8 +253,8 @@ class Circuit:
                 if not ok[i] or not np.isfinite(values[i]):
                     raise SolverError(
                         f"{self.elements[k].name} leaves its characterised window at "
-                        f"{self.t_c:g} C, {self.vdd:g} V (ln current or conductance per square {u[i]:.3g}, "
-                        f"vds {terms[i, 1]:.3g} V, vsb {terms[i, 2]:.3g} V)")
+                        f"{self.t_c:g} C, {self.vdd:g} V (ln current or conductance per "
+                        f"square {u[i]:.3g}, vds {terms[i, 1]:.3g} V, vsb {terms[i, 2]:.3g} V)")
 
     # figures of a solved point
 
