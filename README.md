@@ -14,14 +14,14 @@ SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` firs
 | Command | What it does | Time on 2 cores |
 |---|---|---|
 | `make` | the main job on the default block, `vref500`: views, layout, device fits and tables, the predictions, `signoff extract`, the DC-sweep stand-in, then `signoff run` | not timed alone; its spec check takes 29 min |
-| `make check` | every unit test, then the same recipe for every block | 38 min |
+| `make check` | every unit test, then the same recipe for every block | 42 min |
 | `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
 | `make fit` | refreshes the device fits and the device tables in `data/fits` (doc/fits.md) | 31 s for the fit itself, before the tables; 39 s with them on 8 cores |
 | `make predict` | refreshes the committed predictions, `designs/vref500/predictions.json`, from the sizing and `data/fits` (doc/solver.md); `make predictions-vref500` writes them into `build/predictions` for the tc bench | 50 s on one core |
 | `make lock` | copies the locked specification into `signoff/` | |
 
-The time of `make check` was measured on a clean clone of main at the commit "The node-D fault
-runs with --release", confined to two cores with `taskset`, from the end of the venv install to
+The time of `make check` was measured on a clean clone of main at the commit "Docs: the solver,
+the device tables' route and error, the design review's findings 1, 4, 18 to 21", confined to two cores with `taskset`, from the end of the venv install to
 the verdict (doc/ci_time.md). `make` and `make check` print their progress
 as they go, and the fit and the stand-in print a line for each finished ngspice run.
 
