@@ -21,9 +21,10 @@ SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` firs
 | `make lock` | copies the locked specification into `signoff/` | |
 
 The time of `make check` was measured on a clean clone of main at the commit "Docs: the solver,
-the device tables' route and error, the design review's findings 1, 4, 18 to 21", confined to two cores with `taskset`, from the end of the venv install to
-the verdict (doc/ci_time.md). `make` and `make check` print their progress
-as they go, and the fit and the stand-in print a line for each finished ngspice run.
+the device tables' route and error, the design review's findings 1, 4, 18 to 21", confined to
+two cores with `taskset`, from the end of the venv install to the verdict (doc/ci_time.md).
+`make` and `make check` print their progress as they go, and the fit, the predictions and the
+stand-in print a line for each finished run.
 
 The last line of `make` is the verdict of `signoff run`. Only SIGNOFF PASS means that the block
 is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
