@@ -43,8 +43,9 @@ SEGMENT = "segment"
 
 @dataclass(frozen=True)
 class Window:
-    """Bias window of a device: log10 of current (or conductance) per square, drain biases and
-    body biases (magnitudes, V); a diode has its drain on its gate, so no drain axis."""
+    """Bias window of a device: the bounds of its current axis (log10 of the current per square
+    in A, or for a triode segment the conductance per square in S), its drain biases and body
+    biases (magnitudes, V); a diode has its drain on its gate, so no drain axis."""
     decades: tuple
     vds: tuple = ()
     vsb: tuple = (0.0,)
