@@ -30,8 +30,11 @@ def junctions(w, nf):
             "nrd": 0.29 / w, "nrs": 0.29 / w}
 
 
-def fet_line(name, model, d, g, s, b, w, l, nf):
-    geometry = " ".join(f"{key}={value:.6g}" for key, value in junctions(w, nf).items())
+def fet_line(name, model, d, g, s, b, w, l, nf, zeroed=()):
+    """A kit device with xschem's junction geometry; the keys in zeroed (ad, pd, as, ps) are
+    set to zero, which removes that junction."""
+    geometry = " ".join(f"{key}={0.0 if key in zeroed else value:.6g}"
+                        for key, value in junctions(w, nf).items())
     return f"X{name} {d} {g} {s} {b} {model} L={l:.6g} W={w:.6g} nf={nf} {geometry}"
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bortune import files, reference
+from bortune import files
 from bortune.fit import FitError, read_json, write_json
 from bortune.solver import SolverError, circuit, slope
 

@@ -25,6 +25,7 @@ import numpy as np
 
 from bortune.fit import spice
 from bortune.fit.spice import FitError
+from bortune.kit import NFET
 from bortune.reference import CAPACITORS, CORE, STACK_ENDS
 
 GENERATOR = ("python3 -m bortune fit (device tables of the geometries of designs/vref500, "
@@ -103,8 +104,8 @@ def entries(sizing):
         if name in CAPACITORS:
             continue
         fet = sizing.devices[name]
-        out.append((name, "nfet" if model.endswith("nfet_01v8") else "pfet", fet.w, fet.l,
-                    fet.nf, WINDOWS[name]))
+        out.append((name, "nfet" if model == NFET else "pfet", fet.w, fet.l, fet.nf,
+                    WINDOWS[name]))
     for name in STACK_ENDS:
         stack = sizing.stacks[name]
         out.append((name, "nfet", stack.w, stack.segment_l, 1, WINDOWS[SEGMENT]))
@@ -134,15 +135,15 @@ def instance_lines(tag, kind, w, l, nf, vds, vsb, diode):
 def junction_lines(tag, kind, w, l, nf, side):
     """A copy of the device, off, with drain and source on the sweep and one junction zeroed."""
     sign = 1.0 if kind == "nfet" else -1.0
-    geometry = spice.junctions(w, nf)
-    if side == "drain":
-        geometry.update({"as": 0.0, "ps": 0.0})
-    else:
-        geometry.update({"ad": 0.0, "pd": 0.0})
-    text = " ".join(f"{key}={value:.6g}" for key, value in geometry.items())
+    zeroed = ("as", "ps") if side == "drain" else ("ad", "pd")
     return [f"BJ_{tag} j_{tag} 0 V = {sign:g} * v(x)", f"VB_{tag} 0 b_{tag} 0",
-            f"X{tag} j_{tag} 0 j_{tag} b_{tag} {spice.model_name(kind)} L={l:.6g} W={w:.6g} "
-            f"nf={nf} {text}"]
+            spice.fet_line(tag, spice.model_name(kind), f"j_{tag}", "0", f"j_{tag}", f"b_{tag}",
+                           w, l, nf, zeroed)]
+
+
+def device_tag(index, j, m):
+    """The deck's name for table index's device at drain bias j and body bias m."""
+    return f"t{index}_{j}_{m}"
 
 
 def plan(sizing):
@@ -152,7 +153,7 @@ def plan(sizing):
         drains = (None,) if window.diode else window.vds
         for j, vds in enumerate(drains):
             for m, vsb in enumerate(window.vsb):
-                devices.append((f"t{index}_{j}_{m}", name, vds, vsb))
+                devices.append((device_tag(index, j, m), name, vds, vsb))
         for side in ("drain", "source"):
             junctions.append((f"j{index}_{side[0]}", name, side))
     return devices, junctions
@@ -215,25 +216,25 @@ def build(sizing, corner, scale, values, vectors):
     """The tables of one corner, as a dictionary for the fit file."""
     columns = split(scale, values, vectors)
     specs = {entry[0]: entry for entry in entries(sizing)}
-    devices, junctions = plan(sizing)
+    _, junctions = plan(sizing)
     gate = np.arange(_mv(GATE_MAX) + 1) * GATE_STEP
     leak = {}
     for tag, name, side in junctions:
         leak.setdefault(name, {})[side] = columns[f"i(vb_{tag})"]
     out = {}
-    for name, (_, kind, w, l, nf, window) in specs.items():
+    for index, (name, (_, kind, w, l, nf, window)) in enumerate(specs.items()):
         drains = (None,) if window.diode else window.vds
         axis = grid(window)
         squares = w / l
         table = np.full((len(TEMPS), len(axis), len(drains), len(window.vsb)), np.nan)
         for j, vds in enumerate(drains):
             for m, vsb in enumerate(window.vsb):
-                tag = f"t{list(specs).index(name)}_{j}_{m}"
-                drain = columns[f"i(vm_{tag})"]
+                drain = columns[f"i(vm_{device_tag(index, j, m)})"]
                 for t in range(len(TEMPS)):
                     if window.diode:
-                        index = np.clip(np.arange(len(gate)) + _mv(vsb), 0, len(gate) - 1)
-                        junction = leak[name]["drain"][t][index]
+                        # a diode's drain sits on its gate, vsb above the body
+                        shifted = np.clip(np.arange(len(gate)) + _mv(vsb), 0, len(gate) - 1)
+                        junction = leak[name]["drain"][t][shifted]
                     else:
                         junction = np.full(len(gate), leak[name]["drain"][t][_mv(vsb + vds)])
                     channel = drain[t] - junction
