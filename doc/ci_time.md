@@ -35,4 +35,5 @@ its 60 startup runs on the dead block took 2466 s at two runs at a time in a who
 CI (where it was caught), and with it CI would pass 60 minutes.
 
 Before the solver, at the commit "The node-D fault runs with --release", the same run took 38 min
-20 s (`make check` 2286 s, spec 1767 s, three faults in 50 s). The first cut took 9 min 37 s for `make check` on two cores, with 382 s for the spec check.
+20 s (`make check` 2286 s, spec 1767 s, three faults in 50 s). The first cut took 9 min 37 s
+for `make check` on two cores, with 382 s for the spec check.
