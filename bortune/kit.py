@@ -27,8 +27,25 @@ TRAPS = {
 }
 
 
+# ngspice's start-up file for every run of the tool. It sets the kit's own mode, as signoff
+# does: in ngspice's default mode a multi-finger device carries another current than nf fingers
+# of W/nf (a pfet of four 2 um fingers about 24 % less at L = 1 um) and some multi-finger sizes
+# stop the run.
+KIT_MODE = "set ngbehavior=hsa"
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", KIT_MODE)
+
+
 class KitError(ValueError):
     pass
+
+
+def spice_environment(folder, kit_mode=True):
+    """Writes ngspice's start-up file into folder and returns an environment that reads it
+    there, whatever HOME holds; without kit_mode ngspice keeps its default behaviour."""
+    folder = Path(folder).resolve()
+    lines = [line for line in SPICE_INIT if kit_mode or line != KIT_MODE]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
 
 def trapped(model, finger_w, l):

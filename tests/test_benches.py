@@ -1,4 +1,3 @@
-import os
 import subprocess
 
 import pytest
@@ -6,7 +5,7 @@ import pytest
 from bortune import measure, reference
 from bortune.emit import benches
 from bortune.emit.xschem import check_netlist, decimal
-from bortune.kit import Kit
+from bortune.kit import Kit, spice_environment
 from bortune.sizing import load
 from conftest import ROOT
 
@@ -72,14 +71,14 @@ def netlist(sizing, tmp_path_factory):
 
 
 def simulate(folder, lines, temp, netlist):
-    """Runs a bench deck in ngspice, on one thread, at tt and 1.8 V, as signoff would."""
+    """Runs a bench deck in ngspice, on one thread in the kit's mode, at tt and 1.8 V, as
+    signoff would."""
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = spice_environment(folder)
     title, *body = lines
     (folder / "run.sp").write_text("\n".join([title, f".lib {Kit().models} tt", f".temp {temp}",
                                               ".param vdd=1.8", f".include {netlist}", *body])
                                    + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

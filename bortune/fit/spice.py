@@ -1,7 +1,6 @@
 """ngspice runs of the fit sweeps."""
 
 import math
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files
-from bortune.kit import NFET, PFET
+from bortune.kit import NFET, PFET, spice_environment
 
 TIMEOUT_S = 600
 VECTORS_PER_FILE = 40
@@ -91,7 +90,7 @@ def run(text, files, folder, vectors):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = spice_environment(folder)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
                                 text=True, timeout=TIMEOUT_S, env=environment)
