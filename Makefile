@@ -4,6 +4,14 @@ PYTHON ?= python3
 BORTUNE = PYTHONPATH=. $(PYTHON) -m bortune
 BLOCKS = vref500
 
+# Code paths of NumPy, OpenBLAS and the C maths library that every x86-64 host can run, so that a
+# host with AVX-512 takes none that tests/test_hosts.py does not cover. The generated fits and
+# predictions must come out byte for byte the same on every host that runs CI.
+export NPY_DISABLE_CPU_FEATURES = X86_V3 X86_V4 AVX512_ICL AVX512_SPR
+export OPENBLAS_CORETYPE = Prescott
+export OPENBLAS_NUM_THREADS = 1
+export GLIBC_TUNABLES = glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4
+
 # JOBS=N caps the cores of signoff, the fit and the stand-in; by default each takes the cores
 # that its CPU affinity allows
 JOBS ?=
@@ -22,10 +30,9 @@ $(addprefix views-,$(BLOCKS)): views-%:
 # The predictions from the sizing and the committed device tables, which the tc bench's post
 # step holds against ngspice; signoff compares them with the committed
 # designs/CELL/predictions.json. They live outside build/views, so that a fault that remakes
-# the views leaves them as the clean sizing made them. FIT_ENV fixes the code paths of the
-# linear algebra, as for the fits.
+# the views leaves them as the clean sizing made them.
 $(addprefix predictions-,$(BLOCKS)): predictions-%:
-	$(FIT_ENV) $(BORTUNE) predict designs/$* --out build/predictions/$*.json $(BORTUNE_JOBS)
+	$(BORTUNE) predict designs/$* --out build/predictions/$*.json $(BORTUNE_JOBS)
 
 # The upward-sweep rows can't be judged under signoff's ngspice settings (signoff/pending), so
 # an own run of the same deck in ngspice's default mode stands in for them. It runs first, so
@@ -35,17 +42,13 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits predictions-%
 	status=0; $(BORTUNE) continuation $(BORTUNE_JOBS) $* || status=1; \
 	signoff run $(SIGNOFF_JOBS) signoff/$*.toml || status=1; exit $$status
 
-# Device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits).
-# signoff compares the two byte for byte, and the last digits of the fitted figures move with the
-# code paths that OpenBLAS and the C maths library pick for the host's CPU, so both are fixed
-# here. Haswell's kernels need AVX2 and FMA, which every current x86-64 server has.
-FIT_ENV = OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1 GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4
-
+# Device fits, refreshed in data/fits (fit) or rebuilt in build/fits for comparison (fits);
+# signoff compares the two byte for byte
 fit: views-vref500
-	$(FIT_ENV) $(BORTUNE) fit --biases $(BORTUNE_JOBS)
+	$(BORTUNE) fit --biases $(BORTUNE_JOBS)
 
 fits: views-vref500
-	$(FIT_ENV) $(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
+	$(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
@@ -57,7 +60,7 @@ check: test
 
 # committed predictions, refreshed from the sizings and data/fits
 predict:
-	for block in $(BLOCKS); do $(FIT_ENV) $(BORTUNE) predict designs/$$block $(BORTUNE_JOBS) || exit 1; done
+	for block in $(BLOCKS); do $(BORTUNE) predict designs/$$block $(BORTUNE_JOBS) || exit 1; done
 
 # committed views, refreshed from the sizings
 emit:

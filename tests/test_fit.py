@@ -163,7 +163,7 @@ def test_the_fit_takes_its_workers_from_the_affinity(tmp_path, monkeypatch):
     monkeypatch.chdir(tree)
     counts = []
 
-    def run_all(jobs, workers=None, what="fit"):
+    def run_all(jobs, workers=None, what="fit", sweeps=False):
         counts.append(workers)
         raise FitError("stopped by the test")
 
@@ -172,5 +172,115 @@ def test_the_fit_takes_its_workers_from_the_affinity(tmp_path, monkeypatch):
     monkeypatch.setattr(fit.files.os, "cpu_count", lambda: 8)
     for jobs in (None, 3):
         with pytest.raises(FitError, match="stopped by the test"):
-            fit.run(Namespace(out="out", biases=False, keep=False, jobs=jobs))
+            fit.run(Namespace(out="out", biases=False, keep=False, jobs=jobs, sweeps=None))
     assert counts == [2, 3]
+
+
+# fits on kept runs
+
+def test_sweeps_refuses_biases_and_a_missing_folder(tmp_path):
+    tree, calls, env = fit_tree(tmp_path)
+    line = one_line(bortune(tree, "fit", "--sweeps", "kept", "--biases", "--out", "out", env=env))
+    assert "--sweeps fits on the biases of data/fits, so it takes no --biases" in line
+    line = one_line(bortune(tree, "fit", "--sweeps", "kept", "--out", "out", env=env))
+    assert "the kept run folder kept is missing" in line
+    assert not calls.exists() and not (tree / "out").exists()
+
+
+def test_a_kept_run_of_another_deck_or_without_its_files_fails(tmp_path):
+    text, names = spice.deck("divider", Kit().models, "tt", ["V1 a 0 1", "R1 a b 1k",
+                                                              "R2 b 0 1k"],
+                             "dc V1 0 1 0.5", ["v(b)"], "out")
+    spice.run(text, names, tmp_path, ["v(b)"])
+    assert list(spice.collect(text, names, tmp_path, ["v(b)"])[1]["v(b)"]) == [0.0, 0.25, 0.5]
+    with pytest.raises(FitError, match="is not the deck this fit would run"):
+        spice.collect(text.replace("1k", "2k"), names, tmp_path, ["v(b)"])
+    (tmp_path / "out_0.txt").unlink()
+    with pytest.raises(FitError, match="cannot read"):
+        spice.collect(text, names, tmp_path, ["v(b)"])
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(FitError, match="cannot read the run"):
+        spice.collect(text, names, tmp_path, ["v(b)"])
+
+
+def test_the_fits_run_in_the_kits_mode(tmp_path):
+    text, names = spice.deck("divider", Kit().models, "tt", ["V1 a 0 1", "R1 a b 1k",
+                                                              "R2 b 0 1k"],
+                             "dc V1 0 1 0.5", ["v(b)"], "out")
+    spice.run(text, names, tmp_path, ["v(b)"])
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
+
+
+# flat directions and full precision
+
+def test_condition_of_two_nearly_parallel_columns_by_hand():
+    from bortune.fit.fitting import condition
+
+    # unit columns at an angle a apart have singular values sqrt(1 +- cos a)
+    for angle in (1e-2, 0.5):
+        jacobian = np.array([[1.0, np.cos(angle)], [0.0, np.sin(angle)]]) * [3.0, 0.2]
+        expected = np.sqrt((1 + np.cos(angle)) / (1 - np.cos(angle)))
+        assert condition(jacobian) == pytest.approx(expected, rel=1e-9)
+
+
+def test_complex_step_jacobian_against_the_derivative_by_hand():
+    from bortune.fit.fitting import jacobian
+
+    t = np.linspace(0.0, 1.0, 5)
+
+    def residuals(x):
+        return x[0] * np.exp(x[1] * t) - np.sqrt(x[0]) * t
+
+    x = np.array([2.0, -0.3])
+    by_hand = np.array([np.exp(x[1] * t) - t / (2 * np.sqrt(x[0])),
+                        x[0] * t * np.exp(x[1] * t)]).T
+    assert np.allclose(jacobian(residuals, x), by_hand, rtol=1e-14, atol=1e-15)
+
+
+def test_polish_settles_a_fit_to_rounding_and_refuses_one_that_cannot():
+    from bortune.fit.fitting import polish
+
+    t = np.linspace(0.0, 2.0, 40)
+    data = 1.7 * np.exp(-0.8 * t) + 0.01 * np.sin(7 * t)
+
+    def residuals(x):
+        return x[0] * np.exp(x[1] * t) - data
+
+    x = polish(residuals, np.array([1.6, -0.7]), "test")
+    step = np.linalg.lstsq(np.array([np.exp(x[1] * t), x[0] * t * np.exp(x[1] * t)]).T,
+                           -residuals(x), rcond=None)[0]
+    assert np.all(np.abs(step) < 1e-14 * np.abs(x))
+    with pytest.raises(FitError, match="did not settle in 2 Gauss-Newton steps"):
+        polish(residuals, np.array([1.0, -0.1]), "test", iterations=2)
+
+
+def test_a_parameter_just_inside_a_bound_is_reported_and_one_further_in_is_not():
+    from bortune.fit.fitting import PARAMETERS, on_bound
+
+    _, low, high = PARAMETERS["lam"]
+    span = high - low
+    assert on_bound(["lam", "lam"], [low + 0.9e-6 * span, high - 0.9e-6 * span]) == \
+        ["lam", "lam"]
+    assert on_bound(["lam", "lam"], [low + 1.1e-6 * span, high - 1.1e-6 * span]) == []
+
+
+def every_fit():
+    for path in sorted(FITS.glob("*/*fet.json")):
+        data = json.loads(path.read_text())
+        for length, laws in data["lengths"].items():
+            for law, entry in laws.items():
+                yield f"{path.parent.name} {data['kind']} L={length} {law}", entry
+        for name, entry in data["vref500"].items():
+            yield f"{path.parent.name} {data['kind']} {name}", entry
+
+
+def test_no_committed_fit_has_a_flat_direction_or_a_parameter_on_a_bound():
+    from bortune.fit.fitting import CONDITION_MAX, WEAK_MOBILITY_EXPONENT
+
+    entries = list(every_fit())
+    assert len(entries) == 5 * (8 * 3 + 8 * 2 + 13)
+    for where, entry in entries:
+        assert entry["bounded"] == [], where
+        assert 1.0 <= entry["condition"] < CONDITION_MAX, where
+        if entry["law"] == "weak":
+            assert entry["m"] == WEAK_MOBILITY_EXPONENT, where

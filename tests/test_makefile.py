@@ -1,6 +1,8 @@
+import os
 import subprocess
 
 from conftest import ROOT
+from test_hosts import PINS
 
 
 def recipe(*args):
@@ -30,8 +32,19 @@ def test_without_jobs_every_tool_takes_its_own_count():
     assert "-j " not in text and "--jobs" not in text
 
 
-def test_both_fit_recipes_run_on_the_same_fixed_code_paths():
-    for target in ("fit", "fits"):
-        line = next(line for line in recipe(target) if "-m bortune fit" in line)
-        assert line.startswith("OPENBLAS_CORETYPE=Haswell OPENBLAS_NUM_THREADS=1 "
-                               "GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4 ")
+def test_every_recipe_runs_on_the_pinned_code_paths():
+    # a second makefile from standard input prints what a recipe's environment holds
+    names = sorted(PINS)
+    probe = "pins:\n\t@" + " && ".join(f'echo "{name}=$${name}"' for name in names) + "\n"
+    result = subprocess.run(["make", "--no-print-directory", "-f", "Makefile", "-f", "-", "pins"],
+                            cwd=ROOT, input=probe, capture_output=True, text=True, timeout=60,
+                            env={key: value for key, value in os.environ.items()
+                                 if key not in PINS})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"{name}={PINS[name]}" for name in names]
+
+
+def test_ci_exports_the_same_pins():
+    text = (ROOT / ".ci" / "run").read_text()
+    for name, value in PINS.items():
+        assert f'export {name}="{value}"' in text

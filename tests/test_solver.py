@@ -327,3 +327,40 @@ def test_one_percent_of_ptat_slope_is_more_than_a_tenth_of_the_tc_row(sizing, ty
     clean = predict.box_tc(hot_curve["temps"], hot_curve["vref"])
     moved = tilted_tc(sizing, typical, monkeypatch, ptat_scale=1.01)
     assert abs(moved - clean) > 15.0
+
+
+# full precision and the written steps
+
+def test_a_solve_ends_where_newton_no_longer_moves_it(solved):
+    block, x = solved
+    assert np.max(np.abs(block.residual(x))) < 1e-13
+    step = np.linalg.lstsq(block.jacobian(x), -block.residual(x), rcond=None)[0]
+    assert abs(step[block.index["VREF"]]) < 1e-13
+    assert np.max(np.abs(step[:block.n_nodes])) < 1e-12
+
+
+def test_figures_are_written_to_the_step_of_their_unit():
+    body = {"vref_mv": [500.123449, 500.12351], "tc_ppm": -0.04, "idd_ua": 1.2345674,
+            "slope_terms_27c_uv_per_k": {"ctat": -3076.0899}, "balance_c": 12.3449,
+            "line_mv_per_v": {"-40": 3.98766}, "process": "tt", "ngspice_runs": 0,
+            "check": {"cold": {"devices": {"M1": {"vds_v": 0.13500034999}},
+                               "vg_loop_gain": -0.1420449}}}
+    assert predict.quantized(body) == {
+        "vref_mv": [500.12, 500.12], "tc_ppm": 0.0, "idd_ua": 1.234567,
+        "slope_terms_27c_uv_per_k": {"ctat": -3076.1}, "balance_c": 12.34,
+        "line_mv_per_v": {"-40": 3.9877},
+        "process": "tt", "ngspice_runs": 0,
+        "check": {"cold": {"devices": {"M1": {"vds_v": 0.1350003}}, "vg_loop_gain": -0.142}}}
+    assert str(predict.quantized({"tc_ppm": -0.04})["tc_ppm"]) == "0.0"
+
+
+def test_a_value_just_either_side_of_half_a_step_rounds_apart():
+    low, high = predict.quantized({"vref_mv": [500.0049, 500.0051]})["vref_mv"]
+    assert (low, high) == (500.0, 500.01)
+
+
+def test_a_figure_without_a_unit_or_not_finite_is_refused():
+    with pytest.raises(SolverError, match="/corners/tt/figure has no unit"):
+        predict.quantized({"corners": {"tt": {"figure": 1.5}}})
+    with pytest.raises(SolverError, match="/vref_mv is not finite"):
+        predict.quantized({"vref_mv": [float("nan")]})

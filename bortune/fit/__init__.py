@@ -13,6 +13,7 @@ DIGITS = 6
 
 
 def rounded(value, digits=DIGITS):
+    """value with every float rounded to digits significant digits, or kept whole for None."""
     if isinstance(value, bool) or value is None or isinstance(value, str):
         return value
     if isinstance(value, int):
@@ -20,7 +21,7 @@ def rounded(value, digits=DIGITS):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise FitError(f"a fitted figure is not finite: {value}")
-        return float(f"{value:.{digits}g}")
+        return float(value) if digits is None else float(f"{value:.{digits}g}")
     if isinstance(value, dict):
         return {str(key): rounded(value[key], digits) for key in sorted(value, key=str)}
     if isinstance(value, (list, tuple)):
@@ -31,7 +32,8 @@ def rounded(value, digits=DIGITS):
 
 
 def write_json(path, data, digits=DIGITS, compact=False):
-    """Generator first, every other key sorted, numbers rounded to the given digits."""
+    """Generator first, every other key sorted, numbers rounded to the given digits (None keeps
+    them whole)."""
     body = rounded({key: value for key, value in data.items() if key != "generator"}, digits)
     ordered = {"generator": data["generator"], **body}
     path = Path(path)
@@ -107,6 +109,9 @@ def arguments(parser):
                              "into the output folder and fit on them")
     parser.add_argument("--keep", action="store_true",
                         help=f"keep the run folders in {RUN_FOLDER} after a good run")
+    parser.add_argument("--sweeps", metavar="DIR", help="fit on the runs that an earlier fit kept "
+                        "in DIR (with --keep) instead of running ngspice; the own biases are read "
+                        "from data/fits")
     parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores "
                         "this process may use)")
 
@@ -145,7 +150,12 @@ def run(args):
     names = targets(args.biases, design.cell)
     files.check_writable([(out / name, False) for name in names])
     kit = from_environment()
-    if RUN_FOLDER.exists():
+    if args.sweeps and args.biases:
+        raise FitError("--sweeps fits on the biases of data/fits, so it takes no --biases")
+    folder = Path(args.sweeps) if args.sweeps else RUN_FOLDER
+    if args.sweeps and not folder.is_dir():
+        raise FitError(f"the kept run folder {folder} is missing")
+    if not args.sweeps and RUN_FOLDER.exists():
         shutil.rmtree(RUN_FOLDER)
     staging = files.staging("fit")
     jobs_count = files.workers(args.jobs, 3 * len(CORNERS))
@@ -157,14 +167,14 @@ def run(args):
         biases = bias.load(bias_file)
         jobs, plans, grids = [], [], []
         for corner in CORNERS:
-            job, instances = sweeps.grid_job(corner, kit.models, RUN_FOLDER)
+            job, instances = sweeps.grid_job(corner, kit.models, folder)
             jobs.append(job)
             grids.append(instances)
-            job, plan = sweeps.own_job(corner, kit.models, RUN_FOLDER, biases)
+            job, plan = sweeps.own_job(corner, kit.models, folder, biases)
             jobs.append(job)
             plans.append(plan)
-        table_jobs = [tables.job(design, corner, kit.models, RUN_FOLDER) for corner in CORNERS]
-        results = spice.run_all(table_jobs + jobs, jobs_count)
+        table_jobs = [tables.job(design, corner, kit.models, folder) for corner in CORNERS]
+        results = spice.run_all(table_jobs + jobs, jobs_count, sweeps=bool(args.sweeps))
         table_results, results = results[:len(CORNERS)], results[len(CORNERS):]
         fitted, device_tables = {}, {}
         for k, corner in enumerate(CORNERS):
@@ -173,6 +183,8 @@ def run(args):
             device_tables[corner] = tables.build(design, corner, *table_results[k],
                                                  table_jobs[k][3])
     except FitError as error:
+        if args.sweeps:
+            raise
         raise FitError(f"{error} (the run folder {RUN_FOLDER} is kept)") from None
     for corner, kinds in fitted.items():
         for kind, data in kinds.items():
@@ -182,7 +194,7 @@ def run(args):
                     **device_tables[corner]}, compact=True)
     files.install([(staging / name, out / name) for name in names])
     files.remove(staging)
-    if not args.keep:
+    if not args.keep and not args.sweeps:
         shutil.rmtree(RUN_FOLDER)
     for corner, figures in summary(fitted).items():
         print(corner, "  ".join(f"{budget} {value:.3g} ({name})"

@@ -13,11 +13,26 @@ SATURATION_WINDOW = {"nfet": (5e-7, 2e-5), "pfet": (2e-7, 5e-6)}
 TRIODE_GATE_MIN = 1.4
 # It of a grid fit is pinned to this current per square at 27 C, see doc/fits.md
 GRID_IT = 7e-9
+# Parameters that the data do not determine are held (doc/fits.md, section Flat directions).
+# The weak law meets mobility only through It (eq. 3.15), where its exponent M trades against mk,
+# mk2, nk and nk2: left free it ran from -31 to +10, or onto whichever bound the host's last
+# steps picked. We hold it at 1.5, the value that the thesis takes (section 2.2).
+WEAK_MOBILITY_EXPONENT = 1.5
+# The stacks' data ask for a body effect that is straight in Vsb: left free, phi2 ran to 14 to
+# 36 V, where gamma (sqrt(phi2 + Vsb) - sqrt(phi2)) is a straight line and gamma and phi2 fit one
+# slope between them. The triode fits hold it at 10 V, where the root's slope changes by 2.4 %
+# over the stacks' 0 to 0.5 V of Vsb, and the other laws at a typical 2 phiF. The triode law carries
+# Vds in its own form, and a drain factor there ran onto its bound of -1 in R1's fit, so the
+# triode law has none.
 PHI2 = 0.8
+TRIODE_PHI2 = 10.0
 # the budgets hold at the device's own bias, so its unstepped points weigh most
 OWN_WEIGHT = 10.0
 STEP_WEIGHTS = {"g": 1.0, "d": 0.3, "b": 0.3}
 POINT_MIN = 12
+# A fit whose condition exceeds this, or that leaves a free parameter on a bound, is a new flat
+# direction; tests/test_fit.py holds every committed fit to it.
+CONDITION_MAX = 1e5
 
 BUDGETS = {"dvgs_dt_uv_per_k": 3.0, "n_percent": 0.3, "vth_mv": 2.0, "kp_percent": 2.0}
 
@@ -26,18 +41,16 @@ PARAMETERS = {
     "kp": (1e-4, 1e-7, 1e-2), "m": (1.5, 0.0, 3.0), "vth": (0.5, -0.5, 1.5),
     "mk": (1e-3, -5e-3, 5e-3), "n": (1.4, 1.0, 3.0), "nk": (0.0, -5e-3, 5e-3),
     "mk2": (0.0, -2e-5, 2e-5), "nk2": (0.0, -5e-5, 5e-5),
-    "lam": (0.02, -1.0, 5.0), "gamma": (0.4, 0.0, 2.0), "phi2": (PHI2, 0.3, 1.5),
+    "lam": (0.02, -1.0, 5.0), "gamma": (0.4, 0.0, 2.0),
 }
 
 
-def free_names(law, lifted, phi_free=False):
-    names = {"weak": ["m", "vth", "mk", "mk2", "n", "nk", "nk2", "lam"],
+def free_names(law, lifted):
+    names = {"weak": ["vth", "mk", "mk2", "n", "nk", "nk2", "lam"],
              "saturation": ["kp", "m", "vth", "mk", "mk2", "lam"],
-             "triode": ["kp", "m", "vth", "mk", "mk2", "lam"]}[law]
+             "triode": ["kp", "m", "vth", "mk", "mk2"]}[law]
     if lifted:
         names.append("gamma")
-        if phi_free:
-            names.append("phi2")
     return names
 
 
@@ -46,9 +59,25 @@ def pinned_kp(p, it_t1):
     return it_t1 / (2 * p["n"] * models.thermal_voltage(models.T1_C) ** 2)
 
 
-def solve(law, data, lifted, start=None, phi_free=False, it_t1=None, residual="gate"):
-    """Fits one law; data holds w, l, vgs, vds, vsb, t and id arrays of equal length."""
-    names = free_names(law, lifted, phi_free)
+def on_bound(names, x):
+    """The free parameters that ended on or next to one of their bounds."""
+    out = []
+    for name, value in zip(names, x):
+        _, low, high = PARAMETERS[name]
+        if min(value - low, high - value) <= 1e-6 * (high - low):
+            out.append(name)
+    return out
+
+
+def solve(law, data, lifted, start=None, it_t1=None, residual="gate"):
+    """Fits one law; data holds w, l, vgs, vds, vsb, t and id arrays of equal length.
+
+    The trust-region fit finds the minimum inside the bounds, and Gauss-Newton steps with an
+    exact Jacobian then take it to full precision (polish), so that the last digits do not hang
+    on where the first fit stopped on this host. A fit that ends with a parameter on a bound
+    keeps the first fit's result and reports the parameter.
+    """
+    names = free_names(law, lifted)
     start = dict(start or {})
     guess = [start.get(name, PARAMETERS[name][0]) for name in names]
     low = [PARAMETERS[name][1] for name in names]
@@ -58,7 +87,9 @@ def solve(law, data, lifted, start=None, phi_free=False, it_t1=None, residual="g
     weight = data.get("weight", 1.0)
 
     def parameters(x):
-        p = {"law": law, "phi2": PHI2, "gamma": 0.0, "lam": 0.0, "nk": 0.0, "nk2": 0.0, "mk2": 0.0, "kp": 1e-4}
+        p = {"law": law, "phi2": TRIODE_PHI2 if law == "triode" else PHI2, "gamma": 0.0,
+             "lam": 0.0, "nk": 0.0, "nk2": 0.0, "mk2": 0.0, "kp": 1e-4,
+             "m": WEAK_MOBILITY_EXPONENT}
         p.update(zip(names, x))
         if law == "weak":
             p["kp"] = pinned_kp(p, it_t1)
@@ -78,13 +109,57 @@ def solve(law, data, lifted, start=None, phi_free=False, it_t1=None, residual="g
                            xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=4000)
     if not result.success:
         raise spice.FitError(f"the {law} fit did not converge: {result.message}")
-    p = parameters(result.x)
-    error = residuals(result.x) / weight
+    x, bounded = result.x, on_bound(names, result.x)
+    if not bounded:
+        x = polish(residuals, x, law)
+        bounded = on_bound(names, x)
+        if np.sum(residuals(x) ** 2) > 2 * result.cost * (1 + 1e-9):
+            raise spice.FitError(f"the {law} fit rose in its Gauss-Newton steps")
+    p = parameters(x)
+    p["condition"] = condition(jacobian(residuals, x))
+    p["bounded"] = bounded
+    error = residuals(x) / weight
     unit = "mv" if residual == "gate" else "percent"
     p[f"residual_rms_{unit}"] = float(np.sqrt(np.mean(error ** 2)))
     p[f"residual_max_{unit}"] = float(np.max(np.abs(error)))
     p["points"] = int(len(error))
     return p
+
+
+def jacobian(residuals, x, step=1e-30):
+    """d(residuals)/dx by complex steps: exact to rounding, as no difference is taken."""
+    columns = []
+    for k in range(len(x)):
+        shifted = np.asarray(x, complex)
+        shifted[k] += 1j * step
+        columns.append(np.imag(residuals(shifted)) / step)
+    return np.array(columns).T
+
+
+def polish(residuals, x, law, iterations=60, settled=1e-10, more=3):
+    """Gauss-Newton steps that leave the fit where the Jacobian is normal to the residuals, to
+    rounding: until a step changes no parameter by more than settled of its value, then more
+    steps, which only move it within rounding. The steps shrink by 0.1 to 0.4 each on these
+    fits, and not always steadily, so no step's size decides the end but settled."""
+    x = np.asarray(x, float).copy()
+    for _ in range(iterations):
+        step = np.linalg.lstsq(jacobian(residuals, x), -residuals(x), rcond=None)[0]
+        size = float(np.max(np.abs(step) / np.maximum(np.abs(x), 1e-6)))
+        x = x + step
+        if size < settled:
+            for _ in range(more):
+                x = x + np.linalg.lstsq(jacobian(residuals, x), -residuals(x), rcond=None)[0]
+            return x
+    raise spice.FitError(f"the {law} fit did not settle in {iterations} Gauss-Newton steps "
+                         f"(last relative step {size:.2g})")
+
+
+def condition(jacobian):
+    """Largest over least singular value of the Jacobian with each column scaled to unit length;
+    a flat direction of the fit shows as a large figure."""
+    scaled = jacobian / np.linalg.norm(jacobian, axis=0)
+    values = np.linalg.svd(scaled, compute_uv=False)
+    return float(values[0] / values[-1])
 
 
 def grid_fits(kind, table, instances):
@@ -131,7 +206,7 @@ def grid_region(devices, table, law, kind):
     lifted = bool(np.any(data["vsb"] > 0))
     start = {"vth": 0.45 if kind == "nfet" else 0.7, "kp": 1e-4 if law == "saturation" else 2e-4}
     if law == "triode":
-        return solve(law, data, lifted, start, phi_free=True, residual="current")
+        return solve(law, data, lifted, start, residual="current")
     return solve(law, data, lifted, start, it_t1=GRID_IT)
 
 
@@ -174,7 +249,7 @@ def own_fit(records, devices, law, lifted, start=None):
         return solve(law, data, lifted, start, it_t1=own_it(records[name], devices[name]))
     if law == "triode":
         start = {"kp": 2e-4, "vth": 0.55, "gamma": 0.5, "lam": 0.0, **(start or {})}
-        return solve(law, data, lifted, start, phi_free=len(records) > 1, residual="current")
+        return solve(law, data, lifted, start, residual="current")
     return solve(law, data, lifted, start)
 
 

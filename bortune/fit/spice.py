@@ -100,6 +100,18 @@ def run(text, files, folder, vectors):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise FitError(f"ngspice failed (exit {result.returncode}) in {folder}; see run.log")
+    return collect(text, files, folder, vectors)
+
+
+def collect(text, files, folder, vectors):
+    """The scale and every vector of a finished run, checked against its deck and its log."""
+    folder = Path(folder)
+    try:
+        ran, log = (folder / "deck.spice").read_text(), (folder / "run.log").read_text()
+    except OSError as error:
+        raise FitError(f"cannot read the run in {folder}: {error.strerror}") from None
+    if ran != text:
+        raise FitError(f"{folder / 'deck.spice'} is not the deck this fit would run")
     complaints = [line for line in log.splitlines()
                   if any(word in line.lower() for word in FATAL)]
     if complaints:
@@ -115,8 +127,11 @@ def run(text, files, folder, vectors):
     return scale, values
 
 
-def run_all(jobs, workers=None, what="fit"):
-    """Runs (text, files, folder, vectors) jobs on workers threads; results in job order."""
+def run_all(jobs, workers=None, what="fit", sweeps=False):
+    """Runs (text, files, folder, vectors) jobs on workers threads; results in job order. With
+    sweeps, reads the runs that an earlier fit kept in the jobs' folders instead."""
+    if sweeps:
+        return [collect(*job) for job in jobs]
     if shutil.which("ngspice") is None:
         raise FitError("ngspice is not on the PATH")
     return files.run_all(lambda job: run(*job), jobs, workers or files.workers(None, len(jobs)),

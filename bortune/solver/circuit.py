@@ -202,14 +202,21 @@ class Circuit:
             x[self.n_nodes + k] = table.current(vgs, vds, vsb)[0]
         return x
 
-    def newton(self, x, iterations=100):
+    def newton(self, x, iterations=100, polish=3):
         """Damped Newton: node steps held to 0.1 V and log-current steps to 1, halved until the
-        residual falls."""
+        residual falls.
+
+        Once the residual is below 1e-12 it takes up to polish more steps, while they still
+        lower it. The solution is then as exact as the arithmetic allows, so that its last
+        digits do not depend on where the iteration happened to stop on this host.
+        """
         x = np.asarray(x, float).copy()
         norm = np.max(np.abs(self.residual(x)))
         for _ in range(iterations):
             if norm < 1e-12:
-                break
+                if polish == 0 or norm == 0.0:
+                    break
+                polish -= 1
             step = np.linalg.lstsq(self.jacobian(x), -self.residual(x), rcond=None)[0]
             limit = max(np.max(np.abs(step[:self.n_nodes])) / 0.1,
                         np.max(np.abs(step[self.n_nodes:])) / 1.0, 1.0)
@@ -219,6 +226,8 @@ class Circuit:
                 trial_norm = np.max(np.abs(self.residual(trial)))
                 if np.isfinite(trial_norm) and trial_norm < norm:
                     break
+                if norm < 1e-12:
+                    return x
                 step = step / 2
             else:
                 break

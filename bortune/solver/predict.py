@@ -20,7 +20,44 @@ GENERATOR = "python3 -m bortune predict (generated, do not edit)"
 TC_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
 LINE_TEMPS = (-40.0, 27.0, 125.0)
 LINE_SUPPLIES = (1.62, 1.68, 1.74, 1.8, 1.86, 1.92, 1.98)
-DIGITS = 7
+# Each figure is written to a fixed step of its unit, chosen by the end of its key or of the
+# nearest key above it. A slope is a residue of terms near 3000 uV/K, so significant digits
+# would hold noise near its zeros. Each step stands at least three decades above the largest
+# spread of its figures over the emulated hosts of tests/test_hosts.py (doc/solver.md, section
+# Reproducible figures). The slopes' spread, and with it that of the figures built on them, is
+# set by the central-difference Jacobian of the slope model.
+RESOLUTIONS = (("_mv_per_v", 1e-4), ("vref_mv", 1e-2), ("_mv", 1e-4), ("_uv_per_k2", 1e-2),
+               ("_uv_per_k", 1e-1), ("_ppm", 1e-1), ("_ua", 1e-6), ("_v", 1e-7), ("_c", 1e-2),
+               ("_decades", 1e-5), ("n_local", 1e-6), ("n_weak", 1e-6), ("_gain", 1e-4),
+               ("temps", 1e-3))
+
+
+def resolution(key):
+    for ending, step in RESOLUTIONS:
+        if key.endswith(ending):
+            return step
+    return None
+
+
+def quantized(value, step=None, key=""):
+    """value with every float rounded to the step of its unit; a float with no unit is refused,
+    so that a new figure must be given its step."""
+    if isinstance(value, dict):
+        return {name: quantized(item, resolution(str(name)) or step, f"{key}/{name}")
+                for name, item in value.items()}
+    if isinstance(value, (list, tuple)) or hasattr(value, "tolist"):
+        items = value.tolist() if hasattr(value, "tolist") else value
+        if not isinstance(items, list):
+            return quantized(items, step, key)
+        return [quantized(item, step, key) for item in items]
+    if isinstance(value, float):
+        if step is None:
+            raise SolverError(f"the prediction {key} has no unit to round it to")
+        if not np.isfinite(value):
+            raise SolverError(f"the prediction {key} is not finite: {value}")
+        places = round(-np.log10(step))
+        return float(f"{round(value / step) * step:.{places}f}") + 0.0
+    return value
 
 
 def tables_path(fits, process, cell):
@@ -193,7 +230,7 @@ def run(args):
             "corners": {name: {"process": process, **result}
                         for (name, process), result in zip(corners, results)}}
     staging = files.staging(f"predict-{sizing.cell}")
-    write_json(staging / out.name, {"generator": GENERATOR, **body}, digits=DIGITS)
+    write_json(staging / out.name, {"generator": GENERATOR, **quantized(body)}, digits=None)
     files.install([(staging / out.name, out)])
     files.remove(staging)
     worst = max(abs(c["supplies"][f"{v:g}"]["tc_ppm"]) for c in body["corners"].values()
