@@ -16,43 +16,75 @@ L_MIN_UM = 0.15
 L_MAX_UM = 20.0
 
 
-# Single-finger devices that stop ngspice at ss: for each finger width (um), the least length
-# (um) at which the kit's model gives a negative Pclm and ngspice ends the run. Found by
-# bisection on the 5 nm grid with ngspice 45 at ss (nfet 0.43 um and pfet 0.47 um run at 20 um);
-# tests/test_kit.py holds every boundary against the kit.
+# Sizes that stop ngspice in the kit's mode when it checks the kit's model: for each model,
+# corner and finger width (um), the least and the greatest length (um) at which the model gives
+# a negative Pclm. Found with ngspice 45 in the kit's mode with the model check on, at tt, ss,
+# ff, sf and fs (tt, sf and fs stop nowhere). Within a bin Pclm is bilinear in 1/Leff and
+# 1/Weff, so each bin of the two models was run at its shortest and longest length and its
+# narrowest and widest width, and every width of a bin that stopped there was bisected on the
+# 5 nm grid. Pclm has no temperature term, and the bounds hold at -40 and 125 C as well.
+# tests/test_kit.py holds every bound against the kit.
+#
+# The kit's start-up file turns the check off (ng_nomodcheck), so the tool's runs and signoff's
+# go through these sizes. We refuse them anyway, because the model is out of its range there and
+# a run with the check on stops.
+#
+# A multi-finger device takes its bin by finger width in the kit's mode and traps where its
+# fingers would. The exception is a finger width on a bin edge, where ngspice can round W/nf to
+# just below the edge. For some nf, 7 um fingers then take the 5 to 7 um bin and 0.42 um fingers
+# find no bin at all, which the sizing check does not catch yet.
 TRAPS = {
-    NFET: {0.42: 18.805, 0.425: 19.495},
-    PFET: {0.42: 19.97, 0.425: 19.97, 0.43: 19.975, 0.435: 19.975, 0.44: 19.98, 0.445: 19.985,
-           0.45: 19.985, 0.455: 19.99, 0.46: 19.995, 0.465: 20.0},
+    NFET: {"ss": {0.42: (18.805, 20.0), 0.425: (19.495, 20.0)}},
+    PFET: {
+        "ss": {0.42: (19.97, 20.0), 0.425: (19.97, 20.0), 0.43: (19.975, 20.0),
+               0.435: (19.975, 20.0), 0.44: (19.98, 20.0), 0.445: (19.985, 20.0),
+               0.45: (19.985, 20.0), 0.455: (19.99, 20.0), 0.46: (19.995, 20.0),
+               0.465: (20.0, 20.0),
+               1.0: (5.56, 20.0), 1.005: (5.945, 20.0), 1.01: (6.31, 20.0), 1.015: (6.655, 20.0),
+               1.02: (6.98, 20.0), 1.025: (7.295, 20.0), 1.03: (7.59, 20.0), 1.035: (7.87, 20.0)},
+        "ff": {0.51: (7.715, 17.38), 0.515: (7.43, 18.555), 0.52: (7.185, 18.985),
+               0.525: (6.965, 19.205), 0.53: (6.775, 19.34), 0.535: (6.605, 19.435),
+               0.54: (6.455, 19.5), 0.545: (6.315, 19.55),
+               6.975: (8.0, 20.0), 6.98: (8.0, 20.0), 6.985: (7.995, 20.0), 6.99: (7.99, 20.0),
+               6.995: (7.985, 20.0)},
+    },
 }
 
 
 # ngspice's start-up file for every run of the tool. It sets the kit's own mode, as signoff
-# does: in ngspice's default mode a multi-finger device carries another current than nf fingers
-# of W/nf (a pfet of four 2 um fingers about 24 % less at L = 1 um) and some multi-finger sizes
-# stop the run.
+# does. In ngspice's default mode a multi-finger device takes the bin of its whole width, so it
+# carries another current than nf fingers of W/nf (a pfet of four 2 um fingers about 24 % less at
+# L = 1 um) and some multi-finger sizes stop the run. A device on a bin edge, such as L = 1 um,
+# also takes the bin below it there.
 KIT_MODE = "set ngbehavior=hsa"
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", KIT_MODE)
+NO_MODEL_CHECK = "set ng_nomodcheck"
+SPICE_INIT = ("set num_threads=1", NO_MODEL_CHECK, KIT_MODE)
 
 
 class KitError(ValueError):
     pass
 
 
-def spice_environment(folder, kit_mode=True):
+def spice_environment(folder, kit_mode=True, model_check=False):
     """Writes ngspice's start-up file into folder and returns an environment that reads it
-    there, whatever HOME holds; without kit_mode ngspice keeps its default behaviour."""
+    there, whatever HOME holds. Without kit_mode ngspice keeps its default behaviour, and with
+    model_check it checks the kit's model of every device and stops on a bad parameter."""
     folder = Path(folder).resolve()
-    lines = [line for line in SPICE_INIT if kit_mode or line != KIT_MODE]
+    left_out = {KIT_MODE} if not kit_mode else set()
+    if model_check:
+        left_out.add(NO_MODEL_CHECK)
+    lines = [line for line in SPICE_INIT if line not in left_out]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
 
 def trapped(model, finger_w, l):
-    """The least failing length if a single-finger device of this size stops ngspice at ss."""
-    for width, least in TRAPS[model].items():
-        if abs(finger_w - width) < 1e-6 and l >= least - 1e-6:
-            return least
+    """(corner, least, greatest) of the trap that holds a device of this finger width and
+    length, or None."""
+    for corner, table in TRAPS[model].items():
+        for width, (least, greatest) in table.items():
+            if abs(finger_w - width) < 1e-6 and least - 1e-6 <= l <= greatest + 1e-6:
+                return corner, least, greatest
     return None
 
 

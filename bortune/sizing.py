@@ -88,14 +88,15 @@ def cell_argument(text):
     return text
 
 
-def check_trap(name, model, finger_w, l, nf=1):
-    """Refuses a single-finger size at which the kit's ss model stops ngspice."""
-    least = trapped(model, finger_w, l) if nf == 1 else None
-    if least is not None:
+def check_trap(name, model, finger_w, l):
+    """Refuses a size whose fingers the kit's model check stops in the kit's mode."""
+    trap = trapped(model, finger_w, l)
+    if trap is not None:
+        corner, least, greatest = trap
         kind = "nfet" if model == NFET else "pfet"
-        raise SizingError(f"{name}: a {kind} of {finger_w:g} um width and {l:g} um length stops "
-                          f"ngspice at ss (the kit's model gives a negative Pclm from "
-                          f"{least:g} um at this width)")
+        raise SizingError(f"{name}: a {kind} of {finger_w:g} um finger width and {l:g} um length "
+                          f"stops ngspice at {corner} when it checks the kit's model (a negative "
+                          f"Pclm from {least:g} to {greatest:g} um at this width)")
 
 
 @dataclass
@@ -150,7 +151,7 @@ def _fet(name, model, entry):
     check_width(name, entry["w"])
     fet = Fet(name, float(entry["w"]), float(entry["l"]), nf)
     check_width(f"{name} finger", fet.finger_w)
-    check_trap(name, model, fet.finger_w, fet.l, nf)
+    check_trap(name, model, fet.finger_w, fet.l)
     return fet
 
 

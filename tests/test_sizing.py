@@ -161,11 +161,15 @@ def sized(tmp_path, name, entry, group="devices"):
     return sizing.load(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("w, refused_l, accepted_l", [(0.42, 19.97, 19.965),
-                                                      (0.465, 20.0, 19.995)])
-def test_pfet_trap_boundaries(tmp_path, w, refused_l, accepted_l):
+@pytest.mark.parametrize("w, refused_l, accepted_l, corner", [(0.42, 19.97, 19.965, "ss"),
+                                                              (0.465, 20.0, 19.995, "ss"),
+                                                              (1.0, 5.56, 5.555, "ss"),
+                                                              (0.545, 6.315, 6.31, "ff"),
+                                                              (0.545, 19.55, 19.555, "ff"),
+                                                              (6.995, 7.985, 7.98, "ff")])
+def test_pfet_trap_boundaries(tmp_path, w, refused_l, accepted_l, corner):
     assert sized(tmp_path, "M6C", {"w": w, "l": accepted_l, "nf": 1}).devices["M6C"].l == accepted_l
-    with pytest.raises(sizing.SizingError, match="M6C: a pfet .* stops ngspice at ss"):
+    with pytest.raises(sizing.SizingError, match=f"M6C: a pfet .* stops ngspice at {corner}"):
         sized(tmp_path, "M6C", {"w": w, "l": refused_l, "nf": 1})
 
 
@@ -177,15 +181,34 @@ def test_nfet_trap_boundary(tmp_path):
 
 def test_untrapped_widths_run_at_the_longest_length(tmp_path):
     sized(tmp_path, "M1", {"w": 0.43, "l": 20.0, "nf": 1})
-    sized(tmp_path, "M6C", {"w": 0.47, "l": 20.0, "nf": 1})
+    for w in (0.47, 1.04, 7.0):
+        sized(tmp_path, "M6C", {"w": w, "l": 20.0, "nf": 1})
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing check knows only single-finger traps; a "
-                   "pfet of 4 um in two fingers and 2 um length stops ngspice at ss with a "
-                   "negative Vsat (tests/test_kit.py)")
-def test_multi_finger_trap_is_refused(tmp_path):
-    with pytest.raises(sizing.SizingError, match="stops ngspice at ss"):
-        sized(tmp_path, "M4", {"w": 4.0, "l": 2.0, "nf": 2})
+def test_multi_finger_devices_are_checked_by_finger_width(tmp_path):
+    assert sized(tmp_path, "M1", {"w": 0.84, "l": 18.8, "nf": 2}).devices["M1"].finger_w == 0.42
+    with pytest.raises(sizing.SizingError, match="M1: a nfet of 0.42 um finger width .* at ss"):
+        sized(tmp_path, "M1", {"w": 0.84, "l": 18.805, "nf": 2})
+    with pytest.raises(sizing.SizingError, match="M6C: a pfet of 1 um finger width .* at ss"):
+        sized(tmp_path, "M6C", {"w": 2.0, "l": 10.0, "nf": 2})
+
+
+def test_multi_finger_size_that_runs_in_the_kits_mode_is_accepted(tmp_path):
+    # tests/test_kit.py runs it at every corner
+    assert sized(tmp_path, "M4", {"w": 4.0, "l": 2.0, "nf": 2}).devices["M4"].nf == 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending "
+                   "bortune:case:multi_finger_trap): the sizing check looks a multi-finger "
+                   "device up by its finger width, but ngspice rounds W/nf to just under a bin "
+                   "edge for some nf. Five fingers of 0.42 um then find no model and stop every "
+                   "run in the kit's mode, signoff's too, and seven pfet fingers of 7 um take the "
+                   "5 to 7 um bin, whose Pclm is negative at ff from 7.975 um")
+@pytest.mark.parametrize("name, entry", [("M1", {"w": 2.1, "l": 1.0, "nf": 5}),
+                                         ("M6C", {"w": 49.0, "l": 10.0, "nf": 7})])
+def test_multi_finger_trap_is_refused(tmp_path, name, entry):
+    with pytest.raises(sizing.SizingError, match="stops ngspice"):
+        sized(tmp_path, name, entry)
 
 
 # stack errors
