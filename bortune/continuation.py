@@ -1,4 +1,5 @@
-"""The upward DC sweep of a block under ngspice's own default behaviour, and its hysteresis.
+"""The upward DC sweep of a block under ngspice's own default behaviour, its hysteresis, and its
+working point in the kit's mode.
 
 signoff runs its decks with ngbehavior=hsa, and under that setting ngspice restarts the upward
 sweep of the reference with gmin stepping at most points of the working region, where the block
@@ -9,10 +10,11 @@ and temperature the rows name, and stands in for those rows until that is settle
 
 At each of those points a second run looks for a second DC solution (doc/continuation.md): it
 solves the working point at 1.98 V, sweeps VDD down to 0 V and back up to 1.98 V, each point
-from the last, and from 1.62 to 1.98 V both sweeps must agree with the upward one.
+from the last, and from 1.62 to 1.98 V both sweeps must agree with the upward one. A third run,
+in the kit's mode, solves the block at supplies from 1.62 to 1.98 V from the upward sweep's node
+voltages there, and the two modes must agree on VREF and the supply current.
 """
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -20,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files, measure
-from bortune.kit import from_environment
+from bortune.kit import from_environment, spice_environment
 from bortune.sizing import cell_argument
 
 ROWS = ("dc_start_current", "dc_start_vref")
@@ -60,6 +62,30 @@ CURRENT_FLOOR_A = 1e-9
 # the 10 mV grid from 0 V, and ngspice's summed steps stray from it by about 1e-15 V.
 SAME_SUPPLY_V = 1e-6
 
+# The mode comparison: the supplies at which the kit's mode solves the block again, and the
+# files that carry the node voltages of the upward sweep and of the kit's solution.
+MODE_SUPPLIES_V = (1.62, 1.71, 1.8, 1.89, 1.98)
+NODES_TABLE = "nodes.txt"
+MODES_TABLE = "modes.txt"
+BENCH_COPY = "bortune_bench_copy"
+NODESETS_PER_LINE = 8
+VREF_NODE = "vref"
+SUPPLY_BRANCH = "vsup#branch"
+
+# How far the kit's mode may move VREF and the supply current at one supply. Each mode's solution
+# stops within ngspice's Newton bound, about 0.5 mV on a VREF of 0.5 V and 0.1 % of the current,
+# as for the hysteresis legs. On top of that the modes differ for real at ss and ff, even for
+# single-finger devices (an nfet of W = 1 um, L = 10 um carries 1.9 % less current in the kit's
+# mode at ss), while tt, sf and fs agree within 0.001 %. On the extracted netlist of the landed
+# core that moved VREF by 0.86 mV at most (ss, 125 C) and the supply current by 0.33 % (ff,
+# -40 C), and doc/continuation.md gives every point. 2 mV and 1 % hold the sum of the bound and
+# the largest difference seen (1.4 mV and 0.43 %) with room to spare. A mirror whose output device
+# has four fingers sits far outside: in tests/cases/continuation/multi_finger_mirror.spice the
+# kit's mode raises VREF by 126 to 232 mV and the supply current by 7 to 10 %. The 1 nA floor is
+# the legs' one, for a block that is off.
+MODE_VREF_TOLERANCE_V = 2e-3
+MODE_CURRENT_TOLERANCE = 0.01
+
 
 class ContinuationError(RuntimeError):
     pass
@@ -85,11 +111,26 @@ class NotCompared(str):
     """Why the legs were not compared with the upward sweep."""
 
 
+class Agree(str):
+    """The kit's mode and the default one give the same working point at every supply."""
+
+
+class Disagree(str):
+    """Where the kit's mode moves VREF or the supply current past its tolerance."""
+
+
 class Sweep:
     """A finished sweep's columns (supply, VREF, supply current) and whether a transient op ran."""
 
     def __init__(self, table, transient):
         self.table, self.transient = table, transient
+
+
+class KitSolution:
+    """The kit's op at each supply, under the upward sweep's names, and whether it stepped."""
+
+    def __init__(self, nodes, stepped):
+        self.nodes, self.stepped = nodes, stepped
 
 
 class Legs:
@@ -125,6 +166,27 @@ def assemble(lines, kit, corner, temp, netlist):
 def deck_text(bench, kit, corner, temp, netlist):
     """The built dcsweep deck with the models, temperature, supply and netlist added."""
     return assemble(Path(bench).read_text().splitlines(), kit, corner, temp, netlist)
+
+
+def upward_lines(bench):
+    """The dcsweep deck's lines with every vector of its sweep written to the node table.
+
+    The table follows the deck's own dc line, before any measurement adds vectors of another
+    length to the plot.
+    """
+    lines = Path(bench).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    sweeps = [index for index, line in enumerate(lines)
+              if starts and index > starts[0] and line.split()[:1] and
+              line.split()[0].lower() == "dc"]
+    if not sweeps:
+        raise ContinuationError(f"{bench} has no dc sweep in a .control section")
+    return lines[:sweeps[0] + 1] + [f"wrdata {NODES_TABLE} all"] + lines[sweeps[0] + 1:]
+
+
+def upward_text(bench, kit, corner, temp, netlist):
+    """The dcsweep deck with the models, temperature, supply and netlist, and its node table."""
+    return assemble(upward_lines(bench), kit, corner, temp, netlist)
 
 
 def bench_header(bench):
@@ -167,20 +229,57 @@ def hysteresis_text(bench, kit, corner, temp, netlist):
     return assemble(bench_header(bench) + hysteresis_control(), kit, corner, temp, netlist)
 
 
+def split_header(lines):
+    """The header's control lines and its elements, each with its continuation lines."""
+    controls, elements, group = [], [], None
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if not text.startswith("+"):
+            group = controls if text.startswith(".") else elements
+        if group is not None:
+            group.append(line)
+    return controls, elements
+
+
+def modes_text(bench, kit, corner, temp, netlist, nodes):
+    """The deck of the mode comparison: the bench's DUT, supply and load once for each supply.
+
+    nodes holds the upward sweep's node voltages at each supply. Each copy gets its own as
+    nodesets, so that its first Newton iterations hold every node at the default mode's solution
+    and then let go, and one op solves every copy in the kit's mode.
+    """
+    header = bench_header(bench)
+    controls, elements = split_header(header[1:])
+    lines = [header[0], *controls, f".subckt {BENCH_COPY}", *elements, ".ends"]
+    for index, supply in enumerate(MODE_SUPPLIES_V):
+        lines.append(f"Xcopy{index} {BENCH_COPY}")
+        settings = [f"v(xcopy{index}.{name})={value:.9g}"
+                    for name, value in nodes[supply].items() if "#" not in name]
+        for start in range(0, len(settings), NODESETS_PER_LINE):
+            lines.append(".nodeset " + " ".join(settings[start:start + NODESETS_PER_LINE]))
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control += [f"alter v.xcopy{index}.vsup dc = {supply:g}"
+                for index, supply in enumerate(MODE_SUPPLIES_V)]
+    control += ["op", f"wrdata {MODES_TABLE} all", ".endc", ".end"]
+    return assemble(lines + control, kit, corner, temp, netlist)
+
+
 # runs
 
-def ngspice(folder, text):
-    """Runs one deck in folder; a Crash when ngspice did not finish, else None.
+def ngspice(folder, text, kit_mode=False):
+    """Runs one deck in folder, in the kit's mode or the default one; a Crash when ngspice did
+    not finish, else None.
 
     ngspice writes its stepping notes to stderr and the deck's marks to stdout. Both go into one
     pipe, in the order ngspice wrote them, so that the restart rule finds each note on its side
     of the marks.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / "run.sp"
     deck.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    environment = spice_environment(folder, kit_mode)
     try:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())],
                                 cwd=folder, env=environment, stdout=subprocess.PIPE,
@@ -194,13 +293,17 @@ def ngspice(folder, text):
 
 
 def run_one(job):
-    """What one run gave: for an upward run its figures, for a hysteresis run its Legs; or a
-    Crash or Refused saying why there are none."""
-    kind, bench, kit, corner, temp, netlist, folder = job
+    """What one run gave: for an upward run its figures, for a hysteresis run its Legs, for a
+    mode comparison its verdict; or a Crash or Refused saying why there are none."""
+    kind, bench, kit, corner, temp, netlist, folder, *nodes = job
     if kind == "hysteresis":
         crash = ngspice(folder, hysteresis_text(bench, kit, corner, temp, netlist))
         return crash or read_legs(folder)
-    crash = ngspice(folder, deck_text(bench, kit, corner, temp, netlist))
+    if kind == "modes":
+        crash = ngspice(folder, modes_text(bench, kit, corner, temp, netlist, nodes[0]),
+                        kit_mode=True)
+        return crash or compare_modes(nodes[0], read_modes(folder, nodes[0]))
+    crash = ngspice(folder, upward_text(bench, kit, corner, temp, netlist))
     if crash:
         return crash
     try:
@@ -271,7 +374,49 @@ def read_upward(folder):
     return Sweep(table, TRANSIENT_OP in log)
 
 
-# the comparison
+def read_nodes(folder):
+    """The upward sweep's node voltages and supply current at each supply of the mode comparison.
+
+    Device-internal nodes (named with a #) are left out; the copies in the kit's deck find their
+    own from the terminals.
+    """
+    path = Path(folder) / NODES_TABLE
+    names, table = measure.read_columns(path)
+    for name in (VREF_NODE, SUPPLY_BRANCH):
+        if name not in names:
+            raise measure.MeasureError(f"{path} holds no vector {name}")
+    kept = [index for index, name in enumerate(names)
+            if name != names[0] and ("#" not in name or name == SUPPLY_BRANCH)]
+    nodes = {}
+    for supply in MODE_SUPPLIES_V:
+        rows = np.nonzero(np.abs(table[0] - supply) < SAME_SUPPLY_V)[0]
+        if len(rows) == 0:
+            raise measure.MeasureError(f"{path} has no point at {supply:.2f} V")
+        nodes[supply] = {names[index]: float(table[index, rows[0]]) for index in kept}
+    return nodes
+
+
+def kit_name(index, name):
+    """The name of a node or of the supply's current in the copy at the index-th supply."""
+    return f"v.xcopy{index}.{name}" if name == SUPPLY_BRANCH else f"xcopy{index}.{name}"
+
+
+def read_modes(folder, nodes):
+    """The KitSolution that the mode comparison wrote, or a Crash naming what is wrong."""
+    names = {supply: {name: kit_name(index, name) for name in nodes[supply]}
+             for index, supply in enumerate(MODE_SUPPLIES_V)}
+    try:
+        point = measure.read_point(Path(folder) / MODES_TABLE,
+                                   [kit for copy in names.values() for kit in copy.values()])
+        log = measure.read_log(folder)
+    except measure.MeasureError as error:
+        return Crash(str(error))
+    solution = {supply: {name: point[kit] for name, kit in copy.items()}
+                for supply, copy in names.items()}
+    return KitSolution(solution, bool(measure.STEPPING.search(log)))
+
+
+# the comparisons
 
 def in_window(vdd):
     """Whether supplies lie from 1.62 to 1.98 V, as measure's supply window counts them."""
@@ -345,6 +490,51 @@ def compare(upward, legs):
                      f"{high:g} V")
 
 
+def amount(value):
+    return f"{value:.2g}" if value < 10 else f"{value:.0f}"
+
+
+def volts(value):
+    return f"{amount(value * 1e6)} uV" if value < 1e-3 else f"{amount(value * 1e3)} mV"
+
+
+def compare_modes(default, kit):
+    """The verdict of the kit's solution against the upward sweep's at every supply.
+
+    default holds the upward sweep's nodes at each supply; kit is what read_modes gave. The
+    text gives VREF's difference and the supply current's, relative to the upward sweep's, at
+    each supply, and for a disagreement both values at the worst supply first.
+    """
+    if isinstance(kit, Crash):
+        return kit
+    parts, worst = [], None
+    for supply in MODE_SUPPLIES_V:
+        ours, theirs = default[supply], kit.nodes[supply]
+        vref_apart = abs(theirs[VREF_NODE] - ours[VREF_NODE])
+        current_apart = abs(theirs[SUPPLY_BRANCH] - ours[SUPPLY_BRANCH])
+        share = current_apart / abs(ours[SUPPLY_BRANCH]) * 100 if ours[SUPPLY_BRANCH] else np.inf
+        excess = max(vref_apart / MODE_VREF_TOLERANCE_V,
+                     current_apart / (MODE_CURRENT_TOLERANCE * abs(ours[SUPPLY_BRANCH]) +
+                                      CURRENT_FLOOR_A))
+        if not parts:
+            parts.append(f"VREF {volts(vref_apart)} and {amount(share)} % of the supply "
+                         f"current apart at {supply:.2f} V")
+        else:
+            parts.append(f"{volts(vref_apart)} and {amount(share)} % at {supply:.2f} V")
+        if worst is None or excess > worst[0]:
+            worst = (excess, supply, ours, theirs)
+    text = ", ".join(parts)
+    if kit.stepped:
+        text += " (the kit's op stepped from the nodesets)"
+    excess, supply, ours, theirs = worst
+    if excess <= 1:
+        return Agree(text)
+    return Disagree(f"at {supply:.2f} V the kit's mode gives VREF "
+                    f"{theirs[VREF_NODE] * 1e3:.1f} mV and {-theirs[SUPPLY_BRANCH] * 1e6:.4g} uA, "
+                    f"the default one {ours[VREF_NODE] * 1e3:.1f} mV and "
+                    f"{-ours[SUPPLY_BRANCH] * 1e6:.4g} uA; {text}")
+
+
 # verdicts
 
 def pending_keys(root):
@@ -364,39 +554,51 @@ class Judgement:
     """The lines to print and what the final line counts.
 
     rows holds each row's verdict at each point; crashed the runs that crashed; split the points
-    with a second DC solution; unlisted the misses and refusals that no pending row covers.
+    with a second DC solution; apart the points where the two modes disagree; unlisted the misses
+    and refusals that no pending row covers.
     """
 
     def __init__(self):
         self.lines, self.rows, self.crashed, self.split, self.unlisted = [], [], [], [], []
+        self.apart = []
 
 
 BRANCH_WORDS = {OneBranch: "one branch", TwoBranches: "two branches", Crash: "crashed",
                 Refused: "refused", NotCompared: "not compared"}
+MODE_WORDS = {Agree: "agree", Disagree: "disagree", Crash: "crashed",
+              NotCompared: "not compared"}
 
 
 def judge(cell, rows, outcomes, listed):
     """The Judgement of every point.
 
-    outcomes holds (where, upward, branches) triples: what run_one gave for the upward run and
-    what compare gave for the hysteresis run. A crash or a second DC solution always counts
-    against the check; a refusal or a figure under its limit counts only when signoff/pending has
-    no row for it.
+    outcomes holds (where, upward, branches, modes) tuples: what run_one gave for the upward run,
+    what compare gave for the hysteresis run and what compare_modes gave for the kit's mode. A
+    crash, a second DC solution or a disagreement of the modes always counts against the check;
+    a refusal or a figure under its limit counts only when signoff/pending has no row for it.
     """
     verdict = Judgement()
-    for where, upward, branches in outcomes:
+    for where, upward, branches, modes in outcomes:
         if isinstance(upward, Crash):
             verdict.crashed.append(where)
         if isinstance(branches, Crash):
             verdict.crashed.append(f"{where} hysteresis")
+        if isinstance(modes, Crash):
+            verdict.crashed.append(f"{where} modes")
         if isinstance(branches, TwoBranches):
             verdict.split.append(where)
+        if isinstance(modes, Disagree):
+            verdict.apart.append(where)
         if isinstance(upward, Crash):
             text = f"crashed: {upward}"
         elif isinstance(branches, Crash):
             text = "crashed: the hysteresis run, see its line"
+        elif isinstance(modes, Crash):
+            text = "crashed: the mode comparison, see the modes line"
         elif isinstance(branches, TwoBranches):
             text = "failed: a second DC solution, see the hysteresis line"
+        elif isinstance(modes, Disagree):
+            text = "failed: the two modes disagree, see the modes line"
         elif isinstance(upward, Refused):
             text = f"refused: {upward}"
         elif isinstance(branches, Refused):
@@ -416,11 +618,32 @@ def judge(cell, rows, outcomes, listed):
                     f"continuation:{cell}:{row}" not in listed:
                 verdict.unlisted.append(f"{row} {where}")
         verdict.lines.append(f"hysteresis {where}: {BRANCH_WORDS[type(branches)]}: {branches}")
+        verdict.lines.append(f"modes {where}: {MODE_WORDS[type(modes)]}: {modes}")
     return verdict
 
 
+def mode_jobs(points, results, jobs_list):
+    """The mode comparison's job at each point, or what stands for it when it can't run."""
+    standing, wanted = [], []
+    for index, (corner, temp) in enumerate(points):
+        _, bench, kit, _, _, netlist, folder = jobs_list[2 * index]
+        if isinstance(results[2 * index], Crash):
+            standing.append(NotCompared("the upward run crashed"))
+            continue
+        try:
+            nodes = read_nodes(folder)
+        except measure.MeasureError as error:
+            standing.append(Crash(f"the upward run's node table: {error}"))
+            continue
+        standing.append(None)
+        wanted.append(("modes", bench, kit, corner, temp, netlist,
+                       folder.with_name(f"{folder.name}_modes"), nodes))
+    return standing, wanted
+
+
 def check(cell, root=".", jobs=None):
-    """Runs the upward and the hysteresis run at every corner and temperature; the Judgement."""
+    """Runs the upward and the hysteresis run at every corner and temperature, then the mode
+    comparison from each upward run's nodes; the Judgement."""
     root = Path(root)
     for tool in ("ngspice", "stdbuf"):
         if shutil.which(tool) is None:
@@ -432,6 +655,7 @@ def check(cell, root=".", jobs=None):
         if not path.is_file():
             raise ContinuationError(f"{path} is missing")
     bench_header(bench)
+    upward_lines(bench)
     corners, rows, temps = limits(cell, root)
     listed = pending_keys(root)
     work = root / "build" / "continuation" / cell
@@ -444,6 +668,13 @@ def check(cell, root=".", jobs=None):
                  for kind, suffix in (("upward", ""), ("hysteresis", "_hysteresis"))]
     results = files.run_all(run_one, jobs_list, files.workers(jobs, len(jobs_list)),
                             "continuation")
+
+    # the kit's mode from each upward run's nodes
+    modes, wanted = mode_jobs(points, results, jobs_list)
+    if wanted:
+        compared = iter(files.run_all(run_one, wanted, files.workers(jobs, len(wanted)), "modes"))
+        modes = [next(compared) if mode is None else mode for mode in modes]
+
     outcomes = []
     for index, (corner, temp) in enumerate(points):
         upward, legs = results[2 * index], results[2 * index + 1]
@@ -452,7 +683,7 @@ def check(cell, root=".", jobs=None):
             branches = Crash("the upward run's sweep or log can't be read again")
         else:
             branches = compare(sweep, legs)
-        outcomes.append((f"{corner['name']} temp={temp}", upward, branches))
+        outcomes.append((f"{corner['name']} temp={temp}", upward, branches, modes[index]))
     return judge(cell, rows, outcomes, listed)
 
 
@@ -474,6 +705,10 @@ def run(args):
     if verdict.split:
         print(f"CONTINUATION FAIL: {len(verdict.split)} point(s) with a second DC solution "
               f"({', '.join(verdict.split)})")
+        return 1
+    if verdict.apart:
+        print(f"CONTINUATION FAIL: {len(verdict.apart)} point(s) where the kit's mode and the "
+              f"default one disagree ({', '.join(verdict.apart)})")
         return 1
     if verdict.unlisted:
         print(f"CONTINUATION FAIL: {len(verdict.unlisted)} unmet and not in signoff/pending")

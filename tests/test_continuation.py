@@ -50,11 +50,13 @@ LISTED = {"continuation:vref500:dc_start_current", "continuation:vref500:dc_star
 
 
 ONE = continuation.OneBranch("the downward and return sweeps agree")
+AGREE = continuation.Agree("VREF 0.5 uV and 0.0002 % of the supply current apart at 1.62 V")
 MET = {"idd_min_ua": 0.1001, "vref_min_mv": 400.4}
 
 
-def judged(result, listed=frozenset(), branches=ONE):
-    return continuation.judge("vref500", ROWS, [("tt temp=27", result, branches)], listed)
+def judged(result, listed=frozenset(), branches=ONE, modes=AGREE):
+    return continuation.judge("vref500", ROWS, [("tt temp=27", result, branches, modes)],
+                              listed)
 
 
 def row_words(verdict):
@@ -84,23 +86,26 @@ def test_a_pending_row_covers_a_miss_and_a_refusal_but_never_a_crash():
     assert verdict.crashed == [] and verdict.unlisted == []
     assert len(judged(continuation.Refused("restarted")).unlisted) == 2
     verdict = judged(continuation.Crash("ngspice exited with 1"), LISTED,
-                     continuation.NotCompared("the upward run wrote no sweep to compare with"))
+                     continuation.NotCompared("the upward run wrote no sweep to compare with"),
+                     continuation.NotCompared("the upward run crashed"))
     assert verdict.crashed == ["tt temp=27"]
     assert all("crashed: ngspice exited with 1" in line for line in verdict.lines[:2])
 
 
-def test_each_point_prints_its_two_rows_and_a_hysteresis_line():
+def test_each_point_prints_its_two_rows_a_hysteresis_line_and_a_modes_line():
     verdict = judged(MET)
     assert verdict.lines == [
         "dc_start_current tt temp=27: met: 0.1001 uA (at least 0.1)",
         "dc_start_vref tt temp=27: met: 400.4 mV (at least 400)",
-        "hysteresis tt temp=27: one branch: the downward and return sweeps agree"]
+        "hysteresis tt temp=27: one branch: the downward and return sweeps agree",
+        "modes tt temp=27: agree: VREF 0.5 uV and 0.0002 % of the supply current apart at "
+        "1.62 V"]
 
 
-def verdict_line(monkeypatch, capsys, result, listed, branches=ONE):
+def verdict_line(monkeypatch, capsys, result, listed, branches=ONE, modes=AGREE):
     """Exit status and all printed lines of run over one point."""
     def check(cell, jobs=None):
-        return continuation.judge(cell, ROWS, [("tt temp=27", result, branches)], listed)
+        return continuation.judge(cell, ROWS, [("tt temp=27", result, branches, modes)], listed)
     monkeypatch.setattr(continuation, "check", check)
     status = continuation.run(Namespace(cell="vref500", jobs=None))
     return status, capsys.readouterr().out.splitlines()
@@ -306,7 +311,7 @@ def test_a_gmin_restart_in_the_downward_log_is_refused_not_passed(tmp_path, monk
     assert isinstance(branches, continuation.Refused)
     verdict = judged(MET, LISTED, branches)
     assert row_words(verdict) == ["refused", "refused"]
-    assert verdict.lines[-1].startswith("hysteresis tt temp=27: refused: the downward sweep "
+    assert verdict.lines[-2].startswith("hysteresis tt temp=27: refused: the downward sweep "
                                         "restarted 1 time(s)")
     status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, branches)
     assert (status, lines[-1]) == (0, "CONTINUATION OPEN: 0 met, 2 open")
@@ -323,6 +328,7 @@ def test_a_second_solution_fails_both_rows_whatever_the_pending_list(monkeypatch
         "dc_start_vref tt temp=27: failed: a second DC solution, see the hysteresis line",
         "hysteresis tt temp=27: two branches: at 1.80 V the downward sweep gives VREF 300.0 mV, "
         "the upward one 490.0 mV (1 of 74 points differ)",
+        "modes tt temp=27: agree: VREF 0.5 uV and 0.0002 % of the supply current apart at 1.62 V",
         "CONTINUATION FAIL: 1 point(s) with a second DC solution (tt temp=27)"]
 
 
@@ -368,13 +374,298 @@ def test_stepping_on_stderr_stays_on_its_side_of_the_mark(tmp_path, monkeypatch)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     bench = tmp_path / "dcsweep.sp"
-    bench.write_text("title\n.end\n")
+    bench.write_text("title\nVSUP VDD 0 0\n.control\ndc VSUP 0 1.98 0.01\n.endc\n.end\n")
     corner = {"name": "tt", "process": "tt", "vdd": 1.8}
     result = continuation.run_one(("upward", bench, Kit(), corner, 27, "/x.spice",
                                    tmp_path / "run"))
     assert result == {"idd_min_ua": pytest.approx(1.0), "vref_min_mv": pytest.approx(490.0)}
     log = (tmp_path / "run" / "run.log").read_text().splitlines()
     assert log.index("bortune: upward sweep starts") == 1
+
+
+# the upward deck's node table
+
+BENCH = ROOT / "designs" / "vref500" / "benches" / "dcsweep.sp"
+
+
+def test_the_upward_deck_writes_every_vector_right_after_its_sweep():
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8}
+    lines = continuation.upward_text(BENCH, Kit(), corner, 27, "/x/vref500.spice").splitlines()
+    sweep = lines.index("dc VSUP 0 1.98 0.01")
+    assert lines[sweep + 1:sweep + 3] == ["wrdata nodes.txt all",
+                                          "wrdata dcsweep.txt v(VREF) i(VSUP)"]
+    # otherwise the deck is the bench's own
+    lines.remove("wrdata nodes.txt all")
+    assert lines == continuation.deck_text(BENCH, Kit(), corner, 27,
+                                           "/x/vref500.spice").splitlines()
+
+
+def test_a_bench_without_a_dc_sweep_in_its_control_section_is_refused_in_one_line(tmp_path):
+    bench = tmp_path / "dcsweep.sp"
+    bench.write_text("title\ndc VSUP 0 1.98 0.01\nVSUP VDD 0 0\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(continuation.ContinuationError, match="has no dc sweep"):
+        continuation.upward_lines(bench)
+    root = run_root(tmp_path / "root", CASES / "continuation" / "vref500_truncated.spice")
+    shutil.copy(bench, root / "build" / "views" / "vref500" / "benches" / "dcsweep.sp")
+    line = one_line(bortune(root, "continuation", "vref500", env={"PYTHONPATH": str(ROOT)}))
+    assert line.startswith("bortune continuation: ") and \
+        line.endswith("dcsweep.sp has no dc sweep in a .control section")
+
+
+# the mode deck
+
+def nodes_at(vref=VREF_V, current=CURRENT_A, extra=()):
+    """The upward sweep's nodes at each supply of the mode comparison, all alike but the supply."""
+    return {supply: {"vdd": supply, "vref": vref, "xdut.a": 0.4,
+                     **{name: 0.1 for name in extra}, "vsup#branch": current}
+            for supply in continuation.MODE_SUPPLIES_V}
+
+
+def test_the_mode_deck_holds_a_copy_at_each_supply_with_its_own_nodesets(tmp_path):
+    bench = tmp_path / "dcsweep.sp"
+    bench.write_text("title\n* the DUT\nXdut VDD 0 VREF\n+ vref500\n.option gmin=1e-15\n"
+                     "+ reltol=1e-3\nVSUP VDD 0 0\n.control\nop\n.endc\n.end\n")
+    corner = {"name": "ss", "process": "ss", "vdd": 1.62}
+    nodes = nodes_at(extra=[f"xdut.n{number}" for number in range(7)])
+    lines = continuation.modes_text(bench, Kit(), corner, -40, "/x/vref500.spice",
+                                    nodes).splitlines()
+    assert lines[1].endswith("sky130.lib.spice ss")
+    assert lines[:12] == ["title", lines[1], ".temp -40", ".param vdd=1.62",
+                          ".include /x/vref500.spice", ".option gmin=1e-15", "+ reltol=1e-3",
+                          ".subckt bortune_bench_copy", "Xdut VDD 0 VREF", "+ vref500",
+                          "VSUP VDD 0 0", ".ends"]
+    copies = [line for line in lines if line.startswith("Xcopy")]
+    assert copies == [f"Xcopy{index} bortune_bench_copy" for index in range(5)]
+    first, second = lines.index("Xcopy0 bortune_bench_copy"), lines.index(copies[1])
+    settings = [line.split()[1:] for line in lines[first + 1:second]]
+    assert all(line.startswith(".nodeset ") for line in lines[first + 1:second])
+    assert [len(group) for group in settings] == [8, 2]
+    assert settings[0][:3] == ["v(xcopy0.vdd)=1.62", "v(xcopy0.vref)=0.49",
+                               "v(xcopy0.xdut.a)=0.4"]
+    assert not any("#" in setting for group in settings for setting in group)
+    assert "v(xcopy4.vdd)=1.98" in lines[lines.index(copies[4]) + 1]
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "set wr_singlescale", "set wr_vecnames",
+                       "alter v.xcopy0.vsup dc = 1.62", "alter v.xcopy1.vsup dc = 1.71",
+                       "alter v.xcopy2.vsup dc = 1.8", "alter v.xcopy3.vsup dc = 1.89",
+                       "alter v.xcopy4.vsup dc = 1.98", "op", "wrdata modes.txt all", ".endc",
+                       ".end"]
+
+
+# what the mode comparison reads
+
+NODE_NAMES = ["v-sweep", "vdd", "vref", "xdut.a", "m.xdut.x0.msky130_fd_pr__pfet_01v8#body",
+              "v-sweep", "vsup#branch"]
+
+
+def write_nodes(path, vdd=GRID, names=NODE_NAMES):
+    rows = [" " + " ".join(names)]
+    rows += [f" {v:.8e} {v:.8e} {VREF_V:.8e} 4e-01 {v:.8e} {v:.8e} {CURRENT_A:.8e}" for v in vdd]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_the_upward_nodes_are_read_at_each_supply_without_device_internal_nodes(tmp_path):
+    write_nodes(tmp_path / "nodes.txt")
+    nodes = continuation.read_nodes(tmp_path)
+    assert list(nodes) == [1.62, 1.71, 1.8, 1.89, 1.98]
+    assert nodes[1.71] == {"vdd": pytest.approx(1.71), "vref": VREF_V, "xdut.a": 0.4,
+                           "vsup#branch": CURRENT_A}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(" v-sweep vref vsup#branch\n 1.62 abc -1e-6\n"), "not a number"),
+    (lambda path: write_nodes(path, names=[name.replace("vref", "vout") for name in NODE_NAMES]),
+     "holds no vector vref"),
+    (lambda path: write_nodes(path, names=[name.replace("vsup", "vdd") for name in NODE_NAMES]),
+     "holds no vector vsup#branch"),
+    (lambda path: write_nodes(path, vdd=GRID + 0.005), "has no point at 1.62 V"),
+])
+def test_a_missing_or_garbled_node_table_fails_the_mode_comparison(tmp_path, monkeypatch, capsys,
+                                                                   damage, message):
+    folder = tmp_path / "tt_27"
+    folder.mkdir()
+    write_nodes(folder / "nodes.txt")
+    damage(folder / "nodes.txt")
+    with pytest.raises(continuation.measure.MeasureError, match=message):
+        continuation.read_nodes(folder)
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8}
+    jobs = [("upward", BENCH, Kit(), corner, 27, "/x.spice", folder),
+            ("hysteresis", BENCH, Kit(), corner, 27, "/x.spice", tmp_path / "tt_27_hysteresis")]
+    standing, wanted = continuation.mode_jobs([(corner, 27)], [MET, legs()], jobs)
+    assert wanted == [] and isinstance(standing[0], continuation.Crash)
+    assert standing[0].startswith("the upward run's node table: ") and message in standing[0]
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, ONE, standing[0])
+    assert status == 1
+    assert lines[:2] == ["dc_start_current tt temp=27: crashed: the mode comparison, see the "
+                         "modes line",
+                         "dc_start_vref tt temp=27: crashed: the mode comparison, see the modes "
+                         "line"]
+    assert lines[3] == f"modes tt temp=27: crashed: {standing[0]}"
+    assert lines[-1] == "CONTINUATION FAIL: 1 run(s) crashed or wrote no vectors (tt temp=27 modes)"
+
+
+def test_the_mode_comparison_runs_after_an_upward_run_that_wrote_its_nodes(tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8}
+    folders = [tmp_path / name for name in ("tt_27", "tt_27_hysteresis", "tt_125",
+                                           "tt_125_hysteresis")]
+    folders[0].mkdir()
+    write_nodes(folders[0] / "nodes.txt")
+    jobs = [(kind, BENCH, Kit(), corner, temp, "/x.spice", folder)
+            for (temp, kind), folder in zip([(27, "upward"), (27, "hysteresis"),
+                                             (125, "upward"), (125, "hysteresis")], folders)]
+    standing, wanted = continuation.mode_jobs(
+        [(corner, 27), (corner, 125)], [continuation.Refused("restarted"), legs(),
+                                        continuation.Crash("ngspice exited with 1"), legs()], jobs)
+    # a refused sweep still holds DC solutions to compare; a crashed one holds nothing
+    assert standing[0] is None
+    assert standing[1] == "the upward run crashed"
+    assert isinstance(standing[1], continuation.NotCompared)
+    (kind, _, _, _, temp, _, folder, nodes), = wanted
+    assert (kind, temp, folder) == ("modes", 27, tmp_path / "tt_27_modes")
+    assert nodes[1.98]["vref"] == VREF_V
+
+
+def kit_names(index):
+    return [f"xcopy{index}.vdd", f"xcopy{index}.vref", f"xcopy{index}.xdut.a",
+            f"v.xcopy{index}.vsup#branch"]
+
+
+def write_modes(folder, log="Note: Simulation executed from .control section\n"):
+    """A modes table as ngspice writes it for an op, with one vector ahead of the named ones."""
+    names = ["xcopy0.xdut.a"] + [name for index in range(5) for name in kit_names(index)]
+    values = [0.4] + [value for supply in continuation.MODE_SUPPLIES_V
+                      for value in (supply, VREF_V + 1e-4, 0.4, CURRENT_A)]
+    (folder / "modes.txt").write_text(" " + " ".join(names) + "\n " +
+                                      " ".join(f"{value:.8e}" for value in values) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_the_kit_s_solution_is_read_under_the_upward_names(tmp_path):
+    write_modes(tmp_path)
+    solution = continuation.read_modes(tmp_path, nodes_at())
+    assert isinstance(solution, continuation.KitSolution) and not solution.stepped
+    assert solution.nodes[1.89] == {"vdd": 1.89, "vref": pytest.approx(VREF_V + 1e-4),
+                                    "xdut.a": 0.4, "vsup#branch": CURRENT_A}
+    write_modes(tmp_path, "Note: Starting dynamic gmin stepping\n")
+    solution = continuation.read_modes(tmp_path, nodes_at())
+    assert solution.stepped
+    assert continuation.compare_modes(nodes_at(), solution).endswith(
+        " at 1.98 V (the kit's op stepped from the nodesets)")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "modes.txt").unlink(), "cannot read"),
+    (lambda folder: (folder / "modes.txt").write_text(" xcopy0.vref\n abc\n"), "not a number"),
+    (lambda folder: (folder / "modes.txt").write_text(
+        (folder / "modes.txt").read_text().replace("xcopy3.vref", "xcopy3.vout")),
+     "holds no vector xcopy3.vref"),
+    (lambda folder: (folder / "modes.txt").write_text(
+        (folder / "modes.txt").read_text() + (folder / "modes.txt").read_text().splitlines()[1]),
+     "expected one operating point"),
+    (lambda folder: (folder / "run.log").unlink(), "run.log"),
+])
+def test_a_missing_or_garbled_mode_output_fails_in_one_line(tmp_path, monkeypatch, capsys,
+                                                            damage, message):
+    write_modes(tmp_path)
+    damage(tmp_path)
+    modes = continuation.compare_modes(nodes_at(), continuation.read_modes(tmp_path, nodes_at()))
+    assert isinstance(modes, continuation.Crash) and message in modes
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, ONE, modes)
+    assert status == 1
+    assert [line for line in lines if message in line] == [f"modes tt temp=27: crashed: {modes}"]
+    assert lines[-1] == "CONTINUATION FAIL: 1 run(s) crashed or wrote no vectors (tt temp=27 modes)"
+
+
+# the mode comparison
+
+def kit(changes=None, stepped=False):
+    """The upward sweep's nodes as the kit's solution, but where changes say (by supply, name)."""
+    nodes = nodes_at()
+    for (supply, name), value in (changes or {}).items():
+        nodes[supply][name] = value
+    return continuation.KitSolution(nodes, stepped)
+
+
+def test_the_same_point_in_both_modes_agrees():
+    verdict = continuation.compare_modes(nodes_at(), kit())
+    assert isinstance(verdict, continuation.Agree)
+    assert verdict == "VREF 0 uV and 0 % of the supply current apart at 1.62 V, 0 uV and 0 % at " \
+                      "1.71 V, 0 uV and 0 % at 1.80 V, 0 uV and 0 % at 1.89 V, 0 uV and 0 % at " \
+                      "1.98 V"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vref_just_past_two_millivolts_either_way_disagrees_and_just_inside_agrees(sign):
+    shifted = VREF_V + sign * 2.002e-3
+    past = continuation.compare_modes(nodes_at(), kit({(1.8, "vref"): shifted}))
+    assert isinstance(past, continuation.Disagree)
+    assert past.startswith(f"at 1.80 V the kit's mode gives VREF {shifted * 1e3:.1f} mV and 1 uA, "
+                           "the default one 490.0 mV and 1 uA; VREF 0 uV and 0 % of")
+    assert "2 mV and 0 % at 1.80 V" in past
+    inside = continuation.compare_modes(nodes_at(), kit({(1.8, "vref"): VREF_V + sign * 1.998e-3}))
+    assert isinstance(inside, continuation.Agree) and "2 mV and 0 % at 1.80 V" in inside
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_current_just_past_one_percent_and_a_nanoampere_either_way_disagrees(sign):
+    tolerance = 0.01 * 1e-6 + 1e-9
+    past = continuation.compare_modes(
+        nodes_at(), kit({(1.71, "vsup#branch"): CURRENT_A - sign * 1.001 * tolerance}))
+    assert isinstance(past, continuation.Disagree)
+    assert past.startswith(f"at 1.71 V the kit's mode gives VREF 490.0 mV and "
+                           f"{1 + sign * 0.011011:.4g} uA, the default one 490.0 mV and 1 uA")
+    assert "0 uV and 1.1 % at 1.71 V" in past
+    inside = continuation.compare_modes(
+        nodes_at(), kit({(1.71, "vsup#branch"): CURRENT_A - sign * 0.999 * tolerance}))
+    assert isinstance(inside, continuation.Agree)
+
+
+def test_the_floor_keeps_a_dead_block_s_leakage_from_disagreeing():
+    dead = nodes_at(vref=1e-3, current=-1e-11)
+    assert isinstance(continuation.compare_modes(
+        dead, continuation.KitSolution(nodes_at(vref=1e-3, current=-5e-11), False)),
+        continuation.Agree)
+    assert isinstance(continuation.compare_modes(
+        dead, continuation.KitSolution(nodes_at(vref=1e-3, current=-1.1e-9), False)),
+        continuation.Disagree)
+
+
+@pytest.mark.parametrize("low, high, worst", [(3e-3, 5e-3, "1.98"), (5e-3, 3e-3, "1.62")])
+def test_the_worst_supply_is_named_whichever_end_it_is(low, high, worst):
+    verdict = continuation.compare_modes(nodes_at(), kit({(1.62, "vref"): VREF_V + low,
+                                                          (1.98, "vref"): VREF_V + high}))
+    assert verdict.startswith(f"at {worst} V the kit's mode gives VREF")
+    assert f"VREF {low * 1e3:g} mV and 0 % of the supply current apart at 1.62 V" in verdict
+    assert f"{high * 1e3:g} mV and 0 % at 1.98 V" in verdict
+
+
+@pytest.mark.parametrize("vref_at, current_at, worst", [(1.62, 1.98, "1.98"), (1.98, 1.62, "1.62")])
+def test_the_worst_supply_weighs_vref_and_current_by_their_tolerances(vref_at, current_at, worst):
+    # VREF 1.5 times its tolerance off at one supply, the current 2.7 times at the other
+    verdict = continuation.compare_modes(nodes_at(), kit({(vref_at, "vref"): VREF_V + 3e-3,
+                                                          (current_at, "vsup#branch"): -1.03e-6}))
+    assert verdict.startswith(f"at {worst} V the kit's mode gives VREF 490.0 mV and 1.03 uA")
+
+
+def test_a_mode_disagreement_fails_both_rows_whatever_the_pending_list(monkeypatch, capsys):
+    modes = continuation.compare_modes(nodes_at(), kit({(1.62, "vref"): 0.6}))
+    status, lines = verdict_line(monkeypatch, capsys, MET, LISTED, ONE, modes)
+    assert status == 1
+    assert lines == [
+        "dc_start_current tt temp=27: failed: the two modes disagree, see the modes line",
+        "dc_start_vref tt temp=27: failed: the two modes disagree, see the modes line",
+        "hysteresis tt temp=27: one branch: the downward and return sweeps agree",
+        "modes tt temp=27: disagree: at 1.62 V the kit's mode gives VREF 600.0 mV and 1 uA, the "
+        "default one 490.0 mV and 1 uA; VREF 110 mV and 0 % of the supply current apart at "
+        "1.62 V, 0 uV and 0 % at 1.71 V, 0 uV and 0 % at 1.80 V, 0 uV and 0 % at 1.89 V, 0 uV "
+        "and 0 % at 1.98 V",
+        "CONTINUATION FAIL: 1 point(s) where the kit's mode and the default one disagree "
+        "(tt temp=27)"]
+    # on a refused point too
+    status, lines = verdict_line(monkeypatch, capsys, continuation.Refused("restarted"), LISTED,
+                                 ONE, modes)
+    assert status == 1 and lines[0].endswith("failed: the two modes disagree, see the modes line")
 
 
 # runs
@@ -436,9 +727,15 @@ def test_a_block_with_one_solution_passes_in_ngspice(tmp_path):
     assert lines[1].startswith("dc_start_vref tt temp=27: met: 42")
     assert lines[2] == "hysteresis tt temp=27: one branch: the downward and return sweeps " \
                        "agree with the upward one from 1.62 to 1.98 V"
-    assert lines[3:] == ["CONTINUATION PASS: 2 met, 0 open"]
-    hysteresis = root / "build" / "continuation" / "vref500" / "tt_27_hysteresis"
-    assert (hysteresis / "hysteresis_down.txt").is_file()
+    assert lines[3].startswith("modes tt temp=27: agree: VREF ")
+    assert lines[4:] == ["CONTINUATION PASS: 2 met, 0 open"]
+    work = root / "build" / "continuation" / "vref500"
+    assert (work / "tt_27_hysteresis" / "hysteresis_down.txt").is_file()
+    # the upward and hysteresis runs in ngspice's default mode, the mode comparison in the kit's
+    for folder in ("tt_27", "tt_27_hysteresis"):
+        assert "ngbehavior" not in (work / folder / ".spiceinit").read_text()
+    assert "set ngbehavior=hsa" in (work / "tt_27_modes" / ".spiceinit").read_text()
+    assert "Compatibility modes selected: hs a" in (work / "tt_27_modes" / "run.log").read_text()
 
 
 def test_the_dead_state_shows_two_branches_in_ngspice(tmp_path):
@@ -447,7 +744,23 @@ def test_the_dead_state_shows_two_branches_in_ngspice(tmp_path):
     lines = result.stdout.splitlines()
     assert lines[2].startswith("hysteresis tt temp=27: two branches: at 1.")
     assert "the downward sweep gives" in lines[2]
+    # the nodesets hold the kit's op on the dead state that the upward sweep reached, where a
+    # fresh op finds the working one
+    assert lines[3].startswith("modes tt temp=27: agree: ")
     assert lines[-1] == "CONTINUATION FAIL: 1 point(s) with a second DC solution (tt temp=27)"
+
+
+def test_a_multi_finger_mirror_fails_on_the_modes_in_ngspice(tmp_path):
+    _, result = one_point_run(tmp_path, "multi_finger_mirror.spice")
+    assert result.returncode == 1, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "dc_start_current tt temp=27: failed: the two modes disagree, see the " \
+                       "modes line"
+    assert lines[2].startswith("hysteresis tt temp=27: one branch")
+    assert lines[3].startswith("modes tt temp=27: disagree: at 1.98 V the kit's mode gives VREF "
+                               "1092.")
+    assert lines[-1] == "CONTINUATION FAIL: 1 point(s) where the kit's mode and the default one " \
+                        "disagree (tt temp=27)"
 
 
 def test_without_ngspice_the_check_names_it(tmp_path):
