@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan of the reference block was read by three reviewers before any code existed, a second
-review added four cases later, and two readings of the core added findings 12 to 21. Each finding is kept here with the case that shows it,
-its severity, what the project does about it, and the test or run that covers it. "Not yet
+review added four cases later, two readings of the core added findings 12 to 21, and a reading
+of the search's plan added findings 22 to 26. Each finding is kept here with the case that shows
+it, its severity, what the project does about it, and the test or run that covers it. "Not yet
 covered" means that no test or run of this project holds the finding yet, usually because the
 part it concerns is not built.
 
@@ -304,6 +305,67 @@ below; doc/scheme_study.md holds the runs.
        against -0.864. tests/test_solver.py holds the tt point within 5 %; vref_sigma stretch
        row.
 
+Search review
+-------------
+
+Findings 22 to 26 came from a reading of the search's plan with the landed code, with short
+solver and ngspice runs. Only finding 24 is answered so far; the others belong to the issues of
+the tap, the catalogue, the search and the startup bench's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - At 300 mV the tracking core loses R1: with R_ref cut from 6 to 5 segments VREF falls to
+       346 mV, R1's top overdrive from 0.240 to 0.042 V, and the solve leaves its windows cold
+       at ss and fs.
+     - blocks the second target
+     - Not fixed yet: VREF is to be taken from a tap of R_ref, with the tap a search variable
+       and R1's top overdrive a named constraint.
+     - Not yet covered (pending row vref300:block).
+   * - 23
+     - The search held margins only at ss cold and ff hot, while the landed core's least
+       margins sit at fs (M6C) and sf (M5) and its slowest start at sf.
+     - fails rows met today
+     - Not fixed yet: every margin at all five corners, the block's own rows as constraints,
+       and the cold start-up subset at all five corners.
+     - Not yet covered (pending row bortune:search).
+   * - 24
+     - The tool's ngspice runs used ngspice's default mode while signoff runs the kit's
+       (``ngbehavior=hsa``). Four 2 um fingers of a pfet at L = 1 um, Vsg 0.8 V carry 32.4 nA
+       there and 42.1 nA in the kit's mode, where one finger carries 10.5 nA in both, so a
+       table keyed by finger width is wrong for any other finger count.
+     - wrong predictions for any new geometry
+     - Every ngspice run of the fit, the own biases, the device tables and the trap tests
+       reads a start-up file in the kit's mode (``kit.spice_environment``). The fits, tables
+       and predictions were written again in that mode (doc/fits.md, doc/solver.md). The
+       stand-in, which must run its sweeps in the default mode (B2), compares the block's
+       operating point between the modes at every point it judges and fails where they part.
+     - tests/test_kit.py (one multi-finger device in the fit's deck against a deck with
+       signoff's start-up settings, equal currents, and the default mode apart);
+       tests/test_fit.py (test_the_fits_run_in_the_kits_mode); tests/test_continuation.py
+       (the mode comparison).
+   * - 25
+     - CI cannot hold two searching blocks: a lower bound on two cores is 44 minutes before any
+       finalist or fault runs.
+     - blocks landing
+     - Not fixed yet: faults build with ``views-CELL`` and ``predictions-CELL``, the finalists
+       stay out of every fault's build, and every stage is timed.
+     - doc/ci_time.md records every stage; the startup bench's cost is the next issue.
+   * - 26
+     - When no candidate meets every row, the least-violating one can trade a met row for an
+       open one, and writing nothing leaves make with no sizing.
+     - fails rows met today
+     - Not fixed yet: met rows are hard constraints, and a search that finds nothing better
+       keeps the committed sizing byte for byte with its report.
+     - Not yet covered (pending row bortune:search).
+
 Found while building
 --------------------
 
@@ -333,7 +395,10 @@ Found while building
        dcsweep run and the dc_start rows can't be judged.
      - dc_start rows not judged
      - A stand-in runs the same deck in ngspice's default mode on signoff's extracted netlist
-       (``python3 -m bortune continuation``, run by make check). The rows stay open with a
+       (``python3 -m bortune continuation``, run by make check). Because the modes give
+       devices other currents (finding 24), it also solves the block in the kit's mode at five
+       supplies of each point, from the sweep's node voltages, and fails where VREF parts by
+       more than 2 mV or the supply current by more than 1 %. The rows stay open with a
        'tool:' reason.
      - tests/test_continuation.py; the stand-in's rows in signoff/pending.
    * - B3
@@ -442,9 +507,11 @@ pass after it. The measurement tests of N13 were run against each planted change
      - A stack of 0.42 um width with 20 um segments was accepted, though it stops ngspice at
        ss. Stack errors did not name the stack, and an unknown stack was called a device.
      - a sizing that can't be simulated
-     - The sizing refuses the single-finger sizes of the kit's trap table, found by bisection on
-       the 5 nm grid and checked against ngspice at every boundary. Stack errors name the stack.
-       Multi-finger sizes can stop ngspice too and are not refused yet (case N12).
+     - The sizing refuses the sizes of the kit's trap table, by corner and finger width, for
+       any finger count. The table was found by bisection on the 5 nm grid in the kit's mode
+       with ngspice's model check on, and every bound is held against ngspice. Stack errors
+       name the stack. Some finger counts still stop ngspice where the table does not see it
+       (case N12).
      - tests/test_sizing.py, tests/test_kit.py.
    * - N8
      - --help listed three of seven commands, continuation read --help as a cell name, and area
@@ -475,13 +542,17 @@ pass after it. The measurement tests of N13 were run against each planted change
      - tests/test_files.py, tests/test_fit.py and tests/test_continuation.py (the affinity
        tests), tests/test_makefile.py.
    * - N12
-     - Found while repairing N7: a pfet of 4 um in two fingers at 2 um length stops ngspice at ss
-       with a negative Vsat, and the sizing check accepts it.
+     - Found while repairing N7: a pfet of 4 um in two fingers at 2 um length stopped ngspice at
+       ss with a negative Vsat, and the sizing check accepted it.
      - a sizing that can't be simulated
-     - Not fixed yet: the trap table holds single-finger sizes only, and the multi-finger traps
-       have not been mapped. Pending row bortune:case:multi_finger_trap.
-     - tests/test_sizing.py (test_multi_finger_trap_is_refused, a strict expected failure),
-       tests/test_kit.py (test_a_multi_finger_device_can_stop_ngspice_too).
+     - That stop was the mode mismatch of finding 24: the size stops only in ngspice's default
+       mode and runs at every corner in the kit's mode, so the sizing check now accepts it. The
+       trap sweep in the kit's mode found another case: ngspice rounds W/nf to just under a bin
+       edge for some finger counts, so five 0.42 um fingers find no model and stop every run,
+       and seven 7 um pfet fingers take the 5 to 7 um bin, whose Pclm is negative at ff. Not
+       fixed yet; pending row bortune:case:multi_finger_trap.
+     - tests/test_sizing.py (test_multi_finger_size_that_runs_in_the_kits_mode_is_accepted;
+       test_multi_finger_trap_is_refused, two strict expected failures), tests/test_kit.py.
    * - N13
      - The measurement code was changed in 20 small ways, one at a time, and the tests caught 4.
      - wrong figures pass unseen
@@ -496,8 +567,11 @@ pass after it. The measurement tests of N13 were run against each planted change
        clone. The fits' flat directions pass on any change of floating-point path, and OpenBLAS
        and the C maths library pick theirs by CPU.
      - a sign-off check that fails by host
-     - The Makefile runs both fits on fixed paths (OpenBLAS's Haswell kernels on one thread, the
-       maths library's FMA and AVX2 variants masked), CI pins NumPy and SciPy, and the committed
-       fits were written again under those settings. doc/fits.md gives the runs.
-     - signoff's rebuilt check in make check; tests/test_makefile.py
-       (test_both_fit_recipes_run_on_the_same_fixed_code_paths).
+     - Pinning OpenBLAS's kernels and the maths library's variants was not enough: a later
+       review's clean clone failed the same way on a Zen 3 host. The flat directions are now
+       held, every fit is polished to rounding, the predictions are written to steps three
+       decades above their spread between hosts, and the Makefile and .ci/run pin code paths
+       that every x86-64 host runs (doc/fits.md, section Reproducible fits).
+     - tests/test_hosts.py (the fit and the predictions on emulated hosts, the same bytes and
+       the margins); tests/test_fit.py (no committed fit with a flat direction or a parameter
+       on a bound); tests/test_makefile.py (the pins); signoff's rebuilt check.

@@ -265,13 +265,28 @@ def test_a_parameter_just_inside_a_bound_is_reported_and_one_further_in_is_not()
 
 
 def every_fit():
-    for path in sorted(FITS.glob("*/*fet.json")):
-        data = json.loads(path.read_text())
-        for length, laws in data["lengths"].items():
-            for law, entry in laws.items():
-                yield f"{path.parent.name} {data['kind']} L={length} {law}", entry
-        for name, entry in data["vref500"].items():
-            yield f"{path.parent.name} {data['kind']} {name}", entry
+    from bortune.fit import entries
+
+    for corner in sorted(path.name for path in FITS.iterdir() if path.is_dir()):
+        kinds = {kind: fit_file(corner, kind) for kind in ("nfet", "pfet")}
+        for name, entry in entries(kinds):
+            yield f"{corner} {name}", entry
+
+
+def test_the_summary_names_the_worst_condition_and_every_bound_whatever_the_order():
+    from bortune.fit import summary
+
+    def corner(first, second):
+        fit = {"condition": first, "bounded": [], "budgets": {"vth_mv": 1.0}}
+        other = {"condition": second, "bounded": ["lam"], "budgets": {"vth_mv": 2.0}}
+        return {"nfet": {"lengths": {"1": {"weak": fit}}, "vref500": {"M3": other}}}
+
+    for first, second in ((10.0, 20.0), (20.0, 10.0)):
+        worst, bounded = summary({"tt": corner(first, second)})
+        name = "M3" if second > first else "nfet L=1 weak"
+        assert worst["tt"]["condition"] == (name, 20.0)
+        assert worst["tt"]["vth_mv"] == ("M3", 2.0)
+        assert bounded == ["tt M3 lam"]
 
 
 def test_no_committed_fit_has_a_flat_direction_or_a_parameter_on_a_bound():

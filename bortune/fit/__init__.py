@@ -86,16 +86,29 @@ def fit_corner(corner, grid_result, own_result, biases, plan):
     return fits
 
 
+def entries(kinds):
+    """Every fit of one corner by a name that says where it is."""
+    for kind, data in kinds.items():
+        for length, laws in data["lengths"].items():
+            for law, entry in laws.items():
+                yield f"{kind} L={length} {law}", entry
+        yield from data["vref500"].items()
+
+
 def summary(fitted):
-    """Each budget's worst figure and the device that gave it, per corner."""
+    """Each budget's worst figure and the device that gave it, and the worst condition, per
+    corner; and every fit that left a parameter on a bound."""
     from bortune.fit import fitting
 
-    out = {}
+    out, bounded = {}, []
     for corner, kinds in fitted.items():
         figures = {name: entry["budgets"] for kind in kinds.values()
                    for name, entry in kind["vref500"].items()}
+        for name, entry in entries(kinds):
+            figures.setdefault(name, {})["condition"] = entry["condition"]
+            bounded += [f"{corner} {name} {parameter}" for parameter in entry["bounded"]]
         out[corner] = fitting.worst(figures)
-    return out
+    return out, bounded
 
 
 RUN_FOLDER = Path("build") / "fit-run"
@@ -196,8 +209,12 @@ def run(args):
     files.remove(staging)
     if not args.keep and not args.sweeps:
         shutil.rmtree(RUN_FOLDER)
-    for corner, figures in summary(fitted).items():
+    worst, bounded = summary(fitted)
+    for corner, figures in worst.items():
         print(corner, "  ".join(f"{budget} {value:.3g} ({name})"
                                 for budget, (name, value) in sorted(figures.items())))
+    for item in bounded:
+        print(f"on a bound, a flat direction to hold: {item}")
+    source = f"the runs kept in {folder}" if args.sweeps else f"{jobs_count} workers"
     print(f"wrote {len(names)} files into {out}; the fit took {time.monotonic() - start:.0f} s "
-          f"with {jobs_count} workers")
+          f"with {source}")

@@ -8,33 +8,56 @@ Magic Tcl script that draws the layout with the kit's device generator.
 ## Getting started
 
 The flow needs `signoff`, the sign-off command of this machine, besides Magic, Netgen, ngspice,
-xschem and the sky130A kit under `$PDK_ROOT` (with `PDK=sky130A`), and a Python with NumPy,
-SciPy and Matplotlib. `.ci/run` makes one under `build/venv`; put its `bin` first on PATH.
+xschem and the sky130A kit. Only `SIGNOFF PASS` from signoff means that a block is signed off.
+A Python venv with the pinned NumPy and SciPy holds the rest. From a clean clone:
 
-| Command | What it does | Time on 2 cores |
-|---|---|---|
-| `make` | the main job on the default block, `vref500`: views, layout, device fits and tables, the predictions, `signoff extract`, the DC-sweep stand-in, then `signoff run` | not timed alone; its spec check takes 29 min |
-| `make check` | every unit test, then the same recipe for every block | 42 min |
-| `make emit` | refreshes the committed views in `designs/` from the sizings | 1 s |
-| `make fit` | refreshes the device fits and the device tables in `data/fits` (doc/fits.md) | 31 s for the fit itself, before the tables; 39 s with them on 8 cores |
-| `make predict` | refreshes the committed predictions, `designs/vref500/predictions.json`, from the sizing and `data/fits` (doc/solver.md); `make predictions-vref500` writes them into `build/predictions` for the tc bench | 50 s on one core |
-| `make lock` | copies the locked specification into `signoff/` | |
+```
+export PDK_ROOT=/opt/pdk PDK=sky130A
+python3 -m venv build/venv
+build/venv/bin/pip install numpy==2.4.6 scipy==1.17.1 matplotlib pytest
+export PATH=$PWD/build/venv/bin:$PATH
+mkdir -p ~/.xschem
+make
+```
 
-The time of `make check` was measured on a clean clone of main at the commit "Docs: the solver,
-the device tables' route and error, the design review's findings 1, 4, 18 to 21", confined to
-two cores with `taskset`, from the end of the venv install to the verdict (doc/ci_time.md).
-`make` and `make check` print their progress as they go, and the fit, the predictions and the
-stand-in print a line for each finished run.
+`.ci/run` does the same and then runs `make check`, which takes most of an hour on two cores.
+The committed fits and predictions are compared byte for byte with a rebuild, so NumPy and SciPy
+are pinned, and the Makefile pins the code paths of NumPy, OpenBLAS and the C maths library
+(doc/fits.md, section Reproducible fits). A `python3 -m bortune fit` or `predict` run outside
+make writes the committed bytes only with the same four variables set.
 
-The last line of `make` is the verdict of `signoff run`. Only SIGNOFF PASS means that the block
-is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-which CI prints at the end, and SIGNOFF FAIL means that something failed that is not listed
-there. The stand-in runs just before `signoff run` and fails the recipe on its own when one of
-its runs crashes.
+| Command | What it does |
+|---|---|
+| `make` | the main job on the default block, `vref500`: views, layout, device fits and tables, the predictions, `signoff extract`, the DC-sweep stand-in, then `signoff run` |
+| `make check` | every unit test, then the same recipe for every block |
+| `make emit` | refreshes the committed views in `designs/` from the sizings |
+| `make fit` | refreshes the device fits and the device tables in `data/fits` (doc/fits.md) |
+| `make predict` | refreshes the committed predictions, `designs/vref500/predictions.json`, from the sizing and `data/fits` (doc/solver.md); `make predictions-vref500` writes them into `build/predictions` for the tc bench |
+| `make lock` | copies the locked specification into `signoff/` |
 
 By default signoff, the fit and the stand-in each use every core that the process's CPU affinity
 allows. `make JOBS=N` caps all three at N ngspice runs at a time, for example `make JOBS=1` on a
 shared machine.
+
+### What prints, and how long it takes
+
+The stages of `make check` on two cores, with what each prints, from the run of doc/ci_time.md:
+
+STAGE_TABLE
+
+### The verdict
+
+The last line that signoff prints is its verdict. SIGNOFF PASS means that the block is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
+prints at the end, and SIGNOFF FAIL means that something failed that is not listed there. When
+every step of the recipe passes, the verdict is also the last line of `make`. When the stand-in
+or signoff fails, make adds a line of its own after the verdict,
+`make: *** [Makefile:42: signoff-vref500] Error 1`, and `make check` adds a third,
+`make: *** [Makefile:57: check] Error 1`. The verdict is then the last line that starts with
+`SIGNOFF`. The stand-in runs
+just before `signoff run` and fails the recipe on its own when one of its runs crashes, when it
+finds a second DC solution, or when the kit's mode and the default mode part at a point it
+judges.
 
 ## The tool
 
@@ -47,10 +70,10 @@ Each command is `python3 -m bortune COMMAND`, run from the project's root with `
 | `build DESIGN [--out DIR]` | emits into `build/views/CELL` and draws the layout with Magic into `build/gds` and `build/mag/CELL` |
 | `area DESIGN` | prints the summed gate area of a design's sizing |
 | `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
-| `fit [--out DIR] [--biases] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner, and characterises every device geometry of `designs/vref500` alone into its tables |
+| `fit [--out DIR] [--biases] [--sweeps DIR] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner, and characterises every device geometry of `designs/vref500` alone into its tables; `--sweeps` fits again on the runs that `--keep` left |
 | `predict DESIGN [--out FILE] [--fits DIR] [--jobs N]` | solves the design's node equations from its sizing and the committed device tables at every corner and supply of its limits, and writes its predictions (no ngspice run) |
 | `plot CELL OUT.png` | draws VREF against temperature at every corner from the last signoff run |
-| `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode |
+| `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode, and holds the block's operating point there against the kit's mode |
 
 A design folder holds `sizing.json`, whose kit must be the one `PDK` names. Every command checks
 its input first and stops with one line naming what is wrong. Its outputs are written into
@@ -62,9 +85,11 @@ Each block's testbenches are ngspice decks that `emit` writes next to its views
 (`designs/vref500/benches/`, doc/benches.md), and `measure` turns what they wrote into the
 figures that signoff judges. `continuation` is an own run of the upward DC sweep that stands in
 for the rows signoff can't judge (see `signoff/pending`), with a second run that sweeps down from
-1.98 V and back up, so that a second DC solution shows as two branches (doc/continuation.md). A
-crashed run or a second branch fails it whatever the pending list holds, while a measured miss
-is open only when `signoff/pending` lists it. The block's own `stability` bench and its headroom
+1.98 V and back up, so that a second DC solution shows as two branches, and a third that solves
+the block in the kit's mode from the sweep's node voltages (doc/continuation.md). A crashed run,
+a second branch or a disagreement of the two modes fails it whatever the pending list holds,
+while a measured miss is open only when `signoff/pending` lists it. Every other ngspice run of
+the tool reads a start-up file in the kit's mode (`ngbehavior=hsa`), as signoff does. The block's own `stability` bench and its headroom
 rows are in `signoff/vref500.toml` beside the locked rows.
 
 ## Tests

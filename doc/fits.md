@@ -5,7 +5,8 @@ those laws to ngspice sweeps of `nfet_01v8` and `pfet_01v8` from `libs.tech/comb
 at tt, ss, ff, sf and fs. `python3 -m bortune fit` writes `data/fits/<corner>/nfet.json` and
 `pfet.json`. Both are generated files, with the generator named in their first key, every other
 key sorted and every number rounded to six significant digits, so a fresh run with the same kit
-gives the same bytes (`--out DIR` writes them elsewhere for comparison).
+gives the same bytes on any x86-64 host (`--out DIR` writes them elsewhere for comparison, and
+section Reproducible fits says how that is held).
 
 ## Laws
 
@@ -60,17 +61,25 @@ The stacks are fitted at 0.5 um because an nfet of 0.42 um stops ngspice at ss a
 L = 18.5 um. A weak-inversion window of 1 to 50 nA per square covers M3 and the mirror. M2 runs at
 0.3 nA per square, below the window, so it relies on its own-bias fit.
 
-The own-bias deck holds every device of the block (the core's transistors and every stack
-segment; the MOS capacitor MC carries no DC current and is left out) at its own terminal voltages, which follow temperature through `pwl(temper, ...)`
-sources in one `.dc temp` sweep from -40 to 125 C in 5 C steps. Around each own bias it adds
-gate steps of 15 and 30 mV each way, drain steps of a quarter of the smallest Vds (at most 0.1 V)
-and, for lifted sources, body steps of 50 mV. The own biases come from an operating-point sweep
-over temperature of the schematic netlist `build/views/vref500/vref500.spice` at VDD = 1.8 V.
-They are committed as `data/fits/vref500_bias.json`, written by
-`python3 -m bortune fit --biases`, and the fit reads them, so `make fit` does not need the built
-views. The same sweep classifies each device near 27 C: triode where Vds < vdsat, weak inversion
-where vdsat < 2 VT, saturation otherwise. On the output-fed core M2C and MD come out in
-saturation, the stack segments in triode, and every other device in weak inversion.
+The own-bias deck holds every device of the block (the core's transistors and every stack segment;
+the MOS capacitor MC carries no DC current and is left out) at its own terminal voltages, which
+follow temperature through `pwl(temper, ...)` sources in one `.dc temp` sweep from -40 to 125 C in
+5 C steps. Around each own bias it adds gate steps of 15 and 30 mV each way, drain steps of a
+quarter of the smallest Vds (at most 0.1 V) and, for lifted sources, body steps of 50 mV. The own
+biases come from an operating-point sweep over temperature of the schematic netlist
+`build/views/vref500/vref500.spice` at VDD = 1.8 V. They are committed as
+`data/fits/vref500_bias.json`, written by `python3 -m bortune fit --biases`, and the fit reads
+them, so `make fit` does not need the built views. The same sweep classifies each device near 27 C:
+triode where Vds < vdsat, weak inversion where vdsat < 2 VT, saturation otherwise. On the output-
+fed core M2C and MD come out in saturation, the stack segments in triode, and every other device in
+weak inversion.
+
+Every run of the fit, the biases and the tables uses the kit's mode (`set ngbehavior=hsa` in the
+run folder's `.spiceinit`), as signoff runs its benches. In ngspice's default mode a multi-finger
+device carries another current than its fingers would alone: a pfet of four 2 um fingers at
+L = 1 um and Vsg = 0.8 V carries 32.4 nA there and 42.1 nA in the kit's mode, where one 2 um
+finger carries 10.5 nA in both. The landed core's fingers are all 9 um or wider, and the change
+of mode moved its own biases by at most 1.3 mV at any node (VREF by at most 0.83 mV, at ss).
 
 A missing ngspice, a non-zero exit, an error line in the log (a model that cannot be found or a
 negative Pclm, for example), an unparsed line in a data file or a run over 600 s raises
@@ -78,12 +87,43 @@ negative Pclm, for example), an unparsed line in a data file or a run over 600 s
 
 ## Fitting
 
-`scipy.optimize.least_squares` fits each law. The grid fits give one parameter set per kind,
-corner, length and region, with residuals in gate voltage (mV) for weak inversion and saturation
-and in current (%) for triode. The own-bias fits give one set per device of the block, and one
-set per stack over all its segments, so the stack law applies to the stack as a whole. The
-unstepped own points weigh ten times the steps, because the budgets hold at the own bias. Every
-entry records its rms and worst residual and its point count.
+`scipy.optimize.least_squares` fits each law within the parameters' bounds. The grid fits give
+one parameter set per kind, corner, length and region, with residuals in gate voltage (mV) for
+weak inversion and saturation and in current (%) for triode. The own-bias fits give one set per
+device of the block, and one set per stack over all its segments, so the stack law applies to
+the stack as a whole. The unstepped own points weigh ten times the steps, because the budgets
+hold at the own bias. Every entry records its rms and worst residual, its point count, its
+condition and the free parameters that ended on a bound (`bounded`).
+
+The trust-region fit stops where its last steps are small, and where that is depends on the
+host's BLAS kernels in the last few digits. Gauss-Newton steps then take each fit to the point
+where the Jacobian is normal to the residuals, to rounding (`fitting.polish`). The Jacobian comes
+from complex steps, which are exact to rounding because no difference is taken. The steps shrink
+by a factor of 0.1 to 0.4 each, not always steadily, so they run until no parameter moves by more
+than 1e-10 of its value and then three more. A fit that rises in these steps, or does not settle
+in 60 of them, fails.
+
+### Flat directions
+
+Parameters that the data do not determine are held, not fitted:
+
+| Parameter | Held at | Why |
+|---|---|---|
+| M of the weak law | 1.5 | It enters only through It (eq. 3.15), where M n VT ln(T1 / T) trades against mk, mk2, nk and nk2. Left free within 0 to 3 it ended on a bound in 72 of the 120 weak fits (0 for M2, M4, M5, M5C, M6 and M6C, 3 for M3), where the host decided its last digits (M2 at tt: 4.1e-29 on one host, 1.4e-11 on another). With wide bounds it ran from -31 (M2) to +10. 1.5 is the value the thesis takes (section 2.2, after eq. 2.12). |
+| phi2 of the triode law | 10 V | Left free, phi2 ran to 14 to 36 V in the stack fits, where gamma (sqrt(phi2 + Vsb) - sqrt(phi2)) is a straight line and gamma and phi2 fit one slope between them. At 10 V the root's slope changes by 2.4 % over the stacks' 0 to 0.5 V of Vsb. The other laws keep 0.8 V, a typical 2 phiF, as before. |
+| lam of the triode law | 0 | The triode law carries Vds in its own form, and the drain factor ran onto its bound of -1 in R1's fit at four corners. |
+
+The condition of a fit is its Jacobian's largest over least singular value, with each column
+scaled to unit length. A flat direction shows as a large figure, and a parameter that runs onto
+a bound shows in `bounded`. Over all 265 fits the condition is 1271 at worst (M5C at sf) and no
+parameter ends on a bound. `tests/test_fit.py` holds every committed fit below 1e5 and with none
+on a bound, so a new flat direction fails a test.
+
+Holding M costs the n budget. With M free in wide bounds the worst n error over the corners
+was 3.6 %, against 9.5 % with M held at 1.5 and 5.6 % before (M on its bound of 3 or 0). M3's
+dVgs/dT, which met its 3 uV/K budget at 2.1 to 2.5 uV/K with M on its bound of 3, is 3.2 to
+3.7 uV/K with M held. M = 2.0, the top of the thesis's range, gives 2.3 to 3.3 uV/K for M3 but
+12 % on n. We hold 1.5, because a fitted M of -31 or of 3 on a bound describes no mobility.
 
 ## Budgets
 
@@ -97,74 +137,76 @@ The budgets are figured at each device's own bias over temperature, model agains
 | Kp | 2 % | worst relative error of the model's current at the own gate voltage (saturation and triode only; in weak inversion Kp only enters through It, and its error is the Vth figure) |
 
 The table gives each budget's worst figure per corner and the device that set it, from the files
-that `make fit` wrote into `data/fits` for the output-fed core (the commit "Output-fed tracking
-core for vref500"). The last column is the worst current error of the closed-form stack law
-against the stacks' own currents.
+that `make fit` wrote into `data/fits` in the kit's mode with the held parameters (the commit
+"Fits and predictions the same on every host"). The figure in brackets is the one before, from
+the default mode with M, phi2 and the triode lam free (the commit "Output-fed tracking core for
+vref500"). The stack law column is the worst current error of the closed-form stack law against
+the stacks' own currents.
 
-| Corner | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) | stack law (%) |
-|---|---|---|---|---|---|
-| tt | 126 (R1) | 5.46 (M6) | 2.19 (R1) | 0.811 (M2C) | 0.11 |
-| ss | 151 (R1) | 5.35 (M6) | 2.78 (R1) | 0.792 (M2C) | 0.11 |
-| ff | 106 (R1) | 5.56 (M6) | 1.82 (RREF) | 0.836 (M2C) | 0.10 |
-| sf | 97.8 (R1) | 5.47 (M6) | 1.74 (RREF) | 0.884 (M2C) | 0.12 |
-| fs | 156 (R1) | 5.45 (M6) | 3.0 (R1) | 0.741 (M2C) | 0.12 |
+| Corner | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) | stack law (%) | condition |
+|---|---|---|---|---|---|---|
+| tt | 99.3, R1 (126, R1) | 8.63, M6C (5.46, M6) | 1.73, RREF (2.19, R1) | 0.813, M2C (0.811) | 0.12 (0.11) | 997 (M5C) |
+| ss | 122, R1 (151, R1) | 8.98, M6C (5.35, M6) | 2.28, R1 (2.78, R1) | 0.786, M2C (0.792) | 0.093 (0.11) | 935 (M5C) |
+| ff | 82.1, R1 (106, R1) | 8.19, M6C (5.56, M6) | 1.59, RREF (1.82, RREF) | 0.841, M2C (0.836) | 0.10 (0.10) | 1060 (M5C) |
+| sf | 83.7, R1 (97.8, R1) | 7.72, M6C (5.47, M6) | 2.46, RREF (1.74, RREF) | 0.882, M2C (0.884) | 0.13 (0.12) | 1271 (M5C) |
+| fs | 117, R1 (156, R1) | 9.46, M6C (5.45, M6) | 2.42, R1 (3.0, R1) | 0.742, M2C (0.741) | 0.075 (0.12) | 918 (M1) |
 
-The devices at tt, as an example of how the figures spread:
+The devices at tt, as an example of how the figures spread, with the figure before in brackets:
 
-| Device | Law | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) |
-|---|---|---|---|---|---|
-| M1 | weak | 10.2 | 0.721 | 0.0809 | |
-| M2 | weak | 36.6 | 1.62 | 0.285 | |
-| M2C | saturation | 26.8 | | 0.322 | 0.811 |
-| M3 | weak | 2.31 | 0.216 | 0.0226 | |
-| M4 | weak | 38.6 | 5.38 | 0.349 | |
-| M5 | weak | 36.9 | 5.43 | 0.332 | |
-| M5C | weak | 53.1 | 3.6 | 0.549 | |
-| M6 | weak | 37 | 5.46 | 0.333 | |
-| M6C | weak | 67.1 | 4.5 | 0.65 | |
-| MD | saturation | 17.3 | | 0.144 | 0.198 |
-| R1 | triode | 126 | | 2.19 | 0.399 |
-| R2 | triode | 44.3 | | 0.544 | 0.0829 |
-| RREF | triode | 78.3 | | 1.98 | 0.327 |
+| Device | Law | dVgs/dT (uV/K) | n (%) | Vth (mV) | Kp (%) | condition |
+|---|---|---|---|---|---|---|
+| M1 | weak | 10.8 (10.2) | 0.616 (0.721) | 0.0836 (0.0809) | | 896 |
+| M2 | weak | 37.9 (36.6) | 1.96 (1.62) | 0.304 (0.285) | | 431 |
+| M2C | saturation | 26.6 (26.8) | | 0.322 (0.322) | 0.813 (0.811) | 775 |
+| M3 | weak | 3.44 (2.31) | 0.241 (0.216) | 0.0288 (0.0226) | | 821 |
+| M4 | weak | 41.0 (38.6) | 6.37 (5.38) | 0.363 (0.349) | | 617 |
+| M5 | weak | 39.6 (36.9) | 6.42 (5.43) | 0.349 (0.332) | | 330 |
+| M5C | weak | 52.8 (53.1) | 4.91 (3.6) | 0.553 (0.549) | | 997 |
+| M6 | weak | 39.2 (37.0) | 6.51 (5.46) | 0.345 (0.333) | | 310 |
+| M6C | weak | 74.5 (67.1) | 8.63 (4.5) | 0.753 (0.65) | | 451 |
+| MD | saturation | 17.1 (17.3) | | 0.145 (0.144) | 0.199 (0.198) | 657 |
+| R1 | triode | 99.3 (126) | | 1.71 (2.19) | 0.380 (0.399) | 235 |
+| R2 | triode | 43.0 (44.3) | | 0.521 (0.544) | 0.0796 (0.0829) | 270 |
+| RREF | triode | 69.1 (78.3) | | 1.73 (1.98) | 0.284 (0.327) | 232 |
 
 ### What is missed
 
-The dVgs/dT budget is missed at every corner by every device but M3, which meets it at 2.1 to
-2.5 uV/K. M2 is near 36 uV/K and the stacks reach 98 to 156 uV/K. The error curves are smooth,
-so this is not noise: the thesis's forms, even with the square temperature terms added, do not
-follow the kit's Vgs(T) to 3 uV/K over 165 K for devices away from M3's bias.
+The dVgs/dT budget is missed at every corner by every device. M3 comes closest, at 3.2 to 3.7 uV/K
+(it met the budget at 2.1 to 2.5 uV/K while M sat on its bound of 3). M2 is at 37 to 39 uV/K and
+the stacks reach 82 to 122 uV/K. The error curves are smooth, so this is not noise: the thesis's
+forms, even with the square temperature terms added, do not follow the kit's Vgs(T) to 3 uV/K over
+165 K for devices away from M3's bias.
 
-The n budget is met by M3 (0.2 to 0.24 %) and missed by the other weak-inversion devices: M1 near
-0.7 %, M2 at 1.5 to 1.8 % and the pMOS mirror at 3.6 to 5.6 %, because ngspice's n for the
-mirror falls steeply with temperature, which the law's quadratic n(T) follows only roughly.
+The n budget is met by M3 (0.23 to 0.26 %) and missed by the other weak-inversion devices: M1 at
+0.58 to 0.66 %, M2 at 1.9 to 2.0 % and the pMOS mirror at 4.3 to 9.5 %, because ngspice's n for the
+mirror falls steeply with temperature, and with M held the law's quadratic n(T) also carries the
+part of It's drift that M took before.
 
-The Vth budget is met by every transistor (0.66 mV at worst, M6C at sf) and missed by the
-stacks (R1 and RREF up to 3.0 mV). For a triode segment this figure is the current error times
+The Vth budget is met by every transistor (0.77 mV at worst, M6C) and missed by the
+stacks (R1 and RREF up to 2.5 mV). For a triode segment this figure is the current error times
 the overdrive, so a current error of a few tenths of a percent already reads as 2 mV. The Kp
-budget is met everywhere (0.88 % at worst, M2C at sf). M2C now runs saturated at 27 C with its
-gate on VG, where the first cut's triode M2C missed it by up to 35 %.
+budget is met everywhere (0.88 % at worst, M2C at sf).
 
 No budget has been loosened. The misses are in `signoff/pending` with the figures above.
 
 ## Device tables for the solver
 
 The solver (doc/solver.md) does not use the laws above. The probes found that the thesis's forms
-cannot follow the kit's Vgs(T) to 3 uV/K for devices in moderate inversion, and that own-bias
-fits hold only near their bias, while a search needs predictions for sizings that were never
-simulated. So the fit also characterises every device geometry of `designs/vref500`'s sizing
-alone and writes `data/fits/<corner>/vref500_tables.json` (bortune/solver/tables.py): one deck a
-corner, every device with ideal sources on its terminals and its gate swept from 0 to 2.5 V in
-5 mV steps at -40 to 125 C in 15 C steps. The gate sweeps past the supply so that every grid
-point the block can reach has known neighbours at every temperature. The tables hold the gate
-voltage at grid points of current per square (two a decade over a window of four decades), of
-drain bias and of body bias, each device's window following from its place in the topology; a
-stack segment's grid is conductance per square, linear from 10 to 290 uS in 20 uS steps. The
-junction currents of each drain and source come from copies of the device with the other
-junction's area and perimeter set to zero, and the drain junction's current is taken off the
-channel's before the table is read backwards. These are ngspice's numbers rounded to six
-digits; there is no least-squares step, so the files are the same bytes on every run of the
-same ngspice (signoff's rebuilt check compared them in the whole run of the commit "Solver and
-predictions").
+cannot follow the kit's Vgs(T) to 3 uV/K for devices in moderate inversion, and that own-bias fits
+hold only near their bias, while a search needs predictions for sizings that were never simulated.
+So the fit also characterises every device geometry of `designs/vref500`'s sizing alone and writes
+`data/fits/<corner>/vref500_tables.json` (bortune/solver/tables.py): one deck a corner, every
+device with ideal sources on its terminals and its gate swept from 0 to 2.5 V in 5 mV steps at -40
+to 125 C in 15 C steps, in the kit's mode. The gate sweeps past the supply so that every grid point
+the block can reach has known neighbours at every temperature. The tables hold the gate voltage at
+grid points of current per square (two a decade over a window of four decades), of drain bias and
+of body bias, each device's window following from its place in the topology; a stack segment's grid
+is conductance per square, linear from 10 to 290 uS in 20 uS steps. The junction currents of each
+drain and source come from copies of the device with the other junction's area and perimeter set to
+zero, and the drain junction's current is taken off the channel's before the table is read
+backwards. These are ngspice's numbers rounded to six digits; there is no least-squares step, so
+the files are the same bytes on every run of the same ngspice and on every host that the test of
+section Reproducible fits emulates.
 
 The route was chosen by the error of the predictions it gives, held against the tc runs of the
 last whole signoff run before the solver (the output-fed core, extracted, five corners and three
@@ -197,23 +239,47 @@ them into `build/fits`, and signoff's rebuilt check compares every file there wi
 A change of the design or of the kit therefore shows as a failed rebuilt item until `make fit`
 refreshes the committed files.
 
-The bytes are the same only when both fits take the same floating-point paths. Several fitted
-figures lie in flat directions of their fits (an m or gamma near zero, a phi2 that a zero gamma
-leaves free), and there the last digits follow the BLAS kernels and the C maths library's
-variants that the host's CPU selects. A fit on an AMD EPYC host gave other last digits than the
-committed files from an earlier host, in 10 of the 11 files, and changing only OpenBLAS's kernel
-type or masking the maths library's FMA and AVX2 variants moved them as well. The Makefile
-therefore runs both fits with OpenBLAS's Haswell kernels on one thread and with the maths
-library's FMA and AVX2 variants masked (`FIT_ENV`). Under those settings the files stayed the
-same when NumPy's AVX-512 paths were masked, OpenBLAS's cache size was left unset, the thread
-count was raised, or more CPU features were masked. A host without AVX2 and FMA can't run the
-Haswell kernels, and `python3 -m bortune fit` called outside make takes the host's own paths.
-CI pins NumPy and SciPy to the versions that wrote the files.
+### Reproducible fits
+
+The committed fits must come out byte for byte the same on any x86-64 host that runs CI. Before
+the parameters above were held, they did not: a fit on a Zen 3 host gave other last digits than
+the committed files, written on a host with AVX-512, in 10 of the 11 files, and some parameters in
+flat directions differed by 30 % or more. Pinning OpenBLAS's kernels and the C maths library's
+variants was not enough. Three changes together hold it now:
+
+- the flat directions are held (section Flat directions), so every fitted parameter has one
+  well-defined value,
+- every fit is polished to rounding, so its last digits do not depend on where the first fit
+  stopped,
+- the Makefile and `.ci/run` pin NumPy's dispatched code to SSE4 (`NPY_DISABLE_CPU_FEATURES`
+  masks X86_V3, X86_V4, AVX512_ICL and AVX512_SPR), OpenBLAS to its Prescott kernels
+  (`OPENBLAS_CORETYPE`) on one thread, and the C maths library's AVX2 and FMA variants off
+  (`GLIBC_TUNABLES`). Every x86-64 host that runs NumPy 2.4 can run these paths, and a host with
+  AVX-512 takes none that the test below does not cover. CI pins NumPy and SciPy to the versions
+  that wrote the files.
+
+`tests/test_hosts.py` runs the fit (on one kept set of ngspice runs, with `fit --sweeps`) and
+the predictions under the pins and under three other hosts emulated on one machine:
+
+| Variant | NumPy | OpenBLAS | BLAS threads | maths library |
+|---|---|---|---|---|
+| pins (the fit only) | SSE4 (X86_V2) | Prescott | 1 | AVX2 and FMA masked |
+| avx2-haswell-4 | AVX2 (X86_V3) | Haswell | 4 | host's own |
+| avx2-sandybridge-1 | AVX2 (X86_V3) | Sandybridge | 1 | AVX2 and FMA masked |
+| sse4-zen-4 | SSE4 (X86_V2) | Zen | 4 | host's own |
+
+It requires the same bytes from every one, and the committed predictions from every variant. It
+also dumps every figure unrounded (`tests/hosts.py`) and requires the spread over the variants
+to lie at least three decades below the step of the last written digit. On the machine of
+doc/ci_time.md (an AMD EPYC of the Zen 3 generation, AVX2 and FMA, no AVX-512) the fits' worst
+relative spread was 1.1e-11 (R2's Vth budget at fs), five decades below the sixth digit. The
+AVX-512 paths themselves can't be run here, which is why the pins keep every host off them.
 
 ## Run time
 
 `make fit`, confined to two cores with `taskset`, took 40 s on 2 workers before the device
 tables were added: five operating-point runs for the biases, then the 10 sweep runs and the
 fitting. With the five table decks (15 to 25 s of ngspice each) it took 39 s on all 8 cores of
-this machine, for the commit "Solver and predictions". `make fits` in the CI run of doc/ci_time.md
-wrote files identical to `data/fits`, and so did `make fit` on a second clean clone.
+this machine, for the commit "Solver and predictions". In the kit's mode, with the polish and
+on the pinned code paths, `make fit JOBS=6` took 111 s while other ngspice runs shared the
+machine, and the fitting alone on kept runs (`fit --sweeps`) takes 12 s on one core.

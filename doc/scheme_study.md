@@ -141,7 +141,7 @@ corner: sf at 1.98 V tilts one way while ss at 1.62 V tilts the other.
 | Attempt | Change from the committed sizing | Result |
 |---|---|---|
 | 1 | the probe's S8 sizing (mirror at L = 2, MD 0.6/20, R1, R2, R_ref 11, 5 and 7 segments) | 211 to 398 ppm/C; the same hump |
-| 2 | half the pair (M3 50/1, M2 400/1) against leakage, MD strong at 0.42/20, R1 10 x 19.5, R_ref 7 x 19.1 | 155 ppm/C at tt, 1.8 V, the best of 18 R1/R2 pairs; MD at 0.42/20 stops ngspice at ss (the kit's trap) and M6C runs out of compliance at fs, -40 C, 1.62 V (line 67 mV/V there) |
+| 2 | half the pair (M3 50/1, M2 400/1) against leakage, MD strong at 0.42/20, R1 10 x 19.5, R_ref 7 x 19.1 | 155 ppm/C at tt, 1.8 V, the best of 18 R1/R2 pairs; MD at 0.42/20 stops ngspice at ss with its model check on (the kit's trap) and M6C runs out of compliance at fs, -40 C, 1.62 V (line 67 mV/V there) |
 | 3 | MD from 0.5/10 to 0.5/20 and 1/10 with R1 and R_ref on a grid (16 sizings), then a Nelder-Mead search over R1, R2, R_ref, MD's length and M3 (44 sizings) | worst of seven corner-supply points 297 ppm/C or more, and those sizings had VREF under 400 mV or margins under 60 mV; a stronger MD cuts the curvature (-3.0 against -4.5 ppm/K2 of VREF at 0.5/20) but costs the compliance of M6C |
 | 4 | the stacks as nfet_01v8_lvt, 12 segment counts | the hump stays at 12 to 17 mV, best 185 ppm/C at tt, 1.8 V |
 | 5 | R1 alone gated from D (D - A = Vgs1, which falls with temperature) with M1 in stronger inversion, R2 two segments of 9 to 18 um, R_ref five of 17 um; 45 sizings over M1 (0.42/8 to 6/4), M3 and M2 (25/1 to 100/1, 200/1 to 800/1) | the hump is gone: R1's overdrive now falls with temperature and its cross term with V(A) turns positive. With M3 50/1, M2 400/1, M1 2/4 the worst of six corner-supply points is 127 ppm/C (78 to 127), but M1 keeps -10 mV of margin and line is 10.3 to 10.9 mV/V at -40 C. With M3 100/1, M2 400/1, M1 4/4 M1 keeps 35 mV, line is 1.1 to 1.9 mV/V at -40 C and TC 127 to 248 ppm/C, VREF flat within 1 mV to 110 C at tt and then lifted 14 mV by 125 C, 8 mV of it by M2's junctions. A Nelder-Mead search over R1, R2, R_ref and M2 (20 sizings, M1 4/4, M3 100/1) then met the slope at one corner only: sf and ff tilt one way while ss and fs tilt the other, and the worst of eight corner-supply points stayed at 205 ppm/C or more, with M1 at 16 to 46 mV of margin. Stability, start-up and DC uniqueness were not run on these |

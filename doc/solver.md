@@ -105,18 +105,74 @@ about 24 mV lower than the tc bench's.
 corner, three temperature sweeps of 35 solved points with the slope model at each, 21 line points
 and the check at three points. Both wrote the same bytes as the committed file.
 
+## Reproducible figures
+
+`designs/vref500/predictions.json` is compared byte for byte with a rebuild in CI, so its bytes
+must not depend on the host. On the output-fed core's first predictions they did: a Zen 3 host
+wrote `curvature_27c_uv_per_k2` at tt, 1.62 V as -8.073255 where the committed file, from a host
+with AVX-512, had -8.073256. Two things hold it now.
+
+The damped Newton iteration runs on past a residual of 1e-12 for up to three steps, while they
+still lower it, so every solved point is as exact as the arithmetic allows. A point that stops
+early differs from host to host by as much as the iteration's last step.
+
+Every figure is written to a fixed step of its unit (`predict.RESOLUTIONS`) rather than to
+significant digits, because a slope is the residue of terms near 3000 uV/K and significant digits
+would write noise near its zeros. `tests/test_hosts.py` runs the predictions on three emulated
+hosts (doc/fits.md, section Reproducible fits) and requires the committed bytes from each, and a
+spread over the hosts at least three decades below each step. The steps were set from that
+spread on this machine:
+
+| Figures | Step | Largest spread over the hosts |
+|---|---|---|
+| slopes and slope terms (uV/K) | 0.1 | 6.8e-5 |
+| box TC (ppm/C) | 0.1 | 1.1e-5 |
+| VREF (mV) | 0.01 | 1.2e-6 |
+| curvature (uV/K2) | 0.01 | 4.9e-6 |
+| zero-slope and balance temperatures (C) | 0.01 | 4.6e-6 |
+| VG loop gain | 1e-4 | 2.7e-8 |
+| saturation margins (mV), line (mV/V) | 1e-4 | 6.6e-9, 9.7e-11 |
+| voltages of the check (V) | 1e-7 | 6.6e-12 |
+| supply current (uA) | 1e-6 | 8.3e-14 |
+| n, weak-inversion margin (decades) | 1e-6, 1e-5 | 2.8e-11, 1.6e-14 |
+
+The slopes' spread comes from the central-difference Jacobian of the slope model (the Newton
+solution itself spreads by about 1e-12 V), and VREF, TC, the curvature and the temperatures are
+built on the slopes. An exact Jacobian would let those figures carry more digits.
+
+## The kit's mode
+
+The device tables were characterised again in the kit's mode (doc/fits.md). The predictions
+moved most at ss and ff, where the kit's models carry a width bias:
+
+| Corner | box TC at 1.8 V (ppm/C) | VREF at 25 C, 1.8 V (mV) | largest supply current at 1.8 V (uA) |
+|---|---|---|---|
+| tt | 277.3 (277.21) | 501.63 (501.627) | 1.133992 (1.134) |
+| ss | 263.0 (269.78) | 508.87 (509.080) | 1.02398 (1.02055) |
+| ff | 336.3 (344.32) | 493.92 (493.810) | 1.241774 (1.24553) |
+| sf | 389.5 (389.51) | 476.84 (476.839) | 1.081622 (1.08162) |
+| fs | 294.5 (294.52) | 525.62 (525.620) | 1.1806 (1.18061) |
+
+The figures in brackets are the committed predictions before, from tables in ngspice's default
+mode. The worst predicted box TC over the 15 corner-supply points is 391.4 ppm/C (sf, 1.98 V),
+as before, and at ss and ff the TC fell by 6 to 8 ppm/C.
+
 ## Figures of the committed design
 
-From the whole `make signoff-vref500 JOBS=7` at the commit "Solver and predictions", on the
-extracted block, against the predictions of that commit (rows of signoff/vref500.limits.toml,
-each at most 10 %):
+From the whole `make check` of `.ci/run` on a clean clone at the commit "Fits and predictions the
+same on every host" (all 8 cores), on the extracted block, against the predictions of that
+commit, from tables in the kit's mode (rows of signoff/vref500.limits.toml, each at most 10 %).
+The figures in brackets are those of the commit "Solver and predictions", from tables in
+ngspice's default mode:
 
 | Row | Worst | Where | Least |
 |---|---|---|---|
-| vref_prediction | 0.475 % | sf, 1.62 V | 0.130 % (fs, 1.98 V) |
-| tc_prediction | 4.96 % | ss, 1.98 V | 0.050 % (fs, 1.8 V) |
-| current_prediction | 0.358 % | ff, 1.62 V | 0.013 % (tt, 1.8 V) |
+| vref_prediction | 0.469 % (0.475 %) | sf, 1.62 V | 0.130 % (fs, 1.98 V) |
+| tc_prediction | 2.26 % (4.96 %) | ss, 1.62 V (ss, 1.98 V) | 0.038 % |
+| current_prediction | 0.294 % (0.358 %) | sf, 1.8 V (ff, 1.62 V) | 0.013 % |
 
-In the same run the faults ptat_slope_sign (tc_prediction at 3053 to 4592 %) and
-ptat_slope_sign_vref (vref_prediction at 105.5 to 116.9 %) were caught, with 15 of 15 values
-outside the row.
+The tc error at ss halved because signoff's tc bench runs the kit's mode, in which the kit's ss
+and ff models give even single-finger devices other currents than the default mode
+(doc/continuation.md, section Mode check). In the same run the faults ptat_slope_sign
+(tc_prediction at 3041 to 4603 %) and ptat_slope_sign_vref (vref_prediction at 105.5 to
+116.9 %) were caught, with 15 of 15 values outside the row.
