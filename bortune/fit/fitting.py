@@ -21,9 +21,9 @@ WEAK_MOBILITY_EXPONENT = 1.5
 # The stacks' data ask for a body effect that is straight in Vsb: left free, phi2 ran to 14 to
 # 36 V, where gamma (sqrt(phi2 + Vsb) - sqrt(phi2)) is a straight line and gamma and phi2 fit one
 # slope between them. The triode fits hold it at 10 V, where the root's slope changes by 2.4 %
-# over the stacks' 0 to 0.5 V of Vsb, and the other laws at a typical 2 phiF. The triode law carries
-# Vds in its own form, and a drain factor there ran onto its bound of -1 in R1's fit, so the
-# triode law has none.
+# over the stacks' 0 to 0.5 V of Vsb, and the other laws at a typical 2 phiF. The triode law
+# carries Vds in its own form, and a drain factor there ran onto its bound of -1 in R1's fit, so
+# the triode law has none.
 PHI2 = 0.8
 TRIODE_PHI2 = 10.0
 # the budgets hold at the device's own bias, so its unstepped points weigh most
