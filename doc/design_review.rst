@@ -436,6 +436,19 @@ Found while building
      - tests/test_solver.py (five devices at ss, -40 C, 1.62 V against the op bench's figures
        of the whole signoff run, doc/solver.md).
 
+   * - B6
+     - Found while repairing finding 24: the benches' figures move with the C maths library's
+       code paths inside ngspice. The spec check of one build, run once with the Makefile's
+       pins (the library's AVX2 and FMA variants masked) and once without, gave TC 398.3
+       against 395.7 ppm/C at sf, 1.8 V, VREF 476.97 against 476.76 mV there, and line 2.54
+       against 3.13 mV/V at fs, 27 C: ngspice accepts a solution within reltol (1e-3) of
+       its value, and the two paths stop at different points inside that bound.
+     - a figure that depends on the host by more than its last digit
+     - Not fixed yet. The Makefile's pins reach signoff's ngspice runs, so every CI host takes
+       the masked paths; a bench with a tighter reltol would shrink the spread itself, at a
+       cost in run time that has not been measured. Pending row bortune:case:bench_tolerance.
+     - Not yet covered by a test; the two spec runs are in doc/benches.md.
+
 A newcomer's trial
 ------------------
 

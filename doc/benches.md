@@ -48,3 +48,29 @@ was checked against the segment itself once, by an ngspice operating point on th
 schematic netlist at tt, 27 C and 1.8 V, with a second copy biased at the segment's own source voltage. That
 copy reads 631.712 mV and the segment's own device parameter 631.721 mV. With its source at VREF,
 56 mV higher, the copy reads 643.17 mV, which is the body effect the figure is meant to include.
+
+## Figures and the maths library's code paths
+
+ngspice calls the C maths library, whose AVX2 and FMA variants the Makefile masks for every
+recipe, signoff's runs included. To see how far the figures move with those paths, the spec
+check of one build (a clean clone at the commit "Fits and predictions the same on every host",
+all 8 cores) was run once under the pins, as `make check` runs it, and once more with
+`signoff run --only spec` and the four pinned variables unset. The largest change of each kind
+of figure:
+
+| Figure | Where | Pinned | Host's own paths |
+|---|---|---|---|
+| box TC | sf, 1.8 V | 398.345 ppm/C | 395.660 ppm/C |
+| VREF, largest | sf, 1.8 V | 476.97 mV | 476.76 mV |
+| line | fs, 27 C | 2.545 mV/V | 3.134 mV/V |
+| startup | tt, 1 us ramp, 27 C, 1.98 V | 14.43 us | 7.55 us |
+| tc_prediction | sf, 1.8 V | 2.22 % | 1.56 % |
+| supply current, headroom | every point | equal to the printed digits | |
+
+ngspice accepts a solution once every node has moved by less than reltol (1e-3) of its value,
+so two code paths can stop at points up to about 0.5 mV apart on VREF. A figure that is a
+difference of two VREF values (line, TC) carries that spread, and so does a settling time read
+at a band's edge. No row changed its verdict, but a figure within that spread of its limit
+would. The pins make every CI host take the same paths; a tighter reltol in the benches would
+shrink the spread itself, and its cost in run time has not been measured (pending row
+bortune:case:bench_tolerance).

@@ -256,7 +256,9 @@ variants was not enough. Three changes together hold it now:
   (`OPENBLAS_CORETYPE`) on one thread, and the C maths library's AVX2 and FMA variants off
   (`GLIBC_TUNABLES`). Every x86-64 host that runs NumPy 2.4 can run these paths, and a host with
   AVX-512 takes none that the test below does not cover. CI pins NumPy and SciPy to the versions
-  that wrote the files.
+  that wrote the files. The Makefile exports the four variables to every recipe, so ngspice in
+  signoff's own runs takes the same maths library paths too, which moves its figures by up to
+  a few tenths of a millivolt (doc/benches.md).
 
 `tests/test_hosts.py` runs the fit (on one kept set of ngspice runs, with `fit --sweeps`) and
 the predictions under the pins and under three other hosts emulated on one machine:
