@@ -18,8 +18,9 @@ PINS = {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
         "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"}
 
 # Other hosts, emulated on this one: NumPy's dispatched code masked down to SSE4 (X86_V2) or to
-# AVX2 (X86_V3), four OpenBLAS core types that every AVX2 host runs, one and four BLAS threads,
-# and the C maths library's FMA and AVX2 variants allowed or masked.
+# AVX2 (X86_V3), three more OpenBLAS core types that every AVX2 host runs, one and four BLAS
+# threads, and the C maths library's FMA and AVX2 variants allowed or masked. OpenBLAS runs its
+# Haswell kernels for the Zen core type, so Zen is not among them.
 VARIANTS = {
     "avx2-haswell-4": {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR",
                        "OPENBLAS_CORETYPE": "Haswell", "OPENBLAS_NUM_THREADS": "4",
@@ -27,9 +28,9 @@ VARIANTS = {
     "avx2-sandybridge-1": {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR",
                            "OPENBLAS_CORETYPE": "Sandybridge", "OPENBLAS_NUM_THREADS": "1",
                            "GLIBC_TUNABLES": PINS["GLIBC_TUNABLES"]},
-    "sse4-zen-4": {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
-                   "OPENBLAS_CORETYPE": "Zen", "OPENBLAS_NUM_THREADS": "4",
-                   "GLIBC_TUNABLES": ""},
+    "sse4-nehalem-4": {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
+                       "OPENBLAS_CORETYPE": "Nehalem", "OPENBLAS_NUM_THREADS": "4",
+                       "GLIBC_TUNABLES": ""},
 }
 HARNESS = ROOT / "tests" / "hosts.py"
 PARTS = ("bortune", "designs", "data", "signoff")
@@ -182,4 +183,4 @@ def test_a_garbled_dump_fails(tmp_path):
 def test_a_figure_without_a_unit_has_no_step():
     (path, value, step), = leaves({"figure": 1.5})
     assert step is None
-    assert list(leaves({"vref_mv": [1.5]})) == [("/vref_mv[0]", 1.5, 1e-2)]
+    assert list(leaves({"vref_mv": [1.5]})) == [("/vref_mv[0]", 1.5, 1e-4)]

@@ -346,17 +346,17 @@ def test_figures_are_written_to_the_step_of_their_unit():
             "check": {"cold": {"devices": {"M1": {"vds_v": 0.13500034999}},
                                "vg_loop_gain": -0.1420449}}}
     assert predict.quantized(body) == {
-        "vref_mv": [500.12, 500.12], "tc_ppm": 0.0, "idd_ua": 1.234567,
-        "slope_terms_27c_uv_per_k": {"ctat": -3076.1}, "balance_c": 12.34,
+        "vref_mv": [500.1234, 500.1235], "tc_ppm": -0.04, "idd_ua": 1.234567,
+        "slope_terms_27c_uv_per_k": {"ctat": -3076.09}, "balance_c": 12.345,
         "line_mv_per_v": {"-40": 3.9877},
         "process": "tt", "ngspice_runs": 0,
-        "check": {"cold": {"devices": {"M1": {"vds_v": 0.1350003}}, "vg_loop_gain": -0.142}}}
-    assert str(predict.quantized({"tc_ppm": -0.04})["tc_ppm"]) == "0.0"
+        "check": {"cold": {"devices": {"M1": {"vds_v": 0.1350003}}, "vg_loop_gain": -0.14204}}}
+    assert str(predict.quantized({"tc_ppm": -0.0004})["tc_ppm"]) == "0.0"
 
 
 def test_a_value_just_either_side_of_half_a_step_rounds_apart():
-    low, high = predict.quantized({"vref_mv": [500.0049, 500.0051]})["vref_mv"]
-    assert (low, high) == (500.0, 500.01)
+    low, high = predict.quantized({"vref_mv": [500.000049, 500.000051]})["vref_mv"]
+    assert (low, high) == (500.0, 500.0001)
 
 
 def test_a_figure_without_a_unit_or_not_finite_is_refused():

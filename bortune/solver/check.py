@@ -25,7 +25,7 @@ import numpy as np
 
 from bortune.fit import FitError
 from bortune.models import thermal_voltage
-from bortune.solver import SolverError, circuit
+from bortune.solver import SolverError, circuit, slope
 
 POINTS = {"cold_1v62": (-40.0, 1.62), "typical_1v8": (27.0, 1.8), "hot_1v98": (125.0, 1.98)}
 WEAK_RISE = 1.2
@@ -69,7 +69,7 @@ def loop_gain(block, x):
     opened = circuit.Circuit(block.sizing, block.data, block.t_c, block.vdd, gate_override=vg)
     if opened.nodes != block.nodes:
         raise SolverError("the opened loop has other nodes than the closed one")
-    jacobian = opened.jacobian(x)
+    jacobian = opened.jacobian(x, step=slope.FIGURE_STEP)
     rows = []
     for sign in (1.0, -1.0):
         opened.gate_override = vg + sign * GAIN_STEP

@@ -24,12 +24,10 @@ LINE_SUPPLIES = (1.62, 1.68, 1.74, 1.8, 1.86, 1.92, 1.98)
 # nearest key above it. A slope is a residue of terms near 3000 uV/K, so significant digits
 # would hold noise near its zeros. Each step stands at least three decades above the largest
 # spread of its figures over the emulated hosts of tests/test_hosts.py (doc/solver.md, section
-# Reproducible figures). The slopes' spread, and with it that of the figures built on them, is
-# set by the central-difference Jacobian of the slope model.
-RESOLUTIONS = (("_mv_per_v", 1e-4), ("vref_mv", 1e-2), ("_mv", 1e-4), ("_uv_per_k2", 1e-2),
-               ("_uv_per_k", 1e-1), ("_ppm", 1e-1), ("_ua", 1e-6), ("_v", 1e-7), ("_c", 1e-2),
-               ("_decades", 1e-5), ("n_local", 1e-6), ("n_weak", 1e-6), ("_gain", 1e-4),
-               ("temps", 1e-3))
+# Reproducible figures).
+RESOLUTIONS = (("_mv_per_v", 1e-4), ("_mv", 1e-4), ("_uv_per_k2", 1e-3), ("_uv_per_k", 1e-2),
+               ("_ppm", 1e-3), ("_ua", 1e-6), ("_v", 1e-7), ("_c", 1e-3), ("_decades", 1e-5),
+               ("n_local", 1e-6), ("n_weak", 1e-6), ("_gain", 1e-5), ("temps", 1e-3))
 
 
 def resolution(key):

@@ -20,6 +20,11 @@ integral of the slope model, so a wrong term moves the predicted curve.
 
 import numpy as np
 
+# Step of the central differences behind every figure that rests on the Jacobian. A step of
+# 1e-6 left rounding noise of about 1e-10 in each column, which the slope's residue of terms
+# near 3000 uV/K carried into the written figures; the cubic tables' truncation error at 1e-4
+# is the same on every host.
+FIGURE_STEP = 1e-4
 TERMS = ("ctat", "ptat", "rref_r1", "rref_r2", "mirror", "feed", "leakage")
 T_LEVEL = 27.0
 ROLE = {"M3": "ctat", "M2": "ptat", "M4": "mirror", "M5": "mirror", "M6": "mirror",
@@ -35,7 +40,7 @@ def term_of(element):
 
 def sensitivities(circuit, x, output="VREF"):
     """d(output)/d(row) for every row of the node equations: one row of -J^-1."""
-    jacobian = circuit.jacobian(x)
+    jacobian = circuit.jacobian(x, step=FIGURE_STEP)
     unit = np.zeros(circuit.size)
     unit[circuit.index[output]] = 1.0
     return -np.linalg.solve(jacobian.T, unit)

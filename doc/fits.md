@@ -268,14 +268,15 @@ the predictions under the pins and under three other hosts emulated on one machi
 | pins (the fit only) | SSE4 (X86_V2) | Prescott | 1 | AVX2 and FMA masked |
 | avx2-haswell-4 | AVX2 (X86_V3) | Haswell | 4 | host's own |
 | avx2-sandybridge-1 | AVX2 (X86_V3) | Sandybridge | 1 | AVX2 and FMA masked |
-| sse4-zen-4 | SSE4 (X86_V2) | Zen | 4 | host's own |
+| sse4-nehalem-4 | SSE4 (X86_V2) | Nehalem | 4 | host's own |
 
 It requires the same bytes from every one, and the committed predictions from every variant. It
-also dumps every figure unrounded (`tests/hosts.py`) and requires the spread over the variants
-to lie at least three decades below the step of the last written digit. On the machine of
+also dumps every figure unrounded (`tests/hosts.py`) and requires the spread over the variants to
+lie at least three decades below the step of the last written digit. On the machine of
 doc/ci_time.md (an AMD EPYC of the Zen 3 generation, AVX2 and FMA, no AVX-512) the fits' worst
-relative spread was 1.1e-11 (R2's Vth budget at fs), five decades below the sixth digit. The
-AVX-512 paths themselves can't be run here, which is why the pins keep every host off them.
+relative spread was 6.1e-12 (the stack law figure of R2 at ff), and the least margin below the
+sixth digit a factor of 2.0e5. The AVX-512 paths themselves can't be run here, which is why the
+pins keep every host off them.
 
 ## Run time
 

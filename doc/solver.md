@@ -116,29 +116,34 @@ The damped Newton iteration runs on past a residual of 1e-12 for up to three ste
 still lower it, so every solved point is as exact as the arithmetic allows. A point that stops
 early differs from host to host by as much as the iteration's last step.
 
+The slope model and the VG loop's gain rest on a central-difference Jacobian of the node
+equations. With the Newton iteration's step of 1e-6 each column carried rounding noise of about
+1e-10, which the slope, a residue of terms near 3000 uV/K, passed on to the written figures
+(8e-5 uV/K between hosts). Those figures now use a step of 1e-4 (`slope.FIGURE_STEP`), whose
+truncation error on the cubic tables is the same on every host, and their spread fell about a
+hundredfold.
+
 Every figure is written to a fixed step of its unit (`predict.RESOLUTIONS`) rather than to
-significant digits, because a slope is the residue of terms near 3000 uV/K and significant digits
-would write noise near its zeros. `tests/test_hosts.py` runs the predictions on three emulated
-hosts (doc/fits.md, section Reproducible fits) and requires the committed bytes from each, and a
-spread over the hosts at least three decades below each step. The steps were set from that
-spread on this machine:
+significant digits, because significant digits would write noise near a slope's zeros.
+`tests/test_hosts.py` runs the predictions on three emulated hosts (doc/fits.md, section
+Reproducible fits) and requires the committed bytes from each, and a spread over the hosts at
+least three decades below each step. The steps and the largest spreads of that test's run on
+this machine:
 
 | Figures | Step | Largest spread over the hosts |
 |---|---|---|
-| slopes and slope terms (uV/K) | 0.1 | 6.8e-5 |
-| box TC (ppm/C) | 0.1 | 1.1e-5 |
-| VREF (mV) | 0.01 | 1.2e-6 |
-| curvature (uV/K2) | 0.01 | 4.9e-6 |
-| zero-slope and balance temperatures (C) | 0.01 | 4.6e-6 |
-| VG loop gain | 1e-4 | 2.7e-8 |
-| saturation margins (mV), line (mV/V) | 1e-4 | 6.6e-9, 9.7e-11 |
-| voltages of the check (V) | 1e-7 | 6.6e-12 |
-| supply current (uA) | 1e-6 | 8.3e-14 |
-| n, weak-inversion margin (decades) | 1e-6, 1e-5 | 2.8e-11, 1.6e-14 |
+| slopes and slope terms (uV/K) | 0.01 | 7.2e-7 |
+| box TC (ppm/C) | 0.001 | 6.5e-8 |
+| VREF (mV), saturation margins (mV), line (mV/V) | 1e-4 | 8.5e-9, 1.6e-9, 6.1e-11 |
+| curvature (uV/K2) | 0.001 | 2.7e-8 |
+| zero-slope and balance temperatures (C) | 0.001 | 7.0e-8 |
+| VG loop gain | 1e-5 | 3.5e-10 |
+| voltages of the check (V) | 1e-7 | 1.6e-12 |
+| supply current (uA) | 1e-6 | 5.9e-14 |
+| n, weak-inversion margin (decades) | 1e-6, 1e-5 | 2.8e-11, 2.2e-14 |
 
-The slopes' spread comes from the central-difference Jacobian of the slope model (the Newton
-solution itself spreads by about 1e-12 V), and VREF, TC, the curvature and the temperatures are
-built on the slopes. An exact Jacobian would let those figures carry more digits.
+The least margin is 11800, on VREF. The Newton solution itself spreads by about 1e-14 V in the
+check's voltages, so the figures built on the slopes set the steps.
 
 ## The kit's mode
 
@@ -147,11 +152,11 @@ moved most at ss and ff, where the kit's models carry a width bias:
 
 | Corner | box TC at 1.8 V (ppm/C) | VREF at 25 C, 1.8 V (mV) | largest supply current at 1.8 V (uA) |
 |---|---|---|---|
-| tt | 277.3 (277.21) | 501.63 (501.627) | 1.133992 (1.134) |
-| ss | 263.0 (269.78) | 508.87 (509.080) | 1.02398 (1.02055) |
-| ff | 336.3 (344.32) | 493.92 (493.810) | 1.241774 (1.24553) |
-| sf | 389.5 (389.51) | 476.84 (476.839) | 1.081622 (1.08162) |
-| fs | 294.5 (294.52) | 525.62 (525.620) | 1.1806 (1.18061) |
+| tt | 277.253 (277.21) | 501.6279 (501.627) | 1.133992 (1.13400) |
+| ss | 263.017 (269.78) | 508.8745 (509.080) | 1.023980 (1.02055) |
+| ff | 336.334 (344.32) | 493.9221 (493.810) | 1.241774 (1.24553) |
+| sf | 389.523 (389.51) | 476.8388 (476.839) | 1.081622 (1.08162) |
+| fs | 294.515 (294.52) | 525.6208 (525.620) | 1.180600 (1.18061) |
 
 The figures in brackets are the committed predictions before, from tables in ngspice's default
 mode. The worst predicted box TC over the 15 corner-supply points is 391.4 ppm/C (sf, 1.98 V),
