@@ -444,9 +444,11 @@ Found while building
        against 3.13 mV/V at fs, 27 C: ngspice accepts a solution within reltol (1e-3) of
        its value, and the two paths stop at different points inside that bound.
      - a figure that depends on the host by more than its last digit
-     - Not fixed yet. The Makefile's pins reach signoff's ngspice runs, so every CI host takes
-       the masked paths; a bench with a tighter reltol would shrink the spread itself, at a
-       cost in run time that has not been measured. Pending row bortune:case:bench_tolerance.
+     - Not fixed yet. Masking the variants for signoff's runs would hold every CI host to one
+       path, but costs about 16 % of ngspice's time, which CI's hour can't hold, so signoff's
+       runs take the host's own. A bench with a tighter reltol would shrink the spread itself,
+       at a cost in run time that has not been measured. Pending row
+       bortune:case:bench_tolerance.
      - Not yet covered by a test; the two spec runs are in doc/benches.md.
 
 A newcomer's trial
@@ -583,8 +585,9 @@ pass after it. The measurement tests of N13 were run against each planted change
      - Pinning OpenBLAS's kernels and the maths library's variants was not enough: a later
        review's clean clone failed the same way on a Zen 3 host. The flat directions are now
        held, every fit is polished to rounding, the predictions are written to steps three
-       decades above their spread between hosts, and the Makefile and .ci/run pin code paths
-       that every x86-64 host runs (doc/fits.md, section Reproducible fits).
+       decades above their spread between hosts, and the Makefile and .ci/run pin NumPy and
+       OpenBLAS to code paths that every x86-64 host runs and the test covers (doc/fits.md,
+       section Reproducible fits).
      - tests/test_hosts.py (the fit and the predictions on emulated hosts, the same bytes and
        the margins); tests/test_fit.py (no committed fit with a flat direction or a parameter
        on a bound); tests/test_makefile.py (the pins); signoff's rebuilt check.

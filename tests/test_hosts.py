@@ -12,13 +12,15 @@ from bortune.fit import DIGITS
 from bortune.solver.predict import resolution
 from conftest import ROOT, copy_tree
 
-# the Makefile's and .ci/run's pins, on which data/fits and the committed predictions are made
-PINS = {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
-        "OPENBLAS_CORETYPE": "Prescott", "OPENBLAS_NUM_THREADS": "1",
-        "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"}
+# The Makefile's and .ci/run's pins, on which data/fits and the committed predictions are made,
+# and the maths library's variants that the Makefile masks for the fit and the predictions
+EXPORTED = {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR",
+            "OPENBLAS_CORETYPE": "Prescott", "OPENBLAS_NUM_THREADS": "1"}
+FIXED_MATHS = {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"}
+PINS = {**EXPORTED, **FIXED_MATHS}
 
-# Other hosts, emulated on this one: NumPy's dispatched code masked down to SSE4 (X86_V2) or to
-# AVX2 (X86_V3), three more OpenBLAS core types that every AVX2 host runs, one and four BLAS
+# Other hosts, emulated on this one: NumPy's dispatched code masked down to SSE4 (X86_V2), as on
+# a host without AVX2, or to AVX2 (X86_V3), three more OpenBLAS core types that every AVX2 host runs, one and four BLAS
 # threads, and the C maths library's FMA and AVX2 variants allowed or masked. OpenBLAS runs its
 # Haswell kernels for the Zen core type, so Zen is not among them.
 VARIANTS = {

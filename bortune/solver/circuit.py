@@ -206,18 +206,21 @@ class Circuit:
         """Damped Newton: node steps held to 0.1 V and log-current steps to 1, halved until the
         residual falls.
 
-        Once the residual is below 1e-12 it takes up to polish more steps, while they still
-        lower it. The solution is then as exact as the arithmetic allows, so that its last
-        digits do not depend on where the iteration happened to stop on this host.
+        Once the residual is below 1e-12 it takes up to polish more steps on the last Jacobian,
+        while they still lower it. The solution is then as exact as the arithmetic allows, so
+        that its last digits do not depend on where the iteration happened to stop on this host.
         """
         x = np.asarray(x, float).copy()
         norm = np.max(np.abs(self.residual(x)))
+        jacobian = None
         for _ in range(iterations):
             if norm < 1e-12:
                 if polish == 0 or norm == 0.0:
                     break
                 polish -= 1
-            step = np.linalg.lstsq(self.jacobian(x), -self.residual(x), rcond=None)[0]
+            if jacobian is None or norm >= 1e-12:
+                jacobian = self.jacobian(x)
+            step = np.linalg.lstsq(jacobian, -self.residual(x), rcond=None)[0]
             limit = max(np.max(np.abs(step[:self.n_nodes])) / 0.1,
                         np.max(np.abs(step[self.n_nodes:])) / 1.0, 1.0)
             step = step / limit

@@ -22,9 +22,9 @@ make
 
 `.ci/run` does the same and then runs `make check`, which takes most of an hour on two cores.
 The committed fits and predictions are compared byte for byte with a rebuild, so NumPy and SciPy
-are pinned, and the Makefile pins the code paths of NumPy, OpenBLAS and the C maths library
-(doc/fits.md, section Reproducible fits). A `python3 -m bortune fit` or `predict` run outside
-make writes the committed bytes only with the same four variables set.
+are pinned, and the Makefile pins the code paths of NumPy, OpenBLAS and, for the fit and the
+predictions, the C maths library (doc/fits.md, section Reproducible fits). Refresh them with
+`make fit` and `make predict`, which set those variables, rather than by calling the tool.
 
 | Command | What it does |
 |---|---|

@@ -51,14 +51,14 @@ copy reads 631.712 mV and the segment's own device parameter 631.721 mV. With it
 
 ## Figures and the maths library's code paths
 
-ngspice calls the C maths library, whose AVX2 and FMA variants the Makefile masks for every
-recipe, signoff's runs included. To see how far the figures move with those paths, the spec
-check of one build (a clean clone at the commit "Fits and predictions the same on every host",
-all 8 cores) was run once under the pins, as `make check` runs it, and once more with
-`signoff run --only spec` and the four pinned variables unset. The largest change of each kind
-of figure:
+ngspice calls the C maths library, whose AVX2 and FMA variants the Makefile masks for the fit
+and the predictions. To see how far the benches' figures move with those paths, the spec check
+of one build (a clean clone at the commit "Fits and predictions the same on every host", all 8
+cores) was run once with the variants masked, as that commit's `make check` ran it, and once
+more with `signoff run --only spec` and the pins unset. The largest change of each kind of
+figure:
 
-| Figure | Where | Pinned | Host's own paths |
+| Figure | Where | Masked | Host's own paths |
 |---|---|---|---|
 | box TC | sf, 1.8 V | 398.345 ppm/C | 395.660 ppm/C |
 | VREF, largest | sf, 1.8 V | 476.97 mV | 476.76 mV |
@@ -71,6 +71,9 @@ ngspice accepts a solution once every node has moved by less than reltol (1e-3) 
 so two code paths can stop at points up to about 0.5 mV apart on VREF. A figure that is a
 difference of two VREF values (line, TC) carries that spread, and so does a settling time read
 at a band's edge. No row changed its verdict, but a figure within that spread of its limit
-would. The pins make every CI host take the same paths; a tighter reltol in the benches would
+would. Masking the variants for signoff's runs too would hold every CI host to one path, but
+ngspice runs about 16 % slower on them (a tc run at tt: 7.8 to 8.3 s against 9.1 to 9.6 s), and
+the 2-core CI run of the commit "Benches: how far the figures move" ran over its hour with it.
+signoff's runs therefore take the host's own variants. A tighter reltol in the benches would
 shrink the spread itself, and its cost in run time has not been measured (pending row
 bortune:case:bench_tolerance).

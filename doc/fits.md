@@ -251,21 +251,20 @@ variants was not enough. Three changes together hold it now:
   well-defined value,
 - every fit is polished to rounding, so its last digits do not depend on where the first fit
   stopped,
-- the Makefile and `.ci/run` pin NumPy's dispatched code to SSE4 (`NPY_DISABLE_CPU_FEATURES`
-  masks X86_V3, X86_V4, AVX512_ICL and AVX512_SPR), OpenBLAS to its Prescott kernels
-  (`OPENBLAS_CORETYPE`) on one thread, and the C maths library's AVX2 and FMA variants off
-  (`GLIBC_TUNABLES`). Every x86-64 host that runs NumPy 2.4 can run these paths, and a host with
-  AVX-512 takes none that the test below does not cover. CI pins NumPy and SciPy to the versions
-  that wrote the files. The Makefile exports the four variables to every recipe, so ngspice in
-  signoff's own runs takes the same maths library paths too, which moves its figures by up to
-  a few tenths of a millivolt (doc/benches.md).
+- the Makefile and `.ci/run` keep NumPy off its AVX-512 code (`NPY_DISABLE_CPU_FEATURES` masks
+  X86_V4, AVX512_ICL and AVX512_SPR, so a host runs NumPy's AVX2 or SSE4 code, both tested) and
+  pin OpenBLAS to its Prescott kernels (`OPENBLAS_CORETYPE`) on one thread, which every x86-64
+  host runs. The fit and the predictions also run with the C maths library's AVX2 and FMA
+  variants masked (`GLIBC_TUNABLES`, only in those recipes, because ngspice runs about 16 %
+  slower on the masked variants). A host with AVX-512 thus takes no path that the test below
+  does not cover. CI pins NumPy and SciPy to the versions that wrote the files.
 
 `tests/test_hosts.py` runs the fit (on one kept set of ngspice runs, with `fit --sweeps`) and
 the predictions under the pins and under three other hosts emulated on one machine:
 
 | Variant | NumPy | OpenBLAS | BLAS threads | maths library |
 |---|---|---|---|---|
-| pins (the fit only) | SSE4 (X86_V2) | Prescott | 1 | AVX2 and FMA masked |
+| pins (the fit only) | AVX2 (X86_V3) here | Prescott | 1 | AVX2 and FMA masked |
 | avx2-haswell-4 | AVX2 (X86_V3) | Haswell | 4 | host's own |
 | avx2-sandybridge-1 | AVX2 (X86_V3) | Sandybridge | 1 | AVX2 and FMA masked |
 | sse4-nehalem-4 | SSE4 (X86_V2) | Nehalem | 4 | host's own |
