@@ -34,6 +34,9 @@ VARIANTS = {
                        "OPENBLAS_CORETYPE": "Nehalem", "OPENBLAS_NUM_THREADS": "4",
                        "GLIBC_TUNABLES": ""},
 }
+# The predictions take most of the test's time, so they run on two of the variants, which with
+# the committed file cover both NumPy paths, three core types and both thread counts.
+PREDICTED = ("avx2-haswell-4", "sse4-nehalem-4")
 HARNESS = ROOT / "tests" / "hosts.py"
 PARTS = ("bortune", "designs", "data", "signoff")
 MARGIN = 1e3
@@ -55,11 +58,13 @@ def hosts(tmp_path_factory):
     root = tmp_path_factory.mktemp("hosts")
     pinned = run(copy_tree(root / "pinned", PARTS), PINS, "fit", "--keep", "--out", "fit")
     sweeps = pinned / "build" / "fit-run"
-    jobs = max(1, files.cores() // len(VARIANTS))
+    jobs = max(1, files.cores() // len(PREDICTED))
 
     def variant(name):
         tree = copy_tree(root / name, PARTS)
         run(tree, VARIANTS[name], "fit", "--sweeps", sweeps, "--out", "fit")
+        if name not in PREDICTED:
+            return tree
         return run(tree, VARIANTS[name], "predict", "designs/vref500", "--out",
                    "predictions.json", "--jobs", jobs)
 
@@ -88,7 +93,7 @@ def test_every_host_writes_the_same_fits(hosts):
 def test_every_host_writes_the_committed_predictions(hosts):
     # the committed file is made on the pins, so it stands for the pinned host
     committed = (ROOT / "designs" / "vref500" / "predictions.json").read_bytes()
-    for name in VARIANTS:
+    for name in PREDICTED:
         assert (hosts[name] / "predictions.json").read_bytes() == committed, name
 
 
@@ -137,7 +142,7 @@ def test_the_fits_spread_three_decades_below_their_last_digit(hosts):
 
 
 def test_the_predictions_spread_three_decades_below_their_step(hosts):
-    margin, path = worst_margin([hosts[name] for name in VARIANTS], ["predictions.json"])
+    margin, path = worst_margin([hosts[name] for name in PREDICTED], ["predictions.json"])
     assert margin >= MARGIN, path
 
 

@@ -259,14 +259,15 @@ variants was not enough. Three changes together hold it now:
   slower on the masked variants). A host with AVX-512 thus takes no path that the test below
   does not cover. CI pins NumPy and SciPy to the versions that wrote the files.
 
-`tests/test_hosts.py` runs the fit (on one kept set of ngspice runs, with `fit --sweeps`) and
-the predictions under the pins and under three other hosts emulated on one machine:
+`tests/test_hosts.py` runs the fit (on one kept set of ngspice runs, with `fit --sweeps`) under
+the pins and under three other hosts emulated on one machine, and the predictions under two of
+them (the predictions take most of the test's time):
 
 | Variant | NumPy | OpenBLAS | BLAS threads | maths library |
 |---|---|---|---|---|
 | pins (the fit only) | AVX2 (X86_V3) here | Prescott | 1 | AVX2 and FMA masked |
 | avx2-haswell-4 | AVX2 (X86_V3) | Haswell | 4 | host's own |
-| avx2-sandybridge-1 | AVX2 (X86_V3) | Sandybridge | 1 | AVX2 and FMA masked |
+| avx2-sandybridge-1 (the fit only) | AVX2 (X86_V3) | Sandybridge | 1 | AVX2 and FMA masked |
 | sse4-nehalem-4 | SSE4 (X86_V2) | Nehalem | 4 | host's own |
 
 It requires the same bytes from every one, and the committed predictions from every variant. It

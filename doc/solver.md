@@ -125,10 +125,11 @@ hundredfold.
 
 Every figure is written to a fixed step of its unit (`predict.RESOLUTIONS`) rather than to
 significant digits, because significant digits would write noise near a slope's zeros.
-`tests/test_hosts.py` runs the predictions on three emulated hosts (doc/fits.md, section
+`tests/test_hosts.py` runs the predictions on two emulated hosts (doc/fits.md, section
 Reproducible fits) and requires the committed bytes from each, and a spread over the hosts at
-least three decades below each step. The steps and the largest spreads of that test's run on
-this machine:
+least three decades below each step. The steps, and the largest spreads over three emulated
+hosts (those two and avx2-sandybridge-1) in a run of that test at the commit "Predictions: the
+slope model and the loop gain on a Jacobian step of 1e-4", on this machine:
 
 | Figures | Step | Largest spread over the hosts |
 |---|---|---|
