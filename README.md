@@ -43,7 +43,20 @@ shared machine.
 
 The stages of `make check` on two cores, with what each prints, from the run of doc/ci_time.md:
 
-STAGE_TABLE
+| Stage | Time on 2 cores | What prints |
+|---|---|---|
+| unit tests (`make test`) | 12 min | a dot per test; some tests hold the dots still for minutes |
+| views, device fits and tables (`make fits`) | 2 min | a line per finished ngspice run, then each corner's worst figures |
+| predictions | 1 min | a line per finished corner |
+| `signoff extract` and the stand-in | 10 min | a line per finished run, then a line per row and point, then `CONTINUATION OPEN` |
+| `signoff run`, checks before spec | under a minute | a line per check |
+| `signoff run`, spec | 39 min | nothing until the check ends |
+| `signoff run`, faults | 5 min | nothing until the check ends, then the verdict |
+| `make check` in all | 68 min | |
+
+`make` runs every stage but the unit tests. The times are from a run confined to two cores of
+an 8-core machine on a day it ran slower than before (doc/ci_time.md); on all 8 cores of that machine
+`make check` took 27 minutes at an earlier commit of the same work.
 
 ### The verdict
 
