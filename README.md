@@ -20,7 +20,8 @@ mkdir -p ~/.xschem
 make
 ```
 
-`.ci/run` does the same and then runs `make check`, which takes most of an hour on two cores.
+`.ci/run` does the same and then runs `make check`, which took 68 minutes on two cores
+(doc/ci_time.md).
 The committed fits and predictions are compared byte for byte with a rebuild, so NumPy and SciPy
 are pinned, and the Makefile pins the code paths of NumPy, OpenBLAS and, for the fit and the
 predictions, the C maths library (doc/fits.md, section Reproducible fits). Refresh them with
@@ -54,23 +55,21 @@ The stages of `make check` on two cores, with what each prints, from the run of 
 | `signoff run`, faults | 5 min | nothing until the check ends, then the verdict |
 | `make check` in all | 68 min | |
 
-`make` runs every stage but the unit tests. The times are from a run confined to two cores of
-an 8-core machine on a day it ran slower than before (doc/ci_time.md); on all 8 cores of that machine
+`make` runs every stage but the unit tests. The times are from a run confined to two cores of an
+8-core machine on a day it ran slower than before (doc/ci_time.md); on all 8 cores of that machine
 `make check` took 27 minutes at an earlier commit of the same work.
 
 ### The verdict
 
-The last line that signoff prints is its verdict. SIGNOFF PASS means that the block is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
-prints at the end, and SIGNOFF FAIL means that something failed that is not listed there. When
-every step of the recipe passes, the verdict is also the last line of `make`. When the stand-in
-or signoff fails, make adds a line of its own after the verdict,
-`make: *** [Makefile:42: signoff-vref500] Error 1`, and `make check` adds a third,
-`make: *** [Makefile:57: check] Error 1`. The verdict is then the last line that starts with
-`SIGNOFF`. The stand-in runs
-just before `signoff run` and fails the recipe on its own when one of its runs crashes, when it
-finds a second DC solution, or when the kit's mode and the default mode part at a point it
-judges.
+The last line that signoff prints is its verdict. SIGNOFF PASS means that the block is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at
+the end, and SIGNOFF FAIL means that something failed that is not listed there. When every step of
+the recipe passes, the verdict is also the last line of `make`. When the stand-in or signoff fails,
+make adds a line of its own after the verdict, `make: *** [Makefile:45: signoff-vref500] Error 1`,
+and `make check` adds a third, `make: *** [Makefile:60: check] Error 1`. The verdict is then the
+last line that starts with `SIGNOFF`. The stand-in runs just before `signoff run` and fails the
+recipe on its own when one of its runs crashes, when it finds a second DC solution, or when the
+kit's mode and the default mode part at a point it judges.
 
 ## The tool
 
@@ -95,15 +94,15 @@ earlier outputs whole. A failed fit keeps its run folder, `build/fit-run`, for a
 ngspice logs.
 
 Each block's testbenches are ngspice decks that `emit` writes next to its views
-(`designs/vref500/benches/`, doc/benches.md), and `measure` turns what they wrote into the
-figures that signoff judges. `continuation` is an own run of the upward DC sweep that stands in
-for the rows signoff can't judge (see `signoff/pending`), with a second run that sweeps down from
-1.98 V and back up, so that a second DC solution shows as two branches, and a third that solves
-the block in the kit's mode from the sweep's node voltages (doc/continuation.md). A crashed run,
-a second branch or a disagreement of the two modes fails it whatever the pending list holds,
-while a measured miss is open only when `signoff/pending` lists it. Every other ngspice run of
-the tool reads a start-up file in the kit's mode (`ngbehavior=hsa`), as signoff does. The block's own `stability` bench and its headroom
-rows are in `signoff/vref500.toml` beside the locked rows.
+(`designs/vref500/benches/`, doc/benches.md), and `measure` turns what they wrote into the figures
+that signoff judges. `continuation` is an own run of the upward DC sweep that stands in for the
+rows signoff can't judge (see `signoff/pending`), with a second run that sweeps down from 1.98 V
+and back up, so that a second DC solution shows as two branches, and a third that solves the block
+in the kit's mode from the sweep's node voltages (doc/continuation.md). A crashed run, a second
+branch or a disagreement of the two modes fails it whatever the pending list holds, while a
+measured miss is open only when `signoff/pending` lists it. Every other ngspice run of the tool
+reads a start-up file in the kit's mode (`ngbehavior=hsa`), as signoff does. The block's own
+`stability` bench and its headroom rows are in `signoff/vref500.toml` beside the locked rows.
 
 ## Tests
 
