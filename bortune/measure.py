@@ -156,6 +156,18 @@ def settle_time_us(time, vref, ramp_us, vref_dc, window):
     return max(0.0, entered * 1e6 - ramp_us)
 
 
+def working_point(vref_dc, drawn, window, least_current):
+    """Whether an operating point can be the block's working point: VREF inside the output
+    window, and at least least_current (A) drawn from VDD.
+
+    A dead state carries the core's currents at leakage level, far below the least current of a
+    working block, so it is never taken for the working point, even where leakage floats VREF
+    into the window.
+    """
+    low, high = window
+    return low <= vref_dc <= high and drawn >= least_current
+
+
 def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
     """-20 log10 |VREF / VDD| at 10 kHz, from an AC run with VDD as the only source."""
     frequency = np.asarray(frequency, float)
@@ -268,9 +280,10 @@ def parameter(name):
         raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {value!r}") from None
 
 
-def figures(bench, folder, window, predicted=None):
+def figures(bench, folder, window, predicted=None, least_current=None):
     """The figures of one run of a bench, from the files in its run folder; for the tc bench,
-    with predicted = (predictions, corner, vdd), the prediction figures too."""
+    with predicted = (predictions, corner, vdd), the prediction figures too; the startup bench
+    needs least_current, the least supply current in A of a working block."""
     folder = Path(folder)
     if bench == "tc":
         temps, vref, current, gate, source, vth = read_table(folder / "tc.txt", 6)
@@ -296,17 +309,18 @@ def figures(bench, folder, window, predicted=None):
         return {"idd_min_ua": float(np.min(-supply_window(vdd, current))) * 1e6,
                 "vref_min_mv": float(np.min(supply_window(vdd, vref))) * 1e3}
     if bench == "startup":
-        vdd, vref_sweep = read_table(folder / "startup_dc.txt", 2)
-        final = parameter("vdd")
-        check_sweep(vdd, 0.0, final, VDD_STEP_MAX, "supply")
-        if abs(vdd[-1] - final) > 1e-3:
-            raise MeasureError(f"the DC sweep ends at {vdd[-1]:g} V, not at the run's {final:g} V")
+        point = read_point(folder / "startup_op.txt", ["v(VREF)", "i(VSUP)"])
+        vref_dc, drawn = point["v(VREF)"], -point["i(VSUP)"]
         time, vref = read_table(folder / "startup_tran.txt", 2)
         ramp_us = parameter("ramp_us")
         if time[-1] * 1e6 < ramp_us:
             raise MeasureError("the transient ends before the ramp does")
-        settle = settle_time_us(time, vref, ramp_us, float(vref_sweep[-1]), window)
-        return {"settle_us": settle, "vref_dc_mv": float(vref_sweep[-1]) * 1e3,
+        if least_current is None:
+            raise MeasureError("the startup bench needs the block's least working current")
+        settle = NOT_SETTLED_US
+        if working_point(vref_dc, drawn, window, least_current):
+            settle = settle_time_us(time, vref, ramp_us, vref_dc, window)
+        return {"settle_us": settle, "vref_dc_mv": vref_dc * 1e3, "idd_dc_ua": drawn * 1e6,
                 "vref_end_mv": float(vref[-1]) * 1e3}
     if bench == "psrr":
         frequency, magnitude = read_table(folder / "psrr.txt", 2)
@@ -396,6 +410,15 @@ def output_window(cell, root="."):
         raise MeasureError(f"the limits of {cell} have no vref_low min and vref_high max") from None
 
 
+def least_working_current(cell, root="."):
+    """The least supply current in A of a working block: the dc_start_current row's bound."""
+    _, rows = files.limit_rows(cell, MeasureError, root)
+    least = rows.get("dc_start_current", {}).get("min")
+    if not isinstance(least, (int, float)) or not least > 0:
+        raise MeasureError(f"the limits of {cell} have no positive dc_start_current min")
+    return least * 1e-6
+
+
 def arguments(parser):
     parser.add_argument("bench", help="bench whose run folder SIGNOFF_DIR names")
     parser.add_argument("cell", type=cell_argument,
@@ -414,7 +437,9 @@ def run(args):
     if args.bench == "tc":
         predicted = (load_predictions(predictions_path(args.cell)), corner_name(),
                      parameter("vdd"))
-    values = figures(args.bench, environment_folder(), output_window(args.cell), predicted)
+    least = least_working_current(args.cell) if args.bench == "startup" else None
+    values = figures(args.bench, environment_folder(), output_window(args.cell), predicted,
+                     least)
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"{', '.join(bad)} is not a finite number")

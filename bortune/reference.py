@@ -53,9 +53,8 @@ CAPACITORS = ("MC",)
 # stack: top node, bottom node
 STACK_ENDS = {"R1": ("A", "VSS"), "R2": ("B", "VSS"), "RREF": ("VREF", "VSS")}
 
-# the net that gates every stack, by scheme; node_d is the internal-node scheme that the
-# specification's stack_gates_node_d fault plants
-STACK_GATE = {"tracking": "VG", "node_d": "D"}
+# the net that gates every stack segment: VG, the tracking node
+STACK_GATE = "VG"
 
 
 @dataclass
@@ -78,7 +77,6 @@ class Device:
 
 def devices(sizing):
     """Every designed device of the block, in netlist order; stacks one device a segment."""
-    vg = STACK_GATE[sizing.scheme]
     out = []
     for name, (model, d, g, s, b) in CORE.items():
         fet = sizing.devices[name]
@@ -88,7 +86,7 @@ def devices(sizing):
         nodes = [top] + [f"{name}_{k}" for k in range(1, stack.segments)] + [bottom]
         for k in range(stack.segments):
             out.append(Device(f"{name}_{k + 1}", NFET, stack.w, stack.segment_l, 1,
-                              nodes[k], vg, nodes[k + 1], "VSS", stack=name))
+                              nodes[k], STACK_GATE, nodes[k + 1], "VSS", stack=name))
     return out
 
 

@@ -8,11 +8,10 @@ from pathlib import Path
 
 from bortune import files
 from bortune.kit import GRID_UM, L_MAX_UM, L_MIN_UM, NFET, W_MIN_UM, Kit, KitError, trapped
-from bortune.reference import CORE, STACK_ENDS, STACK_GATE
+from bortune.reference import CORE, STACK_ENDS
 
 DEVICES = tuple(CORE)
 STACKS = tuple(STACK_ENDS)
-SCHEMES = tuple(STACK_GATE)
 # a cell name becomes a file and folder name, so it may hold nothing that leaves a folder
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -123,7 +122,6 @@ class Stack:
 @dataclass
 class Sizing:
     cell: str
-    scheme: str
     kit: str
     devices: dict = field(default_factory=dict)
     stacks: dict = field(default_factory=dict)
@@ -169,10 +167,10 @@ def _stack(name, entry):
 def parse(data, path=None):
     if not isinstance(data, dict):
         raise SizingError("the sizing must be a JSON object")
-    for key in ("cell", "scheme", "devices", "stacks"):
+    for key in ("cell", "devices", "stacks"):
         if key not in data:
             raise SizingError(f"'{key}' is missing")
-    unknown = set(data) - {"cell", "scheme", "kit", "devices", "stacks", "note"}
+    unknown = set(data) - {"cell", "kit", "devices", "stacks", "note"}
     if unknown:
         raise SizingError(f"unknown keys {sorted(unknown)}")
     cell = data["cell"]
@@ -181,8 +179,6 @@ def parse(data, path=None):
     if not isinstance(kit, str):
         raise SizingError(f"kit must be a name, got {kit!r}")
     Kit(kit)
-    if data["scheme"] not in SCHEMES:
-        raise SizingError(f"unknown stack-gate scheme '{data['scheme']}': expected one of {SCHEMES}")
     devices, stacks = data["devices"], data["stacks"]
     if not isinstance(devices, dict) or not isinstance(stacks, dict):
         raise SizingError("'devices' and 'stacks' must be objects")
@@ -192,7 +188,7 @@ def parse(data, path=None):
         if missing or extra:
             raise SizingError(f"{what} missing {missing}, unknown {extra}")
     return Sizing(
-        cell=cell, scheme=data["scheme"], kit=kit,
+        cell=cell, kit=kit,
         devices={n: _fet(n, CORE[n][0], devices[n]) for n in DEVICES},
         stacks={n: _stack(n, stacks[n]) for n in STACKS},
         path=path)

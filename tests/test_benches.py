@@ -1,4 +1,5 @@
 import subprocess
+from dataclasses import replace
 
 import pytest
 
@@ -56,29 +57,33 @@ def test_stability_deck_steps_the_supply_from_the_operating_point(sizing):
     assert "stability" in benches.BENCHES
 
 
-@pytest.fixture(scope="module")
-def netlist(sizing, tmp_path_factory):
-    """The block's schematic netlist, written as xschem writes the kit's devices."""
-    path = tmp_path_factory.mktemp("netlist") / f"{sizing.cell}.spice"
+def write_netlist(path, sizing, devices):
     cards = [f".subckt {sizing.cell} {' '.join(reference.PORTS)}"]
-    for device in reference.devices(sizing):
+    for device in devices:
         cards.append(f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
                      f"L={decimal(device.l)} W={decimal(device.w)} nf={device.nf} "
                      + KIT_PARAMETERS)
     path.write_text("\n".join(cards + [".ends"]) + "\n")
-    check_netlist(path, reference.devices(sizing))
+    check_netlist(path, devices)
     return path
 
 
-def simulate(folder, lines, temp, netlist):
+@pytest.fixture(scope="module")
+def netlist(sizing, tmp_path_factory):
+    """The block's schematic netlist, written as xschem writes the kit's devices."""
+    path = tmp_path_factory.mktemp("netlist") / f"{sizing.cell}.spice"
+    return write_netlist(path, sizing, reference.devices(sizing))
+
+
+def simulate(folder, lines, temp, netlist, parameters=()):
     """Runs a bench deck in ngspice, on one thread in the kit's mode, at tt and 1.8 V, as
     signoff would."""
     folder.mkdir()
     environment = spice_environment(folder)
     title, *body = lines
     (folder / "run.sp").write_text("\n".join([title, f".lib {Kit().models} tt", f".temp {temp}",
-                                              ".param vdd=1.8", f".include {netlist}", *body])
-                                   + "\n")
+                                              ".param vdd=1.8", *parameters,
+                                              f".include {netlist}", *body]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -110,3 +115,30 @@ def test_stability_deck_runs_and_measures(sizing, netlist, tmp_path):
     values = measure.figures("stability", tmp_path / "stability", None)
     assert set(values) == {"overshoot_pct", "tail_swing_uv"}
     assert values["overshoot_pct"] >= 0 and values["tail_swing_uv"] >= 0
+
+
+@pytest.mark.parametrize("ramp_us", [1, 1000])
+def test_startup_deck_settles_on_its_working_point(sizing, netlist, tmp_path, monkeypatch,
+                                                   ramp_us):
+    folder = tmp_path / "startup"
+    simulate(folder, deck(sizing, "startup"), -40, netlist, [f".param ramp_us={ramp_us}"])
+    monkeypatch.setenv("SIGNOFF_RAMP_US", str(ramp_us))
+    values = measure.figures("startup", folder, measure.output_window("vref500"),
+                             least_current=measure.least_working_current("vref500"))
+    assert 400 < values["vref_dc_mv"] < 600 and values["idd_dc_ua"] > 0.1
+    assert values["settle_us"] < 200
+    assert values["vref_end_mv"] == pytest.approx(values["vref_dc_mv"], rel=0.01)
+
+
+def test_startup_deck_fails_the_block_with_its_stacks_on_node_d(sizing, tmp_path, monkeypatch):
+    # the stack_gates_node_d fault, planted in the test's own netlist
+    devices = [replace(device, g="D") if device.stack else device
+               for device in reference.devices(sizing)]
+    netlist = write_netlist(tmp_path / "dead.spice", sizing, devices)
+    folder = tmp_path / "startup"
+    simulate(folder, deck(sizing, "startup"), -40, netlist, [".param ramp_us=1"])
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "1")
+    values = measure.figures("startup", folder, measure.output_window("vref500"),
+                             least_current=measure.least_working_current("vref500"))
+    assert values["settle_us"] == measure.NOT_SETTLED_US
+    assert not 400 < values["vref_dc_mv"] < 600

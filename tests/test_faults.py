@@ -22,6 +22,17 @@ def patched_copy(tmp_path, patch):
     return tree
 
 
+def logical_lines(path):
+    """A netlist's lines with each continuation joined to its own, as xschem wraps by length."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def emitted_script(tree):
     result = bortune(tree, "emit", "designs/vref500", "--out", "out")
     assert result.returncode == 0, result.stderr
@@ -54,14 +65,21 @@ def test_rref_double_gives_twice_the_segments_of_the_same_length(tmp_path):
     assert others.devices == sizing.load(ROOT / "designs" / "vref500").devices
 
 
-def test_stack_gates_node_d_moves_only_the_stack_gates(tmp_path):
-    from bortune import reference, sizing
+def test_stack_gates_node_d_moves_only_the_stack_gates(tmp_path, emitted):
     tree = patched_copy(tmp_path, "stack_gates_node_d.patch")
-    clean = reference.devices(sizing.load(ROOT / "designs" / "vref500"))
-    faulty = reference.devices(sizing.load(tree / "designs" / "vref500"))
-    changed = [(a, b) for a, b in zip(clean, faulty) if a != b]
-    assert changed and all(a.stack and a.g == "VG" and b.g == "D" for a, b in changed)
-    assert len(changed) == sum(1 for device in clean if device.stack)
+    result = bortune(tree, "emit", "designs/vref500", "--out", "out")
+    assert result.returncode == 0, result.stderr
+    clean = logical_lines(emitted / "vref500.spice")
+    faulty = logical_lines(tree / "out" / "vref500.spice")
+    assert len(clean) == len(faulty)
+    changed = [(a.split(), b.split()) for a, b in zip(clean, faulty) if a != b]
+    stacks = [line for line in clean if line.startswith(("XR1_", "XR2_", "XRREF_"))]
+    # every segment of the three stacks, and in each only the gate, from VG to D
+    assert len(changed) == len(stacks) > 0
+    for a, b in changed:
+        assert a[0].startswith(("XR1_", "XR2_", "XRREF_"))
+        assert (a[2], b[2]) == ("VG", "D")
+        assert a[:2] + a[3:] == b[:2] + b[3:]
 
 
 def test_ptat_slope_sign_moves_every_predicted_curve_far_off(tmp_path):

@@ -195,26 +195,93 @@ def test_dcsweep_with_a_later_restart_fails(tmp_path):
         measure.figures("dcsweep", tmp_path, (0.4, 0.6))
 
 
-def startup_files(tmp_path, dc_end, monkeypatch):
-    vdd = np.round(np.arange(0.0, dc_end + 1e-9, 0.01), 6)
-    write(tmp_path / "startup_dc.txt", ["v-sweep", "v(vref)"], [[v, 0.5] for v in vdd])
+LEAST = 0.1e-6
+
+
+def startup_files(tmp_path, monkeypatch, vref_dc=0.5, current=-1e-6, vref_end=0.5):
+    # ngspice writes one vector of an op plot ahead of those the deck names
+    write(tmp_path / "startup_op.txt", ["xdut.e", "v(VREF)", "i(VSUP)"],
+          [[1.5, vref_dc, current]])
     time, vref = ramp_wave(100.0, end_us=301.0)
+    vref = vref * vref_end / 0.5
     write(tmp_path / "startup_tran.txt", ["time", "v(vref)"], list(zip(time, vref)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_RAMP_US", "1")
 
 
+def startup(tmp_path, window=(0.4, 0.6)):
+    return measure.figures("startup", tmp_path, window, least_current=LEAST)
+
+
 def test_startup_figures_from_written_files(tmp_path, monkeypatch):
-    startup_files(tmp_path, 1.8, monkeypatch)
-    values = measure.figures("startup", tmp_path, (0.4, 0.6))
+    startup_files(tmp_path, monkeypatch)
+    values = startup(tmp_path)
     assert values["settle_us"] == pytest.approx(99, abs=1)
     assert values["vref_dc_mv"] == pytest.approx(500)
+    assert values["idd_dc_ua"] == pytest.approx(1.0)
+    assert values["vref_end_mv"] == pytest.approx(500)
 
 
-def test_startup_with_a_dc_sweep_that_stops_short_fails(tmp_path, monkeypatch):
-    startup_files(tmp_path, 1.62, monkeypatch)
-    with pytest.raises(measure.MeasureError, match="covers"):
+def test_startup_never_takes_a_dead_state_for_the_working_point(tmp_path, monkeypatch):
+    # a state inside the window at leakage-level current, where the transient also ends: its
+    # settle time would be 99 us if it were taken for the working point
+    startup_files(tmp_path, monkeypatch, current=-2e-12)
+    assert startup(tmp_path)["settle_us"] == measure.NOT_SETTLED_US
+
+
+def test_startup_current_just_either_side_of_the_least_working_current(tmp_path, monkeypatch):
+    startup_files(tmp_path, monkeypatch, current=-0.9999e-7)
+    assert startup(tmp_path)["settle_us"] == measure.NOT_SETTLED_US
+    startup_files(tmp_path, monkeypatch, current=-1.0001e-7)
+    assert startup(tmp_path)["settle_us"] == pytest.approx(99, abs=1)
+
+
+def test_startup_current_into_vdd_is_no_working_point(tmp_path, monkeypatch):
+    # the current's sense: i(VSUP) is negative where the block draws from VDD
+    startup_files(tmp_path, monkeypatch, current=1e-6)
+    assert startup(tmp_path)["settle_us"] == measure.NOT_SETTLED_US
+
+
+@pytest.mark.parametrize("vref_dc, inside", [(0.39996, False), (0.40004, True),
+                                             (0.59996, True), (0.60004, False)])
+def test_startup_reference_just_either_side_of_the_window(tmp_path, monkeypatch, vref_dc, inside):
+    startup_files(tmp_path, monkeypatch, vref_dc=vref_dc, vref_end=vref_dc)
+    settle = startup(tmp_path)["settle_us"]
+    assert (settle < 200) == inside
+
+
+def test_working_point_in_both_orders_of_its_two_conditions():
+    assert measure.working_point(0.5, 1e-6, (0.4, 0.6), LEAST)
+    assert not measure.working_point(0.7, 1e-6, (0.4, 0.6), LEAST)
+    assert not measure.working_point(0.5, 1e-9, (0.4, 0.6), LEAST)
+    assert not measure.working_point(0.7, 1e-9, (0.4, 0.6), LEAST)
+
+
+def test_startup_reference_of_more_than_one_point_or_without_its_vectors_fails(tmp_path,
+                                                                              monkeypatch):
+    startup_files(tmp_path, monkeypatch)
+    write(tmp_path / "startup_op.txt", ["xdut.e", "v(VREF)", "i(VSUP)"],
+          [[1.5, 0.5, -1e-6], [1.5, 0.5, -1e-6]])
+    with pytest.raises(measure.MeasureError, match="one operating point"):
+        startup(tmp_path)
+    write(tmp_path / "startup_op.txt", ["xdut.e", "v(VREF)"], [[1.5, 0.5]])
+    with pytest.raises(measure.MeasureError, match=r"no vector i\(VSUP\)"):
+        startup(tmp_path)
+    (tmp_path / "startup_op.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        startup(tmp_path)
+
+
+def test_startup_without_the_least_working_current_fails(tmp_path, monkeypatch):
+    startup_files(tmp_path, monkeypatch)
+    with pytest.raises(measure.MeasureError, match="least working current"):
         measure.figures("startup", tmp_path, (0.4, 0.6))
+
+
+def test_least_working_current_comes_from_the_locked_limits():
+    assert measure.least_working_current("vref500") == pytest.approx(0.1e-6)
+    assert measure.least_working_current("vref300") == pytest.approx(0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.least_working_current("nokit")
 
 
 def test_dcsweep_starting_just_above_zero_fails(tmp_path):
@@ -225,34 +292,24 @@ def test_dcsweep_starting_just_above_zero_fails(tmp_path):
         measure.figures("dcsweep", tmp_path, (0.4, 0.6))
 
 
-def test_startup_dc_sweep_must_end_within_a_millivolt_of_the_run_supply(tmp_path, monkeypatch):
-    # the sweep ends at 1.8 V; a run supply below that still passes the coverage check
-    startup_files(tmp_path, 1.8, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.79899")
-    with pytest.raises(measure.MeasureError, match="ends at 1.8 V"):
-        measure.figures("startup", tmp_path, (0.4, 0.6))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.79901")
-    assert measure.figures("startup", tmp_path, (0.4, 0.6))["vref_dc_mv"] == pytest.approx(500)
-
-
 def test_startup_transient_must_outlast_the_ramp(tmp_path, monkeypatch):
     # the transient ends at 301 us
-    startup_files(tmp_path, 1.8, monkeypatch)
+    startup_files(tmp_path, monkeypatch)
     monkeypatch.setenv("SIGNOFF_RAMP_US", "301.301")
     with pytest.raises(measure.MeasureError, match="ends before the ramp"):
-        measure.figures("startup", tmp_path, (0.4, 0.6))
+        startup(tmp_path)
     monkeypatch.setenv("SIGNOFF_RAMP_US", "300.699")
-    assert measure.figures("startup", tmp_path, (0.4, 0.6))["settle_us"] == 0.0
+    assert startup(tmp_path)["settle_us"] == 0.0
 
 
-def test_startup_without_a_numeric_supply_fails(tmp_path, monkeypatch):
-    startup_files(tmp_path, 1.8, monkeypatch)
-    monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD is not set"):
-        measure.figures("startup", tmp_path, (0.4, 0.6))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD is not a number"):
-        measure.figures("startup", tmp_path, (0.4, 0.6))
+def test_startup_without_a_numeric_ramp_fails(tmp_path, monkeypatch):
+    startup_files(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_RAMP_US")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_RAMP_US is not set"):
+        startup(tmp_path)
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "1us")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_RAMP_US is not a number"):
+        startup(tmp_path)
 
 
 def test_run_without_signoff_dir_fails(monkeypatch):
@@ -387,7 +444,7 @@ def test_psrr_with_negative_magnitudes_prints_no_figure(tmp_path):
 
 def test_a_figure_that_is_not_finite_is_never_printed(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(measure, "figures", lambda bench, folder, window, predicted=None:
+    monkeypatch.setattr(measure, "figures", lambda bench, folder, window, *rest:
                         {"line_mv_per_v": 5.0, "psrr_10k_db": math.nan})
     with pytest.raises(measure.MeasureError, match="psrr_10k_db is not a finite number"):
         measure.run(argparse.Namespace(bench="psrr", cell="vref500"))

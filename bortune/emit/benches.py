@@ -36,7 +36,7 @@ def net_probe(net):
 
 
 def stack_gate_probe(sizing):
-    return net_probe(STACK_GATE[sizing.scheme])
+    return net_probe(STACK_GATE)
 
 
 def copy_name(device):
@@ -139,11 +139,13 @@ def deck(sizing, bench, source):
                     source) + [
             ".option gmin=1e-15",
             ".csparam ramp = {ramp_us}",
-            ".csparam vfinal = {vdd}",
             "VSUP VDD 0 dc {vdd} pwl(0 0 {ramp_us * 1e-6} {vdd})", load] + control([
-                "* the DC value that VREF must settle to, reached by upward continuation",
-                "dc VSUP 0 $&vfinal 0.01",
-                "wrdata startup_dc.txt v(VREF)",
+                "* the DC operating point that VREF must settle to, at the run's supply; it",
+                "* depends on the corner, temperature and supply alone, so both ramps solve the",
+                "* same point, and the measure step takes it as the working point only where",
+                "* it lies in the output window and the block draws its least working current",
+                "op",
+                "wrdata startup_op.txt v(VREF) i(VSUP)",
                 f"let tstop = (ramp + {STARTUP_TAIL_US}) * 1e-6",
                 "tran 10n $&tstop 0 1u uic",
                 "wrdata startup_tran.txt v(VREF)"])

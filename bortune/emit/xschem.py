@@ -71,7 +71,7 @@ def places(items):
 
 def schematic_text(sizing):
     items = block_devices(sizing)
-    gate = STACK_GATE[sizing.scheme]
+    gate = STACK_GATE
     lines = [HEADER + "G {}\nK {}\nV {}\nS {}\nE {}"]
     lines.append(f"T {{{sizing.cell}: MOS-only voltage reference, stack gates on {gate}}} "
                  f"-440 -440 0 0 0.5 0.5 {{}}")
