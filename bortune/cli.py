@@ -120,7 +120,8 @@ COMMANDS = {
            "every device geometry of designs/vref500 alone into its tables",
     "predict": "solve a design's node equations from its sizing and the committed device "
                "tables at every corner and supply of its limits, and write its predictions",
-    "plot": "draw VREF against temperature at every corner from the last signoff run",
+    "plot": "draw VREF against temperature at every corner and supply from the last signoff "
+            "run, with the output window of the cell's limits",
     "continuation": "run the upward DC sweep and a down-and-back sweep on the extracted netlist "
                     "in ngspice's default mode",
 }

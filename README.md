@@ -84,7 +84,7 @@ Each command is `python3 -m bortune COMMAND`, run from the project's root with `
 | `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
 | `fit [--out DIR] [--biases] [--sweeps DIR] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner, and characterises every device geometry of `designs/vref500` alone into its tables; `--sweeps` fits again on the runs that `--keep` left |
 | `predict DESIGN [--out FILE] [--fits DIR] [--jobs N]` | solves the design's node equations from its sizing and the committed device tables at every corner and supply of its limits, and writes its predictions (no ngspice run) |
-| `plot CELL OUT.png` | draws VREF against temperature at every corner from the last signoff run |
+| `plot CELL OUT.png` | draws VREF against temperature at every corner and supply from the last signoff run's tc runs, a panel per supply, with the output window of the cell's limits |
 | `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode, and holds the block's operating point there against the kit's mode |
 
 A design folder holds `sizing.json`, whose kit must be the one `PDK` names. Every command checks
