@@ -41,7 +41,7 @@ END_MARK = "bortune: hysteresis sweeps done"
 # ngspice's last resort for a point that Newton, gmin and source stepping all failed: it keeps
 # the state at the end of a 10 us transient and solves no DC point after it, so that point need
 # not be a DC solution. Gmin and source stepping end on a converged DC solution.
-TRANSIENT_OP = "Transient op started"
+TRANSIENT_OP = measure.TRANSIENT_OP
 
 # How far a leg may sit from the upward sweep at the same supply and still be the same solution.
 # ngspice accepts a Newton step when each node moved less than reltol (1e-3) of its value plus

@@ -241,7 +241,8 @@ def step_response(time, g, vref):
     return overshoot, float(swing)
 
 
-STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
+TRANSIENT_OP = "Transient op started"
+STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|" + TRANSIENT_OP)
 DYNAMIC = "Starting dynamic gmin stepping"
 SWEEP_MARK = "bortune: upward sweep starts"
 
@@ -317,11 +318,14 @@ def figures(bench, folder, window, predicted=None, least_current=None):
             raise MeasureError("the transient ends before the ramp does")
         if least_current is None:
             raise MeasureError("the startup bench needs the block's least working current")
+        # ngspice's transient fallback keeps the state at the end of a short transient, which
+        # need not be a DC state at all, so such a point is no working point either
+        fallback = TRANSIENT_OP in read_log(folder)
         settle = NOT_SETTLED_US
-        if working_point(vref_dc, drawn, window, least_current):
+        if not fallback and working_point(vref_dc, drawn, window, least_current):
             settle = settle_time_us(time, vref, ramp_us, vref_dc, window)
         return {"settle_us": settle, "vref_dc_mv": vref_dc * 1e3, "idd_dc_ua": drawn * 1e6,
-                "vref_end_mv": float(vref[-1]) * 1e3}
+                "vref_end_mv": float(vref[-1]) * 1e3, "op_fallback": float(fallback)}
     if bench == "psrr":
         frequency, magnitude = read_table(folder / "psrr.txt", 2)
         return {"psrr_10k_db": psrr_db(frequency, magnitude)}

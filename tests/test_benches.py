@@ -87,6 +87,7 @@ def simulate(folder, lines, temp, netlist, parameters=()):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (folder / "run.log").write_text(result.stdout + result.stderr)
     return result.stdout
 
 

@@ -205,6 +205,7 @@ def startup_files(tmp_path, monkeypatch, vref_dc=0.5, current=-1e-6, vref_end=0.
     time, vref = ramp_wave(100.0, end_us=301.0)
     vref = vref * vref_end / 0.5
     write(tmp_path / "startup_tran.txt", ["time", "v(vref)"], list(zip(time, vref)))
+    (tmp_path / "run.log").write_text(LOG_FIRST)
     monkeypatch.setenv("SIGNOFF_RAMP_US", "1")
 
 
@@ -219,6 +220,7 @@ def test_startup_figures_from_written_files(tmp_path, monkeypatch):
     assert values["vref_dc_mv"] == pytest.approx(500)
     assert values["idd_dc_ua"] == pytest.approx(1.0)
     assert values["vref_end_mv"] == pytest.approx(500)
+    assert values["op_fallback"] == 0
 
 
 def test_startup_never_takes_a_dead_state_for_the_working_point(tmp_path, monkeypatch):
@@ -226,6 +228,18 @@ def test_startup_never_takes_a_dead_state_for_the_working_point(tmp_path, monkey
     # settle time would be 99 us if it were taken for the working point
     startup_files(tmp_path, monkeypatch, current=-2e-12)
     assert startup(tmp_path)["settle_us"] == measure.NOT_SETTLED_US
+
+
+def test_startup_reference_from_the_transient_fallback_is_no_working_point(tmp_path,
+                                                                          monkeypatch):
+    startup_files(tmp_path, monkeypatch)
+    (tmp_path / "run.log").write_text(LOG_FIRST + "Note: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    values = startup(tmp_path)
+    assert values["settle_us"] == measure.NOT_SETTLED_US and values["op_fallback"] == 1
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        startup(tmp_path)
 
 
 def test_startup_current_just_either_side_of_the_least_working_current(tmp_path, monkeypatch):
