@@ -622,12 +622,12 @@ def judge(cell, rows, outcomes, listed):
     return verdict
 
 
-def mode_jobs(points, results, jobs_list):
+def mode_jobs(points, upward, upward_jobs):
     """The mode comparison's job at each point, or what stands for it when it can't run."""
     standing, wanted = [], []
-    for index, (corner, temp) in enumerate(points):
-        _, bench, kit, _, _, netlist, folder = jobs_list[2 * index]
-        if isinstance(results[2 * index], Crash):
+    for (corner, temp), result, job in zip(points, upward, upward_jobs):
+        _, bench, kit, _, _, netlist, folder = job
+        if isinstance(result, Crash):
             standing.append(NotCompared("the upward run crashed"))
             continue
         try:
@@ -641,9 +641,35 @@ def mode_jobs(points, results, jobs_list):
     return standing, wanted
 
 
+def hysteresis_jobs(upward, sweeps, upward_jobs):
+    """The hysteresis job at each point, or what stands for it where it can't change a verdict.
+
+    Where the upward sweep is refused and ran ngspice's transient op, its points need not be DC
+    solutions, so no leg can show a second one and the rows stay refused whatever the legs
+    give. Those runs are the slowest of the check, so they are left out and say so.
+    """
+    standing, wanted = [], []
+    for result, sweep, job in zip(upward, sweeps, upward_jobs):
+        if isinstance(result, Refused) and sweep is not None and sweep.transient:
+            standing.append(NotCompared("not run, because the upward sweep is refused and ran "
+                                        "ngspice's transient op, so no leg could show a second "
+                                        "DC solution"))
+            continue
+        standing.append(None)
+        folder = job[-1]
+        wanted.append(("hysteresis", *job[1:-1], folder.with_name(f"{folder.name}_hysteresis")))
+    return standing, wanted
+
+
+def fill(standing, results):
+    """standing with each None replaced by the next of results."""
+    results = iter(results)
+    return [next(results) if item is None else item for item in standing]
+
+
 def check(cell, root=".", jobs=None):
-    """Runs the upward and the hysteresis run at every corner and temperature, then the mode
-    comparison from each upward run's nodes; the Judgement."""
+    """Runs the upward run at every corner and temperature, then the hysteresis run wherever it
+    can change a verdict and the mode comparison from each upward run's nodes; the Judgement."""
     root = Path(root)
     for tool in ("ngspice", "stdbuf"):
         if shutil.which(tool) is None:
@@ -662,28 +688,33 @@ def check(cell, root=".", jobs=None):
     if work.exists():
         shutil.rmtree(work)
     points = [(corner, temp) for corner in corners for temp in temps]
-    jobs_list = [(kind, bench, kit, corner, temp, netlist,
-                  work / f"{corner['name']}_{temp}{suffix}")
-                 for corner, temp in points
-                 for kind, suffix in (("upward", ""), ("hysteresis", "_hysteresis"))]
-    results = files.run_all(run_one, jobs_list, files.workers(jobs, len(jobs_list)),
-                            "continuation")
+    upward_jobs = [("upward", bench, kit, corner, temp, netlist, work / f"{corner['name']}_{temp}")
+                   for corner, temp in points]
+    upward = files.run_all(run_one, upward_jobs, files.workers(jobs, len(upward_jobs)),
+                           "continuation")
+    sweeps = [None if isinstance(result, Crash) else read_upward(job[-1])
+              for result, job in zip(upward, upward_jobs)]
 
-    # the kit's mode from each upward run's nodes
-    modes, wanted = mode_jobs(points, results, jobs_list)
+    # hysteresis and the kit's mode, both from the upward runs
+    legs, hysteresis_wanted = hysteresis_jobs(upward, sweeps, upward_jobs)
+    modes, modes_wanted = mode_jobs(points, upward, upward_jobs)
+    wanted = hysteresis_wanted + modes_wanted
     if wanted:
-        compared = iter(files.run_all(run_one, wanted, files.workers(jobs, len(wanted)), "modes"))
-        modes = [next(compared) if mode is None else mode for mode in modes]
+        second = files.run_all(run_one, wanted, files.workers(jobs, len(wanted)),
+                               "hysteresis and modes")
+        legs = fill(legs, second[:len(hysteresis_wanted)])
+        modes = fill(modes, second[len(hysteresis_wanted):])
 
     outcomes = []
-    for index, (corner, temp) in enumerate(points):
-        upward, legs = results[2 * index], results[2 * index + 1]
-        sweep = None if isinstance(upward, Crash) else read_upward(jobs_list[2 * index][-1])
-        if sweep is None and not isinstance(upward, Crash) and not isinstance(legs, Crash):
+    for (corner, temp), result, sweep, leg in zip(points, upward, sweeps, legs):
+        if isinstance(leg, NotCompared):
+            branches = leg
+        elif sweep is None and not isinstance(result, Crash) and not isinstance(leg, Crash):
             branches = Crash("the upward run's sweep or log can't be read again")
         else:
-            branches = compare(sweep, legs)
-        outcomes.append((f"{corner['name']} temp={temp}", upward, branches, modes[index]))
+            branches = compare(sweep, leg)
+        outcomes.append((f"{corner['name']} temp={temp}", result, branches,
+                         modes[len(outcomes)]))
     return judge(cell, rows, outcomes, listed)
 
 

@@ -507,16 +507,14 @@ def test_a_missing_or_garbled_node_table_fails_the_mode_comparison(tmp_path, mon
 
 def test_the_mode_comparison_runs_after_an_upward_run_that_wrote_its_nodes(tmp_path):
     corner = {"name": "tt", "process": "tt", "vdd": 1.8}
-    folders = [tmp_path / name for name in ("tt_27", "tt_27_hysteresis", "tt_125",
-                                           "tt_125_hysteresis")]
+    folders = [tmp_path / name for name in ("tt_27", "tt_125")]
     folders[0].mkdir()
     write_nodes(folders[0] / "nodes.txt")
-    jobs = [(kind, BENCH, Kit(), corner, temp, "/x.spice", folder)
-            for (temp, kind), folder in zip([(27, "upward"), (27, "hysteresis"),
-                                             (125, "upward"), (125, "hysteresis")], folders)]
+    jobs = [("upward", BENCH, Kit(), corner, temp, "/x.spice", folder)
+            for temp, folder in zip((27, 125), folders)]
     standing, wanted = continuation.mode_jobs(
-        [(corner, 27), (corner, 125)], [continuation.Refused("restarted"), legs(),
-                                        continuation.Crash("ngspice exited with 1"), legs()], jobs)
+        [(corner, 27), (corner, 125)], [continuation.Refused("restarted"),
+                                        continuation.Crash("ngspice exited with 1")], jobs)
     # a refused sweep still holds DC solutions to compare; a crashed one holds nothing
     assert standing[0] is None
     assert standing[1] == "the upward run crashed"
@@ -524,6 +522,43 @@ def test_the_mode_comparison_runs_after_an_upward_run_that_wrote_its_nodes(tmp_p
     (kind, _, _, _, temp, _, folder, nodes), = wanted
     assert (kind, temp, folder) == ("modes", 27, tmp_path / "tt_27_modes")
     assert nodes[1.98]["vref"] == VREF_V
+
+
+def test_hysteresis_runs_wherever_it_can_change_a_verdict(tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8}
+    cases = [  # upward result, whether its sweep ran the transient op, whether the legs run
+        (continuation.Refused("restarted"), True, False),
+        (continuation.Refused("restarted"), False, True),
+        ({"idd_min_ua": 1.0, "vref_min_mv": 490.0}, True, True),
+        ({"idd_min_ua": 1.0, "vref_min_mv": 490.0}, False, True),
+        (continuation.Crash("ngspice exited with 1"), None, True),
+    ]
+    jobs = [("upward", BENCH, Kit(), corner, 27, "/x.spice", tmp_path / f"tt_{index}")
+            for index in range(len(cases))]
+    sweeps = [None if transient is None else continuation.Sweep(None, transient)
+              for _, transient, _ in cases]
+    standing, wanted = continuation.hysteresis_jobs([result for result, _, _ in cases], sweeps,
+                                                    jobs)
+    assert [item is None for item in standing] == [runs for _, _, runs in cases]
+    assert isinstance(standing[0], continuation.NotCompared)
+    assert "transient op" in standing[0]
+    assert [job[0] for job in wanted] == ["hysteresis"] * 4
+    assert [job[-1].name for job in wanted] == [f"tt_{index}_hysteresis" for index in (1, 2, 3, 4)]
+
+
+def test_a_left_out_hysteresis_run_leaves_the_rows_refused(monkeypatch, capsys):
+    branches = continuation.NotCompared("not run, because the upward sweep is refused and ran "
+                                        "ngspice's transient op")
+    verdict = continuation.judge("vref500", ROWS, [("tt temp=-40", continuation.Refused(
+        "the upward sweep restarted 30 time(s)"), branches, continuation.Agree("close"))], LISTED)
+    assert row_words(verdict) == ["refused", "refused"]
+    assert verdict.lines[-2] == ("hysteresis tt temp=-40: not compared: not run, because the "
+                                 "upward sweep is refused and ran ngspice's transient op")
+    assert verdict.split == [] and verdict.crashed == []
+
+
+def test_fill_puts_the_results_in_the_open_places():
+    assert continuation.fill([None, "a", None], [1, 2]) == [1, "a", 2]
 
 
 def kit_names(index):
@@ -695,7 +730,8 @@ def test_a_failing_ngspice_fails_the_check_though_every_row_is_pending(tmp_path)
     assert result.returncode == 1
     assert len(calls.read_text().splitlines()) == 30
     assert result.stdout.splitlines()[-1].startswith("CONTINUATION FAIL: 30 run(s) crashed")
-    assert "continuation: 30 of 30 runs done" in result.stderr.splitlines()
+    assert "continuation: 15 of 15 runs done" in result.stderr.splitlines()
+    assert "hysteresis and modes: 15 of 15 runs done" in result.stderr.splitlines()
 
 
 ONE_POINT = CASES / "continuation" / "one_point.limits.toml"
@@ -715,8 +751,8 @@ def test_a_truncated_netlist_fails_the_check_in_ngspice_itself(tmp_path):
     assert result.stdout.splitlines()[-1] == \
         "CONTINUATION FAIL: 2 run(s) crashed or wrote no vectors (tt temp=27, " \
         "tt temp=27 hysteresis)"
-    progress = [line for line in result.stderr.splitlines() if line.startswith("continuation:")]
-    assert progress == ["continuation: 1 of 2 runs done", "continuation: 2 of 2 runs done"]
+    progress = [line for line in result.stderr.splitlines() if " runs done" in line]
+    assert progress == ["continuation: 1 of 1 runs done", "hysteresis and modes: 1 of 1 runs done"]
 
 
 def test_a_block_with_one_solution_passes_in_ngspice(tmp_path):
@@ -789,4 +825,5 @@ def test_runs_at_a_time_follow_the_affinity(tmp_path, monkeypatch):
     monkeypatch.setattr(continuation.files.os, "cpu_count", lambda: 8)
     continuation.check("vref500", root)
     continuation.check("vref500", root, jobs=3)
-    assert counts == [2, 3]
+    # the upward runs, then the hysteresis runs and the mode comparisons
+    assert counts == [2, 2, 3, 3]
