@@ -6,7 +6,7 @@ from argparse import Namespace
 import numpy as np
 import pytest
 
-from bortune import continuation
+from bortune import continuation, measure
 from bortune.kit import Kit
 from conftest import CASES, ROOT, bortune, one_line, path_without
 
@@ -302,6 +302,20 @@ def test_a_transient_op_is_noted_for_its_leg(tmp_path):
     legs_read = continuation.read_legs(hysteresis_folder(tmp_path,
                                                          hysteresis_log(down_sweep=transient)))
     assert legs_read.sweeps["downward"].transient and not legs_read.sweeps["return"].transient
+
+
+def test_a_transient_op_of_the_lone_solution_is_noted_but_is_no_restart(tmp_path):
+    transient = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    legs_read = continuation.read_legs(hysteresis_folder(tmp_path,
+                                                         hysteresis_log(back_alone=transient)))
+    assert legs_read.sweeps["return"].transient and not legs_read.sweeps["downward"].transient
+    assert legs_read.restarts == {"downward": 0, "return": 0}
+
+
+def test_a_transient_op_before_the_upward_mark_is_noted(tmp_path):
+    write_table(tmp_path / "dcsweep.txt", GRID)
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + measure.SWEEP_MARK + "\n")
+    assert continuation.read_upward(tmp_path).transient
 
 
 def test_a_gmin_restart_in_the_downward_log_is_refused_not_passed(tmp_path, monkeypatch,

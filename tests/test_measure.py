@@ -501,6 +501,23 @@ def test_tail_swing_takes_the_larger_of_g_and_vref(g_swing, vref_swing):
     assert swing == pytest.approx(max(g_swing, vref_swing), rel=1e-6)
 
 
+def test_tail_swing_reaches_fifty_microseconds_back():
+    # one G sample 3 uV high, 40 us before the end: inside the tail, though not its last 25 us
+    time, g, vref = step_run(settling)
+    g[np.searchsorted(time, time[-1] - 40e-6)] += 3e-6
+    _, swing = measure.step_response(time, g, vref)
+    assert swing == pytest.approx(3.0, rel=1e-6)
+
+
+def test_final_value_is_the_mean_of_the_last_ten_microseconds():
+    # G sits 0.2 mV high from 18 to 12 us before the end and then back on its value: that
+    # bump is 1 % of the 20 mV change past the final value, as long as the mean leaves it out
+    time, g, vref = step_run(settling)
+    g[(time >= time[-1] - 18e-6) & (time <= time[-1] - 12e-6)] += 0.2e-3
+    overshoot, _ = measure.step_response(time, g, vref)
+    assert overshoot == pytest.approx(1.0, rel=1e-6)
+
+
 def test_downward_step_counts_its_overshoot_downward():
     overshoot, _ = measure.step_response(*step_run(ringing(0.05), change=-0.02))
     assert overshoot == pytest.approx(5.0, rel=1e-9)

@@ -4,6 +4,7 @@ import json
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -61,6 +62,38 @@ def test_ctat_and_ptat_terms_have_their_signs(solved):
     assert parts["ctat"] < -1e-3 and parts["ptat"] > 1e-3
 
 
+class SmallCircuit:
+    """VREF's node and R_ref, M1 and M2 alone, where every row moves VREF one to one."""
+
+    n_nodes, size, index = 1, 4, {"VREF": 0}
+    elements = [SimpleNamespace(name="RREF_1", table="RREF"),
+                SimpleNamespace(name="M1", table="M1"), SimpleNamespace(name="M2", table="M2")]
+
+    def __init__(self, rows, i1, i2):
+        self.rows, self.i1, self.i2 = np.asarray(rows, float), i1, i2
+
+    def jacobian(self, x, step):
+        # so that -J^-T weighs every row of VREF's slope by one
+        transposed = np.eye(self.size)
+        transposed[:, 0] = -1.0
+        return transposed.T
+
+    def temperature_rows(self, x):
+        return self.rows
+
+    def point(self, x):
+        return {"currents": {"M1": self.i1, "M2": self.i2}}
+
+
+def test_rref_drift_is_split_between_r1_and_r2_by_their_currents():
+    # 2 mV/K of R_ref drift with 1 uA through M1 and 3 uA through M2: a quarter goes with R1
+    block = SmallCircuit([1e-4, 2e-3, 3e-4, -5e-4], 1e-6, 3e-6)
+    parts = slope.terms(block, np.zeros(block.size))
+    assert parts == pytest.approx({"ctat": 0.0, "ptat": -5e-4, "rref_r1": 0.5e-3,
+                                   "rref_r2": 1.5e-3, "mirror": 0.0, "feed": 3e-4,
+                                   "leakage": 1e-4}, abs=1e-15)
+
+
 def test_zero_slope_and_balance_on_a_known_quadratic():
     temps = np.arange(-40.0, 125.1, 5.0)
     # V = 0.5 - 1e-6 (T - 60)^2 / 2 + 2e-5 T: slope 2e-5 - 1e-6 (T - 60), zero at 80 C
@@ -75,6 +108,14 @@ def test_zero_slope_finds_both_crossings_in_either_order():
     temps = np.array([0.0, 10.0, 20.0, 30.0])
     assert slope.zero_slope(temps, np.array([1.0, -1.0, -1.0, 1.0])) == pytest.approx([5, 25])
     assert slope.zero_slope(temps, np.array([-1.0, 1.0, 1.0, -1.0])) == pytest.approx([5, 25])
+
+
+def test_a_slope_of_exactly_zero_on_the_grid_is_one_crossing_either_way():
+    temps = np.array([0.0, 10.0, 20.0])
+    assert slope.zero_slope(temps, np.array([1.0, 0.0, -1.0])) == [10.0]
+    assert slope.zero_slope(temps, np.array([-1.0, 0.0, 1.0])) == [10.0]
+    assert slope.zero_slope(temps, np.array([2.0, 1.0, 0.0])) == [20.0]
+    assert slope.zero_slope(temps, np.array([-2.0, -1.0, 0.0])) == [20.0]
 
 
 def test_balance_is_none_where_the_slope_never_meets_the_chord():
@@ -162,6 +203,24 @@ def test_top_overdrive_near_the_tc_benchs_figure(sizing, typical):
         block, x = predict.solve_at(sizing, typical, float(t_c), 1.8, x)
     report = check.report(sizing, typical, block, x)
     assert 0.10 < report["rref_top_overdrive_v"] < 0.16
+
+
+class BentTable:
+    """A device table whose slope dVgs / d ln I rises straight from 1 V at u = 0, by 0.06 V
+    a unit of u, over an axis from 0 to 8."""
+
+    name = "M3"
+    axis = np.array([0.0, 8.0])
+
+    def gate(self, u, vds, vsb):
+        return np.atleast_1d(u + 0.03 * u ** 2)
+
+
+def test_weak_margin_runs_to_where_the_slope_has_risen_by_a_fifth():
+    # the slope passes 1.2 V at u = 3.33, so the first of the 81 axis points past it is 3.4
+    least, decades = check.weak_slope(BentTable(), 1.1, 0.5, 0.0)
+    assert least == pytest.approx(1.0, rel=1e-9)
+    assert decades == pytest.approx((3.4 - 1.1) / np.log(10.0), rel=1e-9)
 
 
 # bad input
@@ -327,6 +386,33 @@ def test_one_percent_of_ptat_slope_is_more_than_a_tenth_of_the_tc_row(sizing, ty
     clean = predict.box_tc(hot_curve["temps"], hot_curve["vref"])
     moved = tilted_tc(sizing, typical, monkeypatch, ptat_scale=1.01)
     assert abs(moved - clean) > 15.0
+
+
+def flat_curve(idd):
+    """What predict.curve gives for a VREF that rises 10 uV/K from 500 mV at 27 C, with the
+    small circuit standing at the level."""
+    temps = np.array(predict.TC_TEMPS)
+    return {"temps": list(temps), "vref": 0.5 + 1e-5 * (temps - 27.0),
+            "slope": np.full(len(temps), 1e-5), "idd": np.asarray(idd, float),
+            "solved": {27.0: (SmallCircuit([0.0, 1e-5, 0.0, 0.0], 1e-6, 1e-6), np.zeros(4))}}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_largest_supply_current_is_taken_from_either_end(monkeypatch, order):
+    idd = np.linspace(1e-6, 2e-6, len(predict.TC_TEMPS))[::order]
+    monkeypatch.setattr(predict, "curve", lambda sizing, data, vdd: flat_curve(idd))
+    figures, _ = predict.supply_figures(None, None, 1.8)
+    assert figures["idd_max_ua"] == pytest.approx(2.0, rel=1e-12)
+
+
+def test_line_figure_is_the_vref_span_over_the_supply_span_in_mv_per_v(monkeypatch):
+    # VREF spans 3.6 mV over 1.62 to 1.98 V: 10 mV/V
+    vref = {1.62: 0.5, 1.8: 0.5036, 1.98: 0.5018}
+    block = SimpleNamespace(index={"VREF": 0})
+    monkeypatch.setattr(predict, "solve_at", lambda sizing, data, t_c, vdd, guess:
+                        (block, np.array([vref[vdd]])))
+    figure = predict.line(None, None, 27.0, supplies=(1.62, 1.8, 1.98))
+    assert figure == pytest.approx(10.0, rel=1e-9)
 
 
 # full precision and the written steps
