@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files
-from bortune.emit.benches import (MAX_STEP_NS, SATURATED, STEP_AT_US, STOP_US, TRIODE,
-                                   headroom_vectors)
+from bortune.bench import MAX_STEP_NS, SATURATED, STEP_AT_US, STOP_US, TRIODE, headroom_vectors
 from bortune.kit import PFET
 from bortune.reference import CORE
 from bortune.sizing import cell_argument

@@ -5,27 +5,15 @@ runs each deck in a folder of its own; `python3 -m bortune measure` then reads t
 deck wrote there. Every deck feeds the block from {vdd} and loads VREF with 1 pF alone.
 """
 
+from bortune.bench import (MAX_STEP_NS, PRINT_STEP_NS, SATURATED, STEP_AT_US, STEP_RISE_NS,
+                           STEP_V, STOP_US, TRIODE, copy_name, headroom_vectors)
 from bortune.kit import NFET
-from bortune.reference import CORE, STACK_GATE, devices as block_devices
+from bortune.reference import STACK_GATE, devices as block_devices
 
 BENCHES = ("op", "tc", "line", "dcsweep", "startup", "psrr", "stability")
 
 # the plan's settling window after the end of the ramp, plus margin to see VREF stay
 STARTUP_TAIL_US = 300
-
-# devices whose headroom the op bench prints: the saturated ones by VDS - VDSAT, and M2C, held
-# in triode on purpose, by its VDS alone
-SATURATED = ("M1", "M2", "M5", "M5C", "M6", "M6C")
-TRIODE = ("M2C",)
-
-# the stability bench: VDD steps up by STEP_V in STEP_RISE_NS at STEP_AT_US, and the run ends at
-# STOP_US; its internal step of at most MAX_STEP_NS resolves the loop's ringing near 150 kHz
-STEP_AT_US = 100
-STEP_V = 0.02
-STEP_RISE_NS = 100
-STOP_US = 400
-PRINT_STEP_NS = 20
-MAX_STEP_NS = 100
 
 
 def net_probe(net):
@@ -37,17 +25,6 @@ def net_probe(net):
 
 def stack_gate_probe(sizing):
     return net_probe(STACK_GATE)
-
-
-def copy_name(device):
-    return f"xcopy_{device.lower()}"
-
-
-def headroom_vectors():
-    """The op bench's vectors, DEVICE_vds and DEVICE_vdsat of each copy, with their probes."""
-    return {f"{device.lower()}_{quantity}":
-            f"@m.{copy_name(device)}.m{CORE[device][0]}[{quantity}]"
-            for device in SATURATED + TRIODE for quantity in ("vds", "vdsat")}
 
 
 def headroom_copies(sizing):
