@@ -7,6 +7,7 @@ from pathlib import Path
 
 import bortune.fit as fit
 from bortune.cli import main
+from bortune.fit import jsonfile
 from bortune.solver import predict
 
 RAW = Path(sys.argv[1])
@@ -30,6 +31,7 @@ def quantize_both(value, step=None, key=""):
     return quantized(value, step, key)
 
 
-write_json, fit.write_json = fit.write_json, write_both
+# the fit writes through the package's name, the bias file through the module's
+write_json, fit.write_json, jsonfile.write_json = jsonfile.write_json, write_both, write_both
 quantized, predict.quantized = predict.quantized, quantize_both
 sys.exit(main(sys.argv[2:]))

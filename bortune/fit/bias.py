@@ -86,7 +86,7 @@ def generate(netlist=NETLIST, out=BIAS_FILE, folder="build/fits-bias", kit=None,
         corners[corner] = {"nodes": voltages, "devices": operating}
     data = {"generator": GENERATOR, "netlist": Path(netlist).as_posix(), "vdd": VDD,
             "temperatures": list(TEMPS), "devices": devices, "corners": corners}
-    from bortune.fit import write_json
+    from bortune.fit.jsonfile import write_json
     # node voltages keep nine digits, because M2C drops well under a millivolt
     write_json(out, data, digits=9, compact=True)
     return out
@@ -112,7 +112,7 @@ def region(device, nodes, vdsat):
 
 
 def load(path=BIAS_FILE):
-    from bortune.fit import read_json
+    from bortune.fit.jsonfile import read_json
     data = read_json(path)
     for key in ("temperatures", "devices", "corners"):
         if key not in data:

@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune.fit import spice
+from bortune.fit.jsonfile import read_json
 from bortune.fit.spice import FitError
 from bortune.kit import NFET
 from bortune.reference import CAPACITORS, CORE, STACK_ENDS
@@ -432,8 +433,6 @@ class DeviceTable:
 
 def load_corner(path):
     """The tables of one corner, as written by the fit."""
-    from bortune.fit import read_json
-
     data = read_json(path)
     for key in ("temps", "tables", "corner", "cell"):
         if key not in data:
