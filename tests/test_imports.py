@@ -106,3 +106,12 @@ def test_a_package_that_imports_its_own_submodules_is_no_circle(tmp_path):
     graph = import_graph(tmp_path, "small")
     assert graph["small.inner.c"] == {"small.a", "small.b"}
     assert circle(graph) is None
+
+
+def test_the_project_file_lists_every_package():
+    import tomllib
+
+    listed = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]["packages"]
+    found = sorted(".".join(path.parent.relative_to(ROOT).parts)
+                   for path in (ROOT / "bortune").rglob("__init__.py"))
+    assert sorted(listed) == found
