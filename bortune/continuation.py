@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files, measure
-from bortune.kit import from_environment, spice_environment
+from bortune.kit import from_environment, library_lines, spice_environment
 from bortune.sizing import cell_argument
 
 ROWS = ("dc_start_current", "dc_start_vref")
@@ -159,8 +159,9 @@ def limits(cell, root):
 def assemble(lines, kit, corner, temp, netlist):
     """A deck's lines with the models, temperature, supply and netlist added after its title."""
     title, body = lines[0], lines[1:]
-    return "\n".join([title, f".lib {kit.models} {corner['process']}", f".temp {temp}",
-                      f".param vdd={corner['vdd']}", f".include {netlist}"] + body) + "\n"
+    models = library_lines(kit.models, corner["process"])
+    return "\n".join([title, *models, f".temp {temp}", f".param vdd={corner['vdd']}",
+                      f".include {netlist}"] + body) + "\n"
 
 
 def deck_text(bench, kit, corner, temp, netlist):

@@ -111,6 +111,32 @@ class Kit:
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def library_lines(library, corner):
+    """The lines of one corner's section of a model library, its includes made absolute.
+
+    ngspice's .lib statement reads every section of the kit's library before it picks one, which
+    costs about 4 s a run against 0.3 s for the same section's includes alone.
+    """
+    library = Path(library)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the model library {library}: {error.strerror}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".lib", corner]:
+            inside = True
+        elif words[:2] == [".endl", corner] and inside:
+            return lines
+        elif inside and words and words[0] == ".include":
+            path = " ".join(words[1:]).strip("'\"")
+            lines.append(f".include {library.parent / path}")
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(line.strip())
+    raise KitError(f"the model library {library} has no whole section '{corner}'")
+
+
 def environment_kit():
     """The kit named by PDK, if it is set."""
     return os.environ.get("PDK") or None

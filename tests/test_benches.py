@@ -6,7 +6,7 @@ import pytest
 from bortune import measure, reference
 from bortune.emit import benches
 from bortune.emit.xschem import check_netlist, decimal
-from bortune.kit import Kit, spice_environment
+from bortune.kit import Kit, library_lines, spice_environment
 from bortune.sizing import load
 from conftest import ROOT
 
@@ -81,7 +81,8 @@ def simulate(folder, lines, temp, netlist, parameters=()):
     folder.mkdir()
     environment = spice_environment(folder)
     title, *body = lines
-    (folder / "run.sp").write_text("\n".join([title, f".lib {Kit().models} tt", f".temp {temp}",
+    (folder / "run.sp").write_text("\n".join([title, *library_lines(Kit().models, "tt"),
+                                              f".temp {temp}",
                                               ".param vdd=1.8", *parameters,
                                               f".include {netlist}", *body]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

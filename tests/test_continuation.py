@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from bortune import continuation, measure
-from bortune.kit import Kit
+from bortune.kit import Kit, library_lines
 from conftest import CASES, ROOT, bortune, one_line, path_without
 
 
@@ -23,10 +23,11 @@ def test_deck_gets_models_temperature_supply_and_netlist(tmp_path):
     bench.write_text("title line\nXdut VDD 0 VREF vref500\n.end\n")
     corner = {"name": "ss", "process": "ss", "vdd": 1.62}
     text = continuation.deck_text(bench, Kit(), corner, -40, "/x/vref500.spice").splitlines()
+    models = library_lines(Kit().models, "ss")
     assert text[0] == "title line"
-    assert text[1].endswith("sky130.lib.spice ss")
-    assert text[2:5] == [".temp -40", ".param vdd=1.62", ".include /x/vref500.spice"]
-    assert text[5] == "Xdut VDD 0 VREF vref500"
+    assert text[1:len(models) + 1] == models
+    assert text[len(models) + 1:] == [".temp -40", ".param vdd=1.62", ".include /x/vref500.spice",
+                                      "Xdut VDD 0 VREF vref500", ".end"]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -139,9 +140,11 @@ def test_hysteresis_deck_keeps_the_header_and_dut_and_sweeps_down_then_up(tmp_pa
                      ".control\nop\ndc VSUP 0 1.98 0.01\n.endc\n.end\n")
     corner = {"name": "ss", "process": "ss", "vdd": 1.62}
     text = continuation.hysteresis_text(bench, Kit(), corner, -40, "/x/vref500.spice")
+    models = library_lines(Kit().models, "ss")
     lines = text.splitlines()
-    assert lines[0] == "title line" and lines[1].endswith("sky130.lib.spice ss")
-    assert lines[2:9] == [".temp -40", ".param vdd=1.62", ".include /x/vref500.spice",
+    assert lines[0] == "title line" and lines[1:len(models) + 1] == models
+    del lines[1:len(models) + 1]
+    assert lines[1:8] == [".temp -40", ".param vdd=1.62", ".include /x/vref500.spice",
                           "Xdut VDD 0 VREF vref500", ".option gmin=1e-15", "VSUP VDD 0 0",
                           ".control"]
     # the bench's own control section is gone; the working point at 1.98 V comes first
@@ -443,8 +446,8 @@ def test_the_mode_deck_holds_a_copy_at_each_supply_with_its_own_nodesets(tmp_pat
     nodes = nodes_at(extra=[f"xdut.n{number}" for number in range(7)])
     lines = continuation.modes_text(bench, Kit(), corner, -40, "/x/vref500.spice",
                                     nodes).splitlines()
-    assert lines[1].endswith("sky130.lib.spice ss")
-    assert lines[:12] == ["title", lines[1], ".temp -40", ".param vdd=1.62",
+    models = library_lines(Kit().models, "ss")
+    assert lines[:len(models) + 11] == ["title", *models, ".temp -40", ".param vdd=1.62",
                           ".include /x/vref500.spice", ".option gmin=1e-15", "+ reltol=1e-3",
                           ".subckt bortune_bench_copy", "Xdut VDD 0 VREF", "+ vref500",
                           "VSUP VDD 0 0", ".ends"]

@@ -5,8 +5,8 @@ import pytest
 
 from bortune import files
 from bortune.fit import spice
-from bortune.kit import (NFET, PFET, TRAPS, Kit, KitError, check_agreement, spice_environment,
-                         trapped)
+from bortune.kit import (NFET, PFET, TRAPS, Kit, KitError, check_agreement, library_lines,
+                         spice_environment, trapped)
 
 STEP = 0.005
 # signoff's start-up file, line for line
@@ -23,7 +23,7 @@ def instance(number, model, w, l, nf=1):
 def run_at(folder, corner, devices, kit_mode=True, model_check=True):
     """The log of one operating point at corner holding the given (model, w, l, nf) devices."""
     folder.mkdir(parents=True)
-    lines = ["* kit trap probe", f".lib {Kit().models} {corner}", "Vd d 0 0.9", "Vg g 0 0.9",
+    lines = ["* kit trap probe", *library_lines(Kit().models, corner), "Vd d 0 0.9", "Vg g 0 0.9",
              *(instance(number, *device) for number, device in enumerate(devices)),
              ".control", "op", "print i(vd)", "quit", ".endc", ".end", ""]
     (folder / "probe.sp").write_text("\n".join(lines))
@@ -203,3 +203,47 @@ def test_environment_and_sizing_kits_must_agree(monkeypatch):
 def test_unknown_kit_is_refused():
     with pytest.raises(KitError, match="unknown process kit 'nokit'"):
         Kit("nokit")
+
+
+# the library's corner sections
+
+def test_a_corner_section_is_read_with_its_includes_made_absolute():
+    kit = Kit()
+    lines = library_lines(kit.models, "ss")
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    assert str(kit.models.parent / "continuous" / "parameters_fet_ss.spice") in includes
+    assert all(os.path.isabs(path) and os.path.isfile(path) for path in includes)
+    assert not any("_tt" in path or "/tt/" in path for path in includes)
+
+
+def test_the_corner_section_gives_what_the_lib_statement_gives(tmp_path):
+    devices = [(PFET, 1.0, 1.0, 1), (NFET, 2.0, 0.5, 1)]
+    kit_lines = run_at(tmp_path / "section", "ss", devices)
+    text = (tmp_path / "section" / "probe.sp").read_text()
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    header = "\n".join(library_lines(Kit().models, "ss"))
+    (folder / "probe.sp").write_text(text.replace(header, f".lib {Kit().models} ss"))
+    assert f".lib {Kit().models} ss" in (folder / "probe.sp").read_text()
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300, env=spice_environment(folder, True, True))
+    printed = [line for line in kit_lines.splitlines() if line.startswith("i(vd) = ")]
+    assert len(printed) == 1 and printed == [line for line in result.stdout.splitlines()
+                                             if line.startswith("i(vd) = ")]
+
+
+@pytest.mark.parametrize("text, corner", [
+    (".lib ss\n.include a.spice\n", "ss"),
+    (".lib tt\n.include a.spice\n.endl tt\n", "ss"),
+    (".lib sss\n.include a.spice\n.endl sss\n", "ss"),
+])
+def test_a_library_without_the_whole_section_fails(tmp_path, text, corner):
+    (tmp_path / "models.spice").write_text(text)
+    with pytest.raises(KitError, match="no whole section 'ss'"):
+        library_lines(tmp_path / "models.spice", corner)
+
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(KitError, match="cannot read the model library"):
+        library_lines(tmp_path / "nokit.spice", "tt")

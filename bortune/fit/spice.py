@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files
-from bortune.kit import NFET, PFET, spice_environment
+from bortune.kit import NFET, PFET, library_lines, spice_environment
 
 TIMEOUT_S = 600
 VECTORS_PER_FILE = 40
@@ -48,7 +48,8 @@ def pwl(temps, values, offset=0.0):
 
 def deck(title, library, corner, body, analysis, vectors, stem):
     """A deck that runs one analysis and writes the vectors into stem_K.txt files."""
-    lines = [f"* {title}", f".lib {library} {corner}", *body, ".control", "set num_threads=1",
+    lines = [f"* {title}", *library_lines(library, corner), *body, ".control",
+             "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", analysis]
     files = []
     for start in range(0, len(vectors), VECTORS_PER_FILE):
