@@ -17,8 +17,17 @@ op
 dc VSUP 0 1.98 0.01      return, each point from the last
 ```
 
-with a mark before each `op` and each `dc`. The progress lines count the upward and hysteresis
-runs first (30 for vref500), then the mode comparisons (15).
+with a mark before each `op` and each `dc`. The upward runs go first (15 for vref500, counted
+on `continuation:` progress lines), then the hysteresis runs and the mode comparisons together
+(`hysteresis and modes:`). Each deck includes its corner's section of the kit's model library
+line by line, because ngspice's `.lib` statement reads every section of the library first and
+costs about 4 s a run against 0.3 s.
+
+A hysteresis run is left out where the upward sweep is refused and ran ngspice's transient op.
+Its points then need not be DC solutions, so no leg can show a second one (see the verdicts
+below), and the rows stay refused whatever the legs give. The line then reads `hysteresis ...:
+not compared: not run, ...`. On vref500 that drops the five runs at -40 C, which took 71 to 141
+s each in the whole run of `.ci/run` at commit 9635a40 and were all refused.
 
 ## Hysteresis check
 
@@ -86,7 +95,7 @@ restarts there. The two modes give a multi-finger device different currents, so 
 sure at each point that the default mode gives the kit's working point.
 
 **What runs.** The upward deck also writes every vector of its sweep (`wrdata nodes.txt all`,
-right after its `dc` line). After the upward and hysteresis runs, a third deck solves the block
+right after its `dc` line). After the upward runs, a third deck solves the block
 in the kit's mode at 1.62, 1.71, 1.80, 1.89 and 1.98 V. It holds the bench's DUT, supply and
 load once for each supply, as copies of one subcircuit, and each copy gets the upward sweep's
 node voltages at its supply as `.nodeset` lines. One `op` solves all five copies, in about 5 s

@@ -1,12 +1,13 @@
 # Dead-state case: stack gates on node D
 
-The internal-node scheme ties the gates of the triode stacks (and of M2C) to node D. In the zero
-state D is low, so R1, R2 and R_ref are open and nothing can start the loop. We ran a copy of the
-first-cut sizing with `"scheme": "node_d"` through the whole build (it is clean in DRC and LVS,
-13405 um2) and then through `dcsweep` and both ramps of `startup` at tt, at -40, 27 and 125 C,
-outside CI, with `signoff sim` on that copy, and through the default-mode stand-in
+With the gates of the triode stacks (and of M2C) on node D, D is low in the zero state, so R1,
+R2 and R_ref are open and nothing can start the loop. We ran a copy of the first cut with every
+stack gated from D through the whole build (it is clean in DRC and LVS, 13405 um2) and then
+through `dcsweep` and both ramps of `startup` at tt, at -40, 27 and 125 C, outside CI, with
+`signoff sim` on that copy, and through the default-mode stand-in
 `python3 -m bortune continuation vref500` at every corner. The copy lives under `build/` and is
-not committed. It must fail, and it does.
+not committed. It must fail, and it does. The startup bench of that time took its reference
+from an upward DC sweep.
 
 | Bench | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -28,3 +29,11 @@ has a lower bound only (400 mV), and the dead state's VREF passes it. At tt, ff,
 dc_start_vref, while dc_start_current reads 0.0000016 to 0.0094 uA against its 0.1 uA bound. The
 fault, when it is added with the part it tests, has to be held against `spec:dc_start_current`
 or `spec:startup`, both of which fail here. This is entered in `doc/design_review.rst`.
+
+The output-fed core with its three stacks gated from D (M2C stays on VG) is now the
+stack_gates_node_d fault of `signoff/vref500.toml`: a patch that the faults check applies to a
+copy of the tree, changing the one constant that gives the stacks' gate net to every emitter
+(`STACK_GATE` in `bortune/reference.py`) from VG to D. It runs in CI and must fail
+`spec:startup`. With the operating-point reference of the startup bench (doc/benches.md), that
+block's op on its schematic netlist lies outside the window at all 30 points of the bench, from
+1 mV to 1.56 V.
