@@ -1,5 +1,6 @@
 """The solver: node equations, slope model, design check and the predict command."""
 
+import argparse
 import json
 import shutil
 import subprocess
@@ -239,6 +240,168 @@ def test_predict_keeps_the_old_file_when_it_fails(small_tree):
     one_line(bortune(small_tree, "predict", "designs/vref500", "--fits", "nofits",
                      "--out", "kept.json"))
     assert out.read_text() == "old\n"
+
+
+# garbled tables files
+
+def garbled_fits(tree, name, process, change):
+    """A copy of the committed fits under tree/name, with one corner's tables changed."""
+    shutil.copytree(FITS, tree / name)
+    path = predict.tables_path(tree / name, process, "vref500")
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return name
+
+
+def refused(tree, fits, out):
+    """The one line of a predict run on the fits folder, which must write nothing."""
+    result = bortune(tree, "predict", "designs/vref500", "--fits", fits, "--out", out)
+    line = one_line(result)
+    assert not (tree / out).exists()
+    return line
+
+
+def set_point(value, where=(5, 4, 2, 1)):
+    def change(data):
+        t, k, j, m = where
+        data["tables"]["M2"]["vgs"][t][k][j][m] = value
+    return change
+
+
+@pytest.mark.parametrize("value", [None, float("nan")], ids=["null", "nan"])
+def test_predict_refuses_a_gate_voltage_between_known_points_that_is_unknown(small_tree, value):
+    name = f"fits_{value}"
+    line = refused(small_tree, garbled_fits(small_tree, name, "tt", set_point(value)),
+                   f"{name}.json")
+    assert f"{name}/tt/vref500_tables.json" in line and "M2" in line
+    assert "vgs[5][4][2][1]" in line
+
+
+def test_an_unknown_gate_voltage_is_accepted_only_at_an_end_of_the_current_axis(typical):
+    # the fit writes null for a point the device cannot reach, always in a run at an end
+    for where, accepted in (((5, 0, 2, 1), True), ((5, 1, 2, 1), False),
+                            ((5, 8, 2, 1), True), ((5, 7, 2, 1), False)):
+        changed = json.loads(json.dumps(typical))
+        set_point(None, where)(changed)
+        if accepted:
+            tables.check(changed, "tt")
+        else:
+            with pytest.raises(FitError, match=r"unknown \(null\) gate voltage at vgs\[5\]"):
+                tables.check(changed, "tt")
+
+
+@pytest.mark.parametrize("value", ["0.3", True, float("inf"), [0.3]],
+                         ids=["string", "boolean", "infinite", "list"])
+def test_a_gate_voltage_that_is_not_a_finite_number_is_refused(typical, value):
+    changed = json.loads(json.dumps(typical))
+    set_point(value)(changed)
+    with pytest.raises(FitError, match=r"vgs\[5\]\[4\]\[2\]"):
+        tables.check(changed, "tt")
+
+
+@pytest.mark.parametrize("key", ["tables", "temps"])
+def test_predict_refuses_empty_tables_or_temperatures(small_tree, key):
+    name = f"fits_empty_{key}"
+    line = refused(small_tree, garbled_fits(small_tree, name, "tt",
+                                            lambda data: data.update({key: []})),
+                   f"{name}.json")
+    assert f"{name}/tt/vref500_tables.json: {key} is " in line
+
+
+def first_temperatures(data, count):
+    data["temps"] = data["temps"][:count]
+    for entry in data["tables"].values():
+        for key in ("vgs", "junction_drain", "junction_source"):
+            entry[key] = entry[key][:count]
+
+
+@pytest.mark.parametrize("count, accepted", [(2, True), (1, False)])
+def test_tables_need_two_temperatures(typical, count, accepted):
+    changed = json.loads(json.dumps(typical))
+    first_temperatures(changed, count)
+    if accepted:
+        tables.check(changed, "tt")
+    else:
+        with pytest.raises(FitError, match="at least two temperatures"):
+            tables.check(changed, "tt")
+
+
+@pytest.mark.parametrize("pick, accepted", [(lambda entries: {}, False),
+                                             (lambda entries: "M3", False),
+                                             (lambda entries: {"M3": entries["M3"]}, True)],
+                         ids=["empty", "string", "one_device"])
+def test_tables_must_map_at_least_one_device(typical, pick, accepted):
+    changed = json.loads(json.dumps(typical))
+    changed["tables"] = pick(changed["tables"])
+    if accepted:
+        tables.check(changed, "tt")
+    else:
+        with pytest.raises(FitError, match="not a mapping of devices"):
+            tables.check(changed, "tt")
+
+
+def test_predict_refuses_a_table_width_that_is_not_finite(small_tree):
+    def change(data):
+        data["tables"]["M3"]["w"] = float("nan")
+    line = refused(small_tree, garbled_fits(small_tree, "fits_nan_w", "tt", change),
+                   "nan_w.json")
+    assert "fits_nan_w/tt/vref500_tables.json: the table of M3, w is NaN" in line
+
+
+@pytest.mark.parametrize("value", [float("inf"), 0.0, -100.0, "100"])
+def test_a_width_that_is_not_a_positive_number_is_refused(typical, value):
+    changed = json.loads(json.dumps(typical))
+    changed["tables"]["M3"]["w"] = value
+    with pytest.raises(FitError, match="the table of M3, w is"):
+        tables.check(changed, "tt")
+
+
+@pytest.mark.parametrize("offset, agrees", [(0.9e-6, True), (1.1e-6, False),
+                                            (float("nan"), False)])
+def test_the_sizing_check_never_lets_a_nan_width_pass(sizing, typical, offset, agrees):
+    # the read refuses a NaN first; the sizing check must refuse it on its own as well
+    changed = json.loads(json.dumps(typical))
+    changed["tables"]["M3"]["w"] += offset
+    if agrees:
+        circuit.Circuit(sizing, changed, 27.0, 1.8)
+    else:
+        with pytest.raises(SolverError, match="fit must run again"):
+            circuit.Circuit(sizing, changed, 27.0, 1.8)
+
+
+def shrink_m3(data):
+    data["tables"]["M3"]["w"] = 50.0
+
+
+@pytest.mark.parametrize("change, error", [(set_point(float("nan")), FitError),
+                                           (shrink_m3, SolverError)],
+                         ids=["nan_point", "other_geometry"])
+def test_a_garbled_last_corner_fails_before_any_corner_is_solved(small_tree, monkeypatch,
+                                                                 change, error):
+    # the corners run one after the other in this process, so that every solve is seen
+    name = garbled_fits(small_tree, f"fits_last_{error.__name__}", "fs", change)
+    solves = []
+
+    def solve(block, guess=None):
+        solves.append((block.t_c, block.vdd))
+        raise RuntimeError("a corner was solved")
+
+    monkeypatch.chdir(small_tree)
+    monkeypatch.setattr(circuit.Circuit, "solve", solve)
+    monkeypatch.setattr(predict.files, "run_all", lambda function, jobs, *rest, **options:
+                        [function(job) for job in jobs])
+    arguments = argparse.Namespace(design="designs/vref500", out="last.json", fits=name, jobs=1)
+    with pytest.raises(error, match=f"{name}/fs/vref500_tables.json"):
+        predict.run(arguments)
+    assert solves == []
+
+
+def test_tables_that_stop_short_of_the_tc_grid_are_refused(tmp_path, sizing):
+    name = garbled_fits(tmp_path, "fits_short", "tt",
+                        lambda data: first_temperatures(data, len(data["temps"]) - 1))
+    with pytest.raises(FitError, match="cover -40 to 110 C, not the tc grid's -40 to 125 C"):
+        predict.load_tables(tmp_path / name, "tt", sizing.cell)
 
 
 # the committed predictions

@@ -52,8 +52,10 @@ class Circuit:
             if table not in self.library:
                 raise SolverError(f"the tables hold no entry for {table}")
             entry = self.library[table]
-            if (abs(entry.w - device.w) > 1e-6 or abs(entry.l - device.l) > 1e-6
-                    or (not device.stack and entry.nf != device.nf)):
+            # written as agreement, so that a NaN never passes
+            same = (abs(entry.w - device.w) <= 1e-6 and abs(entry.l - device.l) <= 1e-6
+                    and (device.stack or entry.nf == device.nf))
+            if not same:
                 raise SolverError(
                     f"the tables hold {table} at W {entry.w:g} um, L {entry.l:g} um, nf "
                     f"{entry.nf}, but the sizing has W {device.w:g} um, L {device.l:g} um, nf "

@@ -14,7 +14,7 @@ import numpy as np
 
 from bortune import files
 from bortune.fit import FitError, read_json, write_json
-from bortune.solver import SolverError, circuit, slope
+from bortune.solver import SolverError, circuit, slope, tables
 
 GENERATOR = "python3 -m bortune predict (generated, do not edit)"
 TC_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
@@ -68,7 +68,20 @@ def load_tables(fits, process, cell):
     for key in ("temps", "tables"):
         if key not in data:
             raise FitError(f"{path} has no '{key}', so it holds no device tables")
+    tables.check(data, path)
+    temps = data["temps"]
+    if not temps[0] <= TC_TEMPS[0] or not TC_TEMPS[-1] <= temps[-1]:
+        raise FitError(f"{path}: the tables cover {temps[0]:g} to {temps[-1]:g} C, not the tc "
+                       f"grid's {TC_TEMPS[0]:g} to {TC_TEMPS[-1]:g} C")
     return data
+
+
+def check_sizing(sizing, data, path, vdd):
+    """Fails when a corner's tables lack a device of the sizing or hold another geometry."""
+    try:
+        circuit.Circuit(sizing, data, slope.T_LEVEL, vdd)
+    except SolverError as error:
+        raise SolverError(f"{path}: {error}") from None
 
 
 def solve_at(sizing, data, t_c, vdd, guess=None, gate_override=None):
@@ -219,6 +232,12 @@ def run(args):
         check_corner(process)
         if process not in data:
             data[process] = load_tables(args.fits, process, sizing.cell)
+
+    # A worker's error shows only once every running corner has finished, so every corner's
+    # tables are held against the sizing here, before the first solve.
+    for process, corner_data in data.items():
+        check_sizing(sizing, corner_data, tables_path(args.fits, process, sizing.cell),
+                     supplies[0])
 
     workers = files.workers(args.jobs, len(corners))
     jobs = [(sizing, data[process], supplies) for _, process in corners]

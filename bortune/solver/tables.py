@@ -18,6 +18,8 @@ window of biases that its place in the topology sets (WINDOWS); the solver refus
 leaves the window. No run here holds the block.
 """
 
+import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -438,7 +440,140 @@ def load_corner(path):
     for key in ("temps", "tables", "corner", "cell"):
         if key not in data:
             raise FitError(f"{path} has no '{key}'")
+    check(data, path)
     return data
+
+
+# checks on a tables file as read
+
+LAWS = ("channel", "diode", "triode")
+ENTRY_KEYS = ("kind", "w", "l", "nf", "law", "window", "points", "vds", "vsb", "vgs",
+              "junction_v", "junction_drain", "junction_source")
+
+
+def _shown(value):
+    if isinstance(value, dict):
+        return "an object"
+    text = json.dumps(value)
+    return text if len(text) <= 24 else text[:21] + "..."
+
+
+def _walk(value, where, unknown):
+    """Shape and flat values of nested lists, each leaf checked."""
+    if not isinstance(value, list):
+        if value is None and unknown:
+            return (), [math.nan]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FitError(f"{where} is {_shown(value)}, not a number")
+        if not math.isfinite(value):
+            raise FitError(f"{where} is {_shown(value)}, not a finite number")
+        return (), [float(value)]
+    shapes, flat = set(), []
+    for k, item in enumerate(value):
+        shape, items = _walk(item, f"{where}[{k}]", unknown)
+        shapes.add(shape)
+        flat += items
+    if len(shapes) > 1:
+        raise FitError(f"{where} is ragged: its items have different lengths")
+    return (len(value), *next(iter(shapes), ())), flat
+
+
+def numbers(value, where, unknown=False):
+    """A number or nested lists of numbers as a float array. With unknown, a null is read as
+    NaN. Anything else fails, naming where it sits."""
+    shape, flat = _walk(value, where, unknown)
+    return np.array(flat, float).reshape(shape)
+
+
+def _axis(entry, key, where, least):
+    values = numbers(entry[key], f"{where}, {key}")
+    if values.ndim != 1 or len(values) < least or np.any(np.diff(values) <= 0):
+        raise FitError(f"{where}, {key} is not a rising list of at least {least} numbers")
+    return values
+
+
+def _holes(vgs):
+    """Index of the first unknown gate voltage that lies between known ones on its current
+    axis, or None."""
+    known = np.isfinite(vgs)
+    after_first = np.cumsum(known, axis=1) > 0
+    before_last = np.flip(np.cumsum(np.flip(known, axis=1), axis=1) > 0, axis=1)
+    holes = np.argwhere(after_first & before_last & ~known)
+    return tuple(int(k) for k in holes[0]) if len(holes) else None
+
+
+def check_entry(name, entry, temps):
+    """Fails on a device table that the fit could not have written."""
+    where = f"the table of {name}"
+    if not isinstance(entry, dict):
+        raise FitError(f"{where} is {_shown(entry)}, not an object")
+    for key in ENTRY_KEYS:
+        if key not in entry:
+            raise FitError(f"{where} has no '{key}'")
+    if entry["kind"] not in ("nfet", "pfet"):
+        raise FitError(f"{where} has the kind {_shown(entry['kind'])}, not nfet or pfet")
+    if entry["law"] not in LAWS:
+        raise FitError(f"{where} has the law {_shown(entry['law'])}, not one of "
+                       f"{', '.join(LAWS)}")
+
+    # geometry
+    for key in ("w", "l"):
+        value = numbers(entry[key], f"{where}, {key}")
+        if value.ndim != 0 or not value > 0:
+            raise FitError(f"{where}, {key} is {_shown(entry[key])}, not a positive length")
+    nf = entry["nf"]
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise FitError(f"{where}, nf is {_shown(nf)}, not a whole number of at least 1")
+
+    # axes
+    window = numbers(entry["window"], f"{where}, window")
+    if window.shape != (2,) or not window[0] < window[1]:
+        raise FitError(f"{where}, window is not a rising pair of numbers")
+    if entry["law"] == "triode" and not window[0] > 0:
+        raise FitError(f"{where}, window starts at {window[0]:g}, but a triode table's "
+                       "conductance axis must be positive")
+    points = entry["points"]
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise FitError(f"{where}, points is {_shown(points)}, not a whole number of at least 2")
+    vds = _axis(entry, "vds", where, 0)
+    if (entry["law"] == "diode") != (len(vds) == 0):
+        raise FitError(f"{where}: a {entry['law']} table has {len(vds)} drain biases")
+    vsb = _axis(entry, "vsb", where, 1)
+    junction_v = _axis(entry, "junction_v", where, 1)
+
+    # arrays
+    expected = (temps, points, max(1, len(vds)), len(vsb))
+    vgs = numbers(entry["vgs"], f"{where}, vgs", unknown=True)
+    if vgs.shape != expected:
+        raise FitError(f"{where} has the shape {vgs.shape}, expected {expected}")
+    hole = _holes(vgs)
+    if hole is not None:
+        raise FitError(f"{where} has an unknown (null) gate voltage at "
+                       f"vgs{''.join(f'[{k}]' for k in hole)}, between known points of its "
+                       "current axis")
+    for side in ("drain", "source"):
+        key = f"junction_{side}"
+        if numbers(entry[key], f"{where}, {key}").shape != (temps, len(junction_v)):
+            raise FitError(f"{where}, {key} is not one row of {len(junction_v)} currents for "
+                           f"each of the {temps} temperatures")
+
+
+def check(data, path):
+    """Fails, naming path, on a tables file that the fit could not have written: every number
+    finite, every axis rising, every array of its table's shape, and an unknown gate voltage
+    (null) only in a run at either end of the current axis."""
+    try:
+        temps = numbers(data["temps"], "temps")
+        if temps.ndim != 1 or len(temps) < 2 or np.any(np.diff(temps) <= 0):
+            raise FitError("temps is not a rising list of at least two temperatures")
+        tables = data["tables"]
+        if not isinstance(tables, dict) or not tables:
+            raise FitError(f"tables is {_shown(tables)}, not a mapping of devices to their "
+                           "tables")
+        for name, entry in tables.items():
+            check_entry(name, entry, len(temps))
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
 
 
 def library(data, t_c):

@@ -29,6 +29,12 @@ Each device has a window of biases that its place in the topology sets (`WINDOWS
 point outside its window, or next to a grid point that the device cannot reach at the solve's
 temperature, is refused with a message that names the device.
 
+The predict command reads and checks the tables of every corner before it solves anything. A
+number that is not finite, an axis that does not rise, an array of the wrong shape, an unknown
+gate voltage (null) between known points of the current axis, or a geometry other than the
+sizing's fails at once, in one line that names the file. The fit writes null only for points
+that a device cannot reach, and those lie in a run at one end of the current axis.
+
 ## Node equations
 
 The unknowns are the voltage of every node but VDD and VSS (A, B, C, D, E, F, G, VG, VREF and the
