@@ -16,8 +16,6 @@ import numpy as np
 from bortune import files
 from bortune.emit.benches import (MAX_STEP_NS, SATURATED, STEP_AT_US, STOP_US, TRIODE,
                                    headroom_vectors)
-from bortune.kit import PFET
-from bortune.reference import CORE
 from bortune.sizing import cell_argument
 
 T_REFERENCE = 27.0
@@ -183,21 +181,30 @@ def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
     return -20 * math.log10(magnitude / vdd_magnitude)
 
 
-def headroom(point):
+def headroom(point, source="the operating point"):
     """VDS - VDSAT of the saturated devices and VDS of the triode ones, in mV, from their copies.
 
-    point holds each copy's vds and vdsat under the names DEVICE_vds and DEVICE_vdsat; the
-    pMOS margins are taken on magnitudes.
+    point holds each copy's vds and vdsat under the names DEVICE_vds and DEVICE_vdsat. ngspice
+    gives both in the device's own polarity, positive for a conducting pMOS as for an nMOS, so
+    they are read with their signs. A sign that no state of the block can give fails: a
+    negative vdsat, which BSIM4 never reports, or a negative vds of a saturated device, whose
+    source node lies between its drain and a supply rail. M2C's drop keeps its sign, as a
+    negative drop is for its spec row to judge.
     """
+    for device in SATURATED + TRIODE:
+        name = f"{device.lower()}_vdsat"
+        if point[name] < 0:
+            raise MeasureError(f"{source}: {name} is {point[name]:g} V, but a vdsat is never "
+                               "negative")
     values = {}
     for device in SATURATED:
         vds, vdsat = point[f"{device.lower()}_vds"], point[f"{device.lower()}_vdsat"]
-        if CORE[device][0] == PFET:
-            vds, vdsat = abs(vds), abs(vdsat)
+        if vds < 0:
+            raise MeasureError(f"{source}: {device.lower()}_vds is {vds:g} V, but the drain of "
+                               f"{device} can never pass its source in this block")
         values[f"{device.lower()}_margin_mv"] = (vds - vdsat) * 1e3
     for device in TRIODE:
-        vds = point[f"{device.lower()}_vds"]
-        values[f"{device.lower()}_drop_mv"] = (abs(vds) if CORE[device][0] == PFET else vds) * 1e3
+        values[f"{device.lower()}_drop_mv"] = point[f"{device.lower()}_vds"] * 1e3
     return values
 
 
@@ -224,7 +231,11 @@ def step_response(time, g, vref):
         raise MeasureError(f"the transient covers {time[0] * 1e6:g} to {time[-1] * 1e6:g} us, "
                            f"not 0 to {STOP_US:g} us")
     after = time > step
-    widest = np.max(np.diff(time[time >= step]))
+    from_step = time[time >= step]
+    if len(from_step) < 2:
+        raise MeasureError(f"the transient holds {len(from_step)} point from the step at "
+                           f"{STEP_AT_US:g} us on, too few to judge the response")
+    widest = np.max(np.diff(from_step))
     if widest > MAX_STEP_NS * 1e-9 * (1 + 1e-6):
         raise MeasureError(f"the transient's points lie up to {widest * 1e9:.4g} ns apart after "
                            f"the step, more than {MAX_STEP_NS:g} ns")
@@ -326,7 +337,8 @@ def figures(bench, folder, window, predicted=None, least_current=None):
         frequency, magnitude = read_table(folder / "psrr.txt", 2)
         return {"psrr_10k_db": psrr_db(frequency, magnitude)}
     if bench == "op":
-        return headroom(read_point(folder / "op.txt", list(headroom_vectors())))
+        path = folder / "op.txt"
+        return headroom(read_point(path, list(headroom_vectors())), path)
     if bench == "stability":
         overshoot, swing = step_response(*read_table(folder / "stability.txt", 3))
         return {"overshoot_pct": overshoot, "tail_swing_uv": swing}
@@ -338,10 +350,42 @@ def predictions_path(cell, root="."):
     return Path(root) / "build" / "predictions" / f"{cell}.json"
 
 
+def finite_numbers(value):
+    """True for a list of finite numbers; a boolean is not a number."""
+    return isinstance(value, list) and all(
+        isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+        for item in value)
+
+
+def supplies_of(corner, body, where):
+    """One corner's predictions by supply in V; a corner that is not a mapping of supplies to
+    their figures fails."""
+    if not isinstance(body, dict) or not isinstance(body.get("supplies"), dict):
+        raise MeasureError(f"{where}: corner '{corner}' holds no mapping of supplies")
+    out = {}
+    for key, entry in body["supplies"].items():
+        try:
+            supply = float(key)
+        except ValueError:
+            supply = math.nan
+        if not math.isfinite(supply) or not isinstance(entry, dict):
+            raise MeasureError(f"{where}: corner '{corner}' holds '{key}', not a supply in V "
+                               "with its figures")
+        out[supply] = entry
+    return out
+
+
 def load_predictions(path):
+    """The predictions file, with its temperatures and every corner's supplies checked."""
     data = files.read_json(path, MeasureError, "predictions")
     if not isinstance(data, dict) or "corners" not in data or "temps" not in data:
         raise MeasureError(f"predictions {path} hold no corners and temperatures")
+    if not data["temps"] or not finite_numbers(data["temps"]):
+        raise MeasureError(f"predictions {path}: temps is not a list of finite numbers")
+    if not isinstance(data["corners"], dict):
+        raise MeasureError(f"predictions {path}: corners is not a mapping of corner names")
+    for corner, body in data["corners"].items():
+        supplies_of(corner, body, f"predictions {path}")
     return data
 
 
@@ -350,13 +394,9 @@ def predicted_supply(predictions, corner, vdd):
     corners = predictions["corners"]
     if corner not in corners:
         raise MeasureError(f"the predictions hold no corner '{corner}'")
-    supplies = corners[corner].get("supplies", {})
-    for key, entry in supplies.items():
-        try:
-            if abs(float(key) - vdd) < 1e-6:
-                return entry
-        except ValueError:
-            raise MeasureError(f"the predictions at {corner} name a supply '{key}'") from None
+    for supply, entry in supplies_of(corner, corners[corner], "the predictions").items():
+        if abs(supply - vdd) < 1e-6:
+            return entry
     raise MeasureError(f"the predictions at {corner} hold no supply of {vdd:g} V")
 
 
@@ -372,13 +412,13 @@ def prediction_errors(predictions, corner, vdd, temps, vref, current):
     grid = np.asarray(predictions["temps"], float)
     if grid.shape != temps.shape or np.max(np.abs(grid - temps)) > 1e-6:
         raise MeasureError("the predictions' temperatures are not the tc bench's")
-    try:
-        vref_pred = np.asarray(entry["vref_mv"], float) / 1e3
-        idd_pred = np.asarray(entry["idd_ua"], float) / 1e6
-        tc_pred = float(entry["tc_ppm"])
-    except (KeyError, TypeError, ValueError):
+    tc_pred = entry.get("tc_ppm")
+    if not (finite_numbers(entry.get("vref_mv")) and finite_numbers(entry.get("idd_ua"))
+            and finite_numbers([tc_pred])):
         raise MeasureError(f"the predictions at {corner}, {vdd:g} V lack vref_mv, idd_ua or "
-                           "tc_ppm") from None
+                           "tc_ppm as finite numbers")
+    vref_pred = np.asarray(entry["vref_mv"], float) / 1e3
+    idd_pred = np.asarray(entry["idd_ua"], float) / 1e6
     if vref_pred.shape != temps.shape or idd_pred.shape != temps.shape:
         raise MeasureError(f"the predictions at {corner}, {vdd:g} V have another length than "
                            "the sweep")
@@ -387,6 +427,9 @@ def prediction_errors(predictions, corner, vdd, temps, vref, current):
     if np.any(vref <= 0) or np.any(supply <= 0):
         raise MeasureError("the simulated VREF or supply current is not positive everywhere")
     _, _, tc_sim = box_tc(temps, vref)
+    if tc_sim == 0:
+        raise MeasureError("the simulated VREF is flat from -40 to 125 C, so its box TC is 0 "
+                           "and the TC prediction error has no meaning")
     hottest = int(np.argmax(supply))
     return {"vref_pred_err_pct": float(np.max(np.abs(vref_pred - vref) / vref)) * 100,
             "tc_pred_err_pct": abs(tc_pred - tc_sim) / tc_sim * 100,

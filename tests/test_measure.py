@@ -1,11 +1,13 @@
 import argparse
+import json
 import math
+import warnings
 
 import numpy as np
 import pytest
 
 from bortune import measure
-from conftest import ROOT, bortune, one_line
+from conftest import ROOT, bortune, copy_tree, one_line
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 VDD = np.round(np.arange(1.62, 1.9801, 0.01), 6)
@@ -547,6 +549,18 @@ def test_stability_without_a_readable_file_fails_in_one_line(tmp_path, text, mes
     assert result.stdout == ""
 
 
+@pytest.mark.parametrize("times_us, message", [
+    ((0, 400), "holds 1 point from the step at 100 us on, too few"),
+    ((0, 100, 400), "3e+05 ns apart after the step")], ids=["one_after", "two_after"])
+def test_stability_run_with_too_few_points_after_the_step_fails_in_one_line(tmp_path, times_us,
+                                                                            message):
+    write(tmp_path / "stability.txt", ["time", "v(xdut.g)", "v(vref)"],
+          [[t * 1e-6, 1.2, 0.45] for t in times_us])
+    result = bortune(ROOT, "measure", "stability", "vref500", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert message in one_line(result)
+    assert result.stdout == ""
+
+
 # the op bench: vds and vdsat of each device's copy, from one operating point
 OP_CASE = ROOT / "tests" / "cases" / "measure" / "op.txt"
 
@@ -566,13 +580,44 @@ def test_op_margins_print_from_an_ngspice_file(tmp_path):
     assert printed == pytest.approx(hand, abs=1e-3)
 
 
-def test_op_margins_are_magnitudes_for_the_pmos_alone():
+def op_point(**values):
     point = dict.fromkeys(measure.headroom_vectors(), 0.0)
-    point.update(m6_vds=-0.30, m6_vdsat=-0.10, m1_vds=-0.05, m1_vdsat=0.10, m2c_vds=0.02)
-    values = measure.headroom(point)
+    point.update(values)
+    return point
+
+
+def test_op_margins_keep_their_signs_for_either_polarity():
+    # ngspice gives a conducting pMOS's vds and vdsat positive, as an nMOS's (see OP_CASE)
+    values = measure.headroom(op_point(m6_vds=0.30, m6_vdsat=0.10, m1_vds=0.05, m1_vdsat=0.10,
+                                       m2c_vds=0.02))
     assert values["m6_margin_mv"] == pytest.approx(200.0)
-    assert values["m1_margin_mv"] == pytest.approx(-150.0)
+    assert values["m1_margin_mv"] == pytest.approx(-50.0)
     assert values["m2c_drop_mv"] == pytest.approx(20.0)
+
+
+def test_a_negative_m2c_drop_reads_negative():
+    # M2C's drop is its row's figure, so a block that reverses it must show it, not its size
+    assert measure.headroom(op_point(m2c_vds=-0.003))["m2c_drop_mv"] == pytest.approx(-3.0)
+
+
+# every vdsat, and the vds of every device but M2C, whose drop keeps its sign
+@pytest.mark.parametrize("name", [name for name in measure.headroom_vectors()
+                                  if name != "m2c_vds"])
+def test_op_refuses_a_sign_that_no_state_of_the_block_gives(name):
+    measure.headroom(op_point(**{name: 0.0}))
+    with pytest.raises(measure.MeasureError, match=f"{name} is -1e-06 V"):
+        measure.headroom(op_point(**{name: -1e-6}))
+
+
+def test_op_file_with_a_reversed_pmos_fails_in_one_line(tmp_path):
+    # the ngspice case with M6's vds given the other sign, as a pMOS's drain above its source
+    names, table = measure.read_columns(OP_CASE)
+    table[names.index("m6_vds"), 0] *= -1
+    write(tmp_path / "op.txt", names, [table[:, 0]])
+    result = bortune(ROOT, "measure", "op", "vref500", env={"SIGNOFF_DIR": str(tmp_path)})
+    line = one_line(result)
+    assert "op.txt: m6_vds is -0.110935 V" in line and "M6 can never pass its source" in line
+    assert result.stdout == ""
 
 
 def test_op_file_without_a_copy_vector_fails(tmp_path):
@@ -701,3 +746,84 @@ def test_the_tc_post_fails_without_a_predictions_file(tmp_path, monkeypatch, cap
                                                    "build/predictions/vref500.json"):
         measure.run(argparse.Namespace(bench="tc", cell="vref500"))
     assert capsys.readouterr().out == ""
+
+
+def tc_post(tmp_path, data, corner="tt", slope_sign=1):
+    """measure tc run in a copy of the tree, on the predictions data and a tc run whose VREF
+    has the slope sign (0 for a flat VREF)."""
+    tree = copy_tree(tmp_path / "tree", ("bortune", "signoff"))
+    (tree / "build" / "predictions").mkdir(parents=True)
+    (tree / "build" / "predictions" / "vref500.json").write_text(json.dumps(data))
+    (tmp_path / "run").mkdir()
+    tc_file(tmp_path / "run", slope_sign)
+    return bortune(tree, "measure", "tc", "vref500", env={
+        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8"})
+
+
+def exact_predictions():
+    vref, idd = simulated()
+    return predictions(vref * 1e3, idd * 1e6, measure.box_tc(TEMPS, vref)[2])
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("temps", "abc", "temps is not a list of finite numbers"),
+    ("corners", ["ss"], "corners is not a mapping of corner names")], ids=["temps", "corners"])
+def test_the_tc_post_refuses_predictions_of_another_structure_in_one_line(tmp_path, key, value,
+                                                                          message):
+    data = exact_predictions()
+    data[key] = value
+    result = tc_post(tmp_path, data, corner="ss")
+    assert f"predictions build/predictions/vref500.json: {message}" in one_line(result)
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["temps"].__setitem__(3, "-25"), "temps is not"),
+    (lambda data: data["temps"].__setitem__(3, True), "temps is not"),
+    (lambda data: data["temps"].__setitem__(3, math.nan), "temps is not"),
+    (lambda data: data.update(temps=[]), "temps is not"),
+    (lambda data: data["corners"].update(ss=["1.8"]), "corner 'ss' holds no mapping"),
+    (lambda data: data["corners"].update(ss={"supplies": [1.8]}), "corner 'ss' holds no mapping"),
+    (lambda data: data["corners"]["tt"]["supplies"].update(abc={}), "holds 'abc', not a supply"),
+    (lambda data: data["corners"]["tt"]["supplies"].update({"1.62": 5}),
+     "holds '1.62', not a supply"),
+    (lambda data: None, None)],
+    ids=["temp_string", "temp_boolean", "temp_nan", "no_temps", "corner_list", "supplies_list",
+         "supply_name", "supply_figures", "whole"])
+def test_predictions_file_structure_is_checked_when_read(tmp_path, change, message):
+    data = exact_predictions()
+    change(data)
+    path = tmp_path / "predictions.json"
+    path.write_text(json.dumps(data))
+    if message is None:
+        assert sorted(measure.load_predictions(path)["corners"]) == ["tt"]
+    else:
+        with pytest.raises(measure.MeasureError, match=message):
+            measure.load_predictions(path)
+
+
+@pytest.mark.parametrize("key, value", [("vref_mv", "abc"), ("idd_ua", [True] * 34),
+                                        ("tc_ppm", None), ("tc_ppm", "1.0")])
+def test_prediction_figures_that_are_not_finite_numbers_fail(key, value):
+    vref, idd = simulated()
+    data = exact_predictions()
+    data["corners"]["tt"]["supplies"]["1.8"][key] = value
+    with pytest.raises(measure.MeasureError, match="lack vref_mv, idd_ua or tc_ppm"):
+        measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+
+
+def test_a_flat_simulated_vref_fails_in_one_line_without_warnings(tmp_path):
+    result = tc_post(tmp_path, exact_predictions(), slope_sign=0)
+    assert "VREF is flat from -40 to 125 C" in one_line(result)
+    assert result.stdout == ""
+
+
+def test_a_vref_a_microvolt_off_flat_gives_finite_errors_without_warnings():
+    vref = np.full(len(TEMPS), 0.5)
+    vref[5] += 1e-6
+    idd = np.full(len(TEMPS), 1e-6)
+    data = predictions(vref * 1e3, idd * 1e6, 1.0)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        errors = measure.prediction_errors(data, "tt", 1.8, TEMPS, vref, -idd)
+    assert all(math.isfinite(value) for value in errors.values())
