@@ -106,9 +106,11 @@ Plan review
      - settle_us = max(0, t - t_ramp) against a separate DC solution reached by upward
        continuation, with a failing value when that solution lies outside the window or the
        transient never enters the band.
-     - The startup bench measures against a DC solution from its own upward sweep and prints
-       1e6 us when that value is outside the window or VREF is not in the band at the end;
-       tests/test_measure.py holds both cases and the one that settles before the ramp ends.
+     - The startup bench measures against the operating point at the run's supply, taken as the
+       working point only inside the window, at the least current of a working block and
+       without ngspice's transient fallback (finding B4), and prints 1e6 us otherwise or when
+       VREF is not in the band at the end; tests/test_measure.py holds each case, a dead state
+       inside the window among them, and the one that settles before the ramp ends.
    * - 9
      - Halving M3 also halves M2 when M2 is built from M3's unit; doubling each segment's
        length passes the 20 um model limit; a patch to the package is ignored by an installed
@@ -121,8 +123,8 @@ Plan review
        each layout fault's patch to a copy and checks the emitted script lost exactly its call,
        and checks that rref_double gives R_ref twice its segments at the same length (a
        stack may name its segment count, so the count doubles without passing 20 um);
-       signoff's faults check on guard_ring_left_out, mirror_strap_open and rref_double in CI,
-       and on stack_gates_node_d with --release (finding B4).
+       signoff's faults check on guard_ring_left_out, mirror_strap_open, rref_double and
+       stack_gates_node_d in CI (finding B4).
    * - 10
      - The CI budget left out make, the fits, the search and the faults' reruns.
      - blocks landing
@@ -386,9 +388,10 @@ Found while building
      - The fault is held against startup, which the output-fed core now passes. With every
        stack on D the block settles outside the window or not at all (18 of 18 cases failed
        on the schematic at tt, ss and ff, 1.62 V).
-     - signoff's faults check with --release (stack_gates_node_d, fails spec:startup), which
-       caught it in one whole run outside CI (finding B4); tests/test_faults.py (the patch
-       moves exactly the stack gates).
+     - signoff's faults check in CI (stack_gates_node_d, fails spec:startup; finding B4);
+       tests/test_faults.py (the patch moves exactly the stack gates, from VG to D, in the
+       emitted netlist); tests/test_benches.py (the startup deck fails the node-D netlist in
+       ngspice).
    * - B2
      - Under signoff's ngspice start-up file (ngbehavior=hsa), the upward sweep restarts with
        gmin stepping at most points between 1.3 and 1.98 V, so the sweep rule refuses every
@@ -419,10 +422,14 @@ Found while building
        the dead block took 2466 s in a run outside CI. With that fault in CI the run would pass
        60 minutes.
      - CI's time limit
-     - The bound stays: the reference is still an upward sweep in steps of 10 mV at
-       gmin = 1e-15. The stack_gates_node_d fault runs with --release, and a pending row says
-       it is not run in CI.
-     - doc/ci_time.md; pending row bortune:fault:stack_gates_node_d_in_ci.
+     - The reference is now ngspice's operating point at the run's supply, the same for both
+       ramps. It counts as the working point only inside the window, at the dc_start_current
+       row's least current and without the transient fallback, so a dead state can't pass for
+       it. At the 30 points of the whole run at 9635a40 it lands within 53 uV of the upward
+       sweep's end. The stack_gates_node_d fault is a patch of the stacks' gate net and runs in
+       CI.
+     - doc/benches.md (The startup reference); tests/test_measure.py and tests/test_benches.py;
+       signoff's faults check in CI; doc/ci_time.md.
 
    * - B5
      - The solver's first saturation margin took vdsat as 2 Id / gm, which in weak inversion is
