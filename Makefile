@@ -20,6 +20,7 @@ FIXED_MATHS = GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4
 JOBS ?=
 SIGNOFF_JOBS = $(if $(JOBS),-j $(JOBS))
 BORTUNE_JOBS = $(if $(JOBS),--jobs $(JOBS))
+FIT_RUNS = build/fit-run
 
 .PHONY: all views check test emit lock fit fits predict $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS)) $(addprefix predictions-,$(BLOCKS))
 
@@ -40,7 +41,7 @@ $(addprefix predictions-,$(BLOCKS)): predictions-%:
 # The upward-sweep rows can't be judged under signoff's ngspice settings (signoff/pending), so
 # an own run of the same deck in ngspice's default mode stands in for them. It runs first, so
 # that signoff's verdict is the last line printed; a failed stand-in still fails the recipe.
-$(addprefix signoff-,$(BLOCKS)): signoff-%: views-% fits predictions-%
+$(addprefix signoff-,$(BLOCKS)): signoff-%: views-% $(if $(FITTED),,fits) predictions-%
 	signoff extract $(SIGNOFF_JOBS) --out build/signoff-extract/$* signoff/$*.toml
 	status=0; $(BORTUNE) continuation $(BORTUNE_JOBS) $* || status=1; \
 	signoff run $(SIGNOFF_JOBS) signoff/$*.toml || status=1; exit $$status
@@ -51,14 +52,17 @@ fit: views-vref500
 	$(FIXED_MATHS) $(BORTUNE) fit --biases $(BORTUNE_JOBS)
 
 fits: views-vref500
-	$(FIXED_MATHS) $(BORTUNE) fit --biases --out build/fits $(BORTUNE_JOBS)
+	$(FIXED_MATHS) $(BORTUNE) fit --biases --keep --out build/fits $(BORTUNE_JOBS)
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-check: test
+# The fit goes first and keeps its ngspice runs, so that the emulated-host test refits on them
+# instead of running ngspice once more, and the blocks' recipes don't fit again.
+check: fits
+	BORTUNE_FIT_RUNS=$(FIT_RUNS) PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	@status=0; for block in $(BLOCKS); do \
-		$(MAKE) --no-print-directory signoff-$$block || status=1; \
+		$(MAKE) --no-print-directory FITTED=yes signoff-$$block || status=1; \
 	done; exit $$status
 
 # committed predictions, refreshed from the sizings and data/fits

@@ -82,7 +82,9 @@ def test_stack_gates_node_d_moves_only_the_stack_gates(tmp_path, emitted):
         assert a[:2] + a[3:] == b[:2] + b[3:]
 
 
-def test_ptat_slope_sign_moves_every_predicted_curve_far_off(tmp_path):
+def test_ptat_slope_sign_moves_the_predicted_curves_far_off(tmp_path):
+    # at tt alone, to keep the unit tests short; signoff's faults check holds the patch at every
+    # corner and supply
     import json
 
     tree = copy_tree(tmp_path, ("bortune", "designs", "signoff"))
@@ -92,16 +94,16 @@ def test_ptat_slope_sign_moves_every_predicted_curve_far_off(tmp_path):
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     result = bortune(tree, "predict", "designs/vref500", "--fits", ROOT / "data" / "fits",
-                     "--out", "faulty.json")
+                     "--out", "faulty.json", "--corner", "tt")
     assert result.returncode == 0, result.stderr
     clean = json.loads((ROOT / "designs" / "vref500" / "predictions.json").read_text())
     faulty = json.loads((tree / "faulty.json").read_text())
-    for corner, entry in clean["corners"].items():
-        for supply, figures in entry["supplies"].items():
-            wrong = faulty["corners"][corner]["supplies"][supply]
-            # the level at 27 C stays; the curve and its TC move far past the 10 % rows
-            level = lambda values: sum(values[13:15]) / 2
-            assert level(wrong["vref_mv"]) == pytest.approx(level(figures["vref_mv"]), rel=0.01)
-            worst = max(abs(a - b) / b for a, b in zip(wrong["vref_mv"], figures["vref_mv"]))
-            assert worst > 0.10, (corner, supply, worst)
-            assert abs(wrong["tc_ppm"] - figures["tc_ppm"]) / figures["tc_ppm"] > 0.5
+    assert list(faulty["corners"]) == ["tt"]
+    for supply, figures in clean["corners"]["tt"]["supplies"].items():
+        wrong = faulty["corners"]["tt"]["supplies"][supply]
+        # the level at 27 C stays; the curve and its TC move far past the 10 % rows
+        level = lambda values: sum(values[13:15]) / 2
+        assert level(wrong["vref_mv"]) == pytest.approx(level(figures["vref_mv"]), rel=0.01)
+        worst = max(abs(a - b) / b for a, b in zip(wrong["vref_mv"], figures["vref_mv"]))
+        assert worst > 0.10, (supply, worst)
+        assert abs(wrong["tc_ppm"] - figures["tc_ppm"]) / figures["tc_ppm"] > 0.5

@@ -35,8 +35,10 @@ VARIANTS = {
                        "GLIBC_TUNABLES": ""},
 }
 # The predictions take most of the test's time, so they run on two of the variants, which with
-# the committed file cover both NumPy paths, three core types and both thread counts.
+# the committed file cover both NumPy paths, three core types and both thread counts, and at
+# one corner, which runs every part of the solver that the others run.
 PREDICTED = ("avx2-haswell-4", "sse4-nehalem-4")
+PREDICTED_CORNER = "ss"
 HARNESS = ROOT / "tests" / "hosts.py"
 PARTS = ("bortune", "designs", "data", "signoff")
 MARGIN = 1e3
@@ -54,11 +56,18 @@ def run(tree, environment, *args):
 @pytest.fixture(scope="module")
 def hosts(tmp_path_factory):
     """Trees in which the fit and the predictions ran, on the pins (the fit only, with its
-    ngspice runs kept) and on every variant (both, on the pinned fit's kept runs)."""
+    ngspice runs kept, or on the runs that BORTUNE_FIT_RUNS names) and on every variant (both,
+    on the pinned fit's runs)."""
     root = tmp_path_factory.mktemp("hosts")
-    pinned = run(copy_tree(root / "pinned", PARTS), PINS, "fit", "--keep", "--out", "fit")
-    sweeps = pinned / "build" / "fit-run"
-    jobs = max(1, files.cores() // len(PREDICTED))
+    kept = os.environ.get("BORTUNE_FIT_RUNS")
+    if kept:
+        # make check's fit ran on the pins just before and kept its runs
+        sweeps = ROOT / kept
+        pinned = run(copy_tree(root / "pinned", PARTS), PINS, "fit", "--sweeps", sweeps, "--out",
+                     "fit")
+    else:
+        pinned = run(copy_tree(root / "pinned", PARTS), PINS, "fit", "--keep", "--out", "fit")
+        sweeps = pinned / "build" / "fit-run"
 
     def variant(name):
         tree = copy_tree(root / name, PARTS)
@@ -66,7 +75,7 @@ def hosts(tmp_path_factory):
         if name not in PREDICTED:
             return tree
         return run(tree, VARIANTS[name], "predict", "designs/vref500", "--out",
-                   "predictions.json", "--jobs", jobs)
+                   "predictions.json", "--corner", PREDICTED_CORNER)
 
     trees = files.run_all(variant, list(VARIANTS), len(VARIANTS), "emulated hosts")
     return {"pinned": pinned, **dict(zip(VARIANTS, trees))}
@@ -91,10 +100,12 @@ def test_every_host_writes_the_same_fits(hosts):
 
 
 def test_every_host_writes_the_committed_predictions(hosts):
-    # the committed file is made on the pins, so it stands for the pinned host
-    committed = (ROOT / "designs" / "vref500" / "predictions.json").read_bytes()
+    # the committed file is made on the pins, so it stands for the pinned host; a number that
+    # reads back equal was written with the same digits
+    committed = json.loads((ROOT / "designs" / "vref500" / "predictions.json").read_text())
+    committed["corners"] = {PREDICTED_CORNER: committed["corners"][PREDICTED_CORNER]}
     for name in PREDICTED:
-        assert (hosts[name] / "predictions.json").read_bytes() == committed, name
+        assert json.loads((hosts[name] / "predictions.json").read_text()) == committed, name
 
 
 def leaves(value, step=None, path=""):

@@ -24,7 +24,7 @@ def test_jobs_reaches_signoff_the_fit_and_the_stand_in():
     text = "\n".join(recipe("signoff-vref500", "JOBS=2"))
     assert "signoff extract -j 2" in text and "signoff run -j 2" in text
     assert "continuation --jobs 2 vref500" in text
-    assert "fit --biases --out build/fits --jobs 2" in text
+    assert "fit --biases --keep --out build/fits --jobs 2" in text
 
 
 def test_without_jobs_every_tool_takes_its_own_count():

@@ -450,7 +450,8 @@ def test_a_garbled_last_corner_fails_before_any_corner_is_solved(small_tree, mon
     monkeypatch.setattr(circuit.Circuit, "solve", solve)
     monkeypatch.setattr(predict.files, "run_all", lambda function, jobs, *rest, **options:
                         [function(job) for job in jobs])
-    arguments = argparse.Namespace(design="designs/vref500", out="last.json", fits=name, jobs=1)
+    arguments = argparse.Namespace(design="designs/vref500", out="last.json", fits=name, jobs=1,
+                                   only=None)
     with pytest.raises(error, match=f"{name}/fs/vref500_tables.json"):
         predict.run(arguments)
     assert solves == []
@@ -613,3 +614,10 @@ def test_a_figure_without_a_unit_or_not_finite_is_refused():
         predict.quantized({"corners": {"tt": {"figure": 1.5}}})
     with pytest.raises(SolverError, match="/vref_mv is not finite"):
         predict.quantized({"vref_mv": [float("nan")]})
+
+
+def test_predict_solves_the_named_corners_alone_in_the_limits_order():
+    assert predict.corners_of("vref500", ["ff", "tt"]) == [("tt", "tt"), ("ff", "ff")]
+    assert [name for name, _ in predict.corners_of("vref500")] == ["tt", "ss", "ff", "sf", "fs"]
+    with pytest.raises(SolverError, match="no corner nokit"):
+        predict.corners_of("vref500", ["tt", "nokit"])

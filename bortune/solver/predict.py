@@ -198,6 +198,9 @@ def arguments(parser):
                         "(default data/fits)")
     parser.add_argument("--jobs", type=int, help="corners solved at a time (default: the cores "
                         "this process may use)")
+    parser.add_argument("--corner", action="append", dest="only", metavar="NAME",
+                        help="solve this corner of the limits alone (repeatable; default: every "
+                        "corner)")
 
 
 def tc_supplies(cell):
@@ -209,11 +212,18 @@ def tc_supplies(cell):
     return [float(v) for v in (supplies if isinstance(supplies, list) else [supplies])]
 
 
-def corners_of(cell):
+def corners_of(cell, only=None):
+    """(name, process) of the limits' corners, or of those named in only, in the limits' order."""
     corners, _ = files.limit_rows(cell, SolverError)
     if not corners:
         raise SolverError(f"the limits of {cell} name no corner")
-    return [(corner["name"], corner["process"]) for corner in corners]
+    named = [(corner["name"], corner["process"]) for corner in corners]
+    if only is None:
+        return named
+    unknown = sorted(set(only) - {name for name, _ in named})
+    if unknown:
+        raise SolverError(f"the limits of {cell} name no corner {', '.join(unknown)}")
+    return [(name, process) for name, process in named if name in only]
 
 
 def run(args):
@@ -226,7 +236,7 @@ def run(args):
     out = Path(args.out) if args.out else Path(args.design) / "predictions.json"
     files.check_writable([(out, False)])
     supplies = tc_supplies(sizing.cell)
-    corners = corners_of(sizing.cell)
+    corners = corners_of(sizing.cell, args.only)
     data = {}
     for name, process in corners:
         check_corner(process)

@@ -30,7 +30,7 @@ predictions, the C maths library (doc/fits.md, section Reproducible fits). Refre
 | Command | What it does |
 |---|---|
 | `make` | the main job on the default block, `vref500`: views, layout, device fits and tables, the predictions, `signoff extract`, the DC-sweep stand-in, then `signoff run` |
-| `make check` | every unit test, then the same recipe for every block |
+| `make check` | the device fits and tables, keeping their ngspice runs for the emulated-host test, then every unit test, then the same recipe for every block |
 | `make emit` | refreshes the committed views in `designs/` from the sizings |
 | `make fit` | refreshes the device fits and the device tables in `data/fits` (doc/fits.md) |
 | `make predict` | refreshes the committed predictions, `designs/vref500/predictions.json`, from the sizing and `data/fits` (doc/solver.md); `make predictions-vref500` writes them into `build/predictions` for the tc bench |
@@ -65,8 +65,8 @@ The last line that signoff prints is its verdict. SIGNOFF PASS means that the bl
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at
 the end, and SIGNOFF FAIL means that something failed that is not listed there. When every step of
 the recipe passes, the verdict is also the last line of `make`. When the stand-in or signoff fails,
-make adds a line of its own after the verdict, `make: *** [Makefile:45: signoff-vref500] Error 1`,
-and `make check` adds a third, `make: *** [Makefile:60: check] Error 1`. The verdict is then the
+make adds a line of its own after the verdict, `make: *** [Makefile:46: signoff-vref500] Error 1`,
+and `make check` adds a third, `make: *** [Makefile:64: check] Error 1`. The verdict is then the
 last line that starts with `SIGNOFF`. The stand-in runs just before `signoff run` and fails the
 recipe on its own when one of its runs crashes, when it finds a second DC solution, or when the
 kit's mode and the default mode part at a point it judges.
@@ -83,7 +83,7 @@ Each command is `python3 -m bortune COMMAND`, run from the project's root with `
 | `area DESIGN` | prints the summed gate area of a design's sizing |
 | `measure BENCH CELL` | prints a bench's figures from the run folder that `SIGNOFF_DIR` names (signoff calls it) |
 | `fit [--out DIR] [--biases] [--sweeps DIR] [--jobs N]` | fits the thesis's device laws to ngspice sweeps at every corner, and characterises every device geometry of `designs/vref500` alone into its tables; `--sweeps` fits again on the runs that `--keep` left |
-| `predict DESIGN [--out FILE] [--fits DIR] [--jobs N]` | solves the design's node equations from its sizing and the committed device tables at every corner and supply of its limits, and writes its predictions (no ngspice run) |
+| `predict DESIGN [--out FILE] [--fits DIR] [--jobs N] [--corner NAME]` | solves the design's node equations from its sizing and the committed device tables at every corner and supply of its limits (or at the corners named), and writes its predictions (no ngspice run) |
 | `plot CELL OUT.png` | draws VREF against temperature at every corner and supply from the last signoff run's tc runs, a panel per supply, with the output window of the cell's limits |
 | `continuation CELL [--jobs N]` | runs the upward DC sweep, and a sweep down and back up for hysteresis, on the extracted netlist in ngspice's default mode, and holds the block's operating point there against the kit's mode |
 

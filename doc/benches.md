@@ -105,6 +105,11 @@ point, well inside ngspice's reltol of about 0.5 mV, and the least supply curren
 | fs | 125 C | 1.62 V | 519.564 mV | 519.572 mV | +7.6 uV | 0.572 uA |
 | fs | 125 C | 1.98 V | 520.194 mV | 520.194 mV | -0.0 uV | 0.573 uA |
 
+The first whole signoff run with the op (`.ci/run` at commit 81f1566, two cores) gave every one
+of the 60 settle times within 0.044 us of the run at 9635a40 and every reference within 54 uV.
+The slowest start is 146.715 us in both (sf, -40 C, 1.62 V, 1 us ramp). That run's spec check
+took 717 s on two cores, against 2363 s in the 2-core run recorded before it.
+
 On the schematic netlist of the stack_gates_node_d fault (every stack gated from D), the same
 op gives VREF from 1 mV to 1.56 V at the 30 points, outside the window at every one, in 0.2 to
 0.4 s a run, and the fault's 60 startup runs take 144 s of ngspice time in all. The unit tests
