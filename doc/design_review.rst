@@ -458,6 +458,19 @@ Found while building
        bortune:case:bench_tolerance.
      - Not yet covered by a test; the two spec runs are in doc/benches.md.
 
+   * - B7
+     - Found while cutting CI's time: ngspice's ``.lib`` statement reads every section of the
+       kit's model library before it picks the corner's, so each run of the fit, the device
+       tables, the stand-in and the unit tests spent about 4 s loading models against 0.3 s
+       for the same section's includes, which is how signoff's decks load them.
+     - CI's time limit
+     - Every deck of the tool includes its corner's section line by line
+       (``kit.library_lines``). The fits came out byte for byte the same, the trap tests went
+       from 132 s to 5 s and ``make fits`` from 129 s to about 90 s on two cores.
+     - tests/test_kit.py (the section read with absolute includes, the same current from the
+       section and the ``.lib`` statement in ngspice, a missing or partial section);
+       signoff's rebuilt check on the fits.
+
 A newcomer's trial
 ------------------
 
@@ -598,3 +611,74 @@ pass after it. The measurement tests of N13 were run against each planted change
      - tests/test_hosts.py (the fit and the predictions on emulated hosts, the same bytes and
        the margins); tests/test_fit.py (no committed fit with a flat direction or a parameter
        on a bound); tests/test_makefile.py (the pins); signoff's rebuilt check.
+
+A second trial and a mutation score
+-----------------------------------
+
+The fourth review's CI run, a second newcomer's trial on copies of the tree and 24 deliberate
+changes to the measurement and solver code, one at a time on a copy, found the faults below.
+Each row's tests fail on the code before its repair and pass after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The node-D fault was planted through a ``node_d`` scheme that the product offered only
+       for it, a switch in the product.
+     - a planted bug inside the product
+     - The sizing has no scheme. The stacks' gate net is one constant, ``STACK_GATE`` in
+       bortune/reference.py, and the fault's patch changes it from VG to D in signoff's copy.
+     - tests/test_faults.py (the patched copy's netlist differs from the clean one in exactly
+       the stack segments' gates); signoff's faults check in CI.
+   * - T2
+     - Nine of the 24 changes passed the whole suite: the stability tail window halved, the
+       final-value window doubled, a transient-op note before the sweep mark ignored,
+       WEAK_RISE at 1.32, I1 and I2 swapped in R_ref's drift split, ``<= 0`` in the
+       zero-slope finder, the hottest point by ``argmin``, the line figure scaled by 1e6, and
+       M2C's drop taken as a magnitude.
+     - wrong figures pass unseen
+     - Each has a test with the smallest input that shows it. Each change was applied by hand
+       and its test failed.
+     - tests/test_measure.py (test_tail_swing_reaches_fifty_microseconds_back,
+       test_final_value_is_the_mean_of_the_last_ten_microseconds,
+       test_a_negative_m2c_drop_reads_negative); tests/test_continuation.py
+       (test_a_transient_op_of_the_lone_solution_is_noted_but_is_no_restart,
+       test_a_transient_op_before_the_upward_mark_is_noted); tests/test_solver.py
+       (test_weak_margin_runs_to_where_the_slope_has_risen_by_a_fifth,
+       test_rref_drift_is_split_between_r1_and_r2_by_their_currents,
+       test_a_slope_of_exactly_zero_on_the_grid_is_one_crossing_either_way,
+       test_the_largest_supply_current_is_taken_from_either_end,
+       test_line_figure_is_the_vref_span_over_the_supply_span_in_mv_per_v).
+   * - T3
+     - bortune/fit/__init__.py and bortune/solver/tables.py imported each other, and
+       bortune/measure.py imported the bench constants from the deck writer.
+     - a change in one module breaks another
+     - The bench constants are in bortune/bench.py and the fit files' reading and writing in
+       bortune/fit/jsonfile.py, which both sides import.
+     - tests/test_imports.py (no circle among the package's imports, on the package and on two
+       small packages with and without one; measure imports nothing of the emitter).
+   * - T4
+     - Bad input that gave a traceback, a warning or a pass: a table's gate voltage null or
+       NaN between known points, empty tables or temperatures, a table width of NaN, a
+       garbled table found only after the other corners had solved for 82 to 107 s, a
+       stability run of two points, predictions of another structure, a pMOS copy of the op
+       bench with its drain and source swapped, and a flat simulated VREF.
+     - no usable message, or a wrong pass
+     - Every input is read and checked before the first solve, and each case gives one line
+       and exit 1. The op bench's copies keep the sign that ngspice reports (positive vds and
+       vdsat for a conducting device of either type), so a sign that no state of the block
+       can give is refused instead of being hidden by a magnitude.
+     - tests/test_solver.py and tests/test_measure.py (one test for each case, named in the
+       closing note of the repair).
+   * - T5
+     - The datasheet listed the prediction rows as not measured and drew VREF(T) at 1.8 V only.
+     - a datasheet behind the block
+     - The prediction rows are given as met, with the run that measured them, and the plot
+       shows every corner at 1.62, 1.8 and 1.98 V with the output window.
+     - tests/test_plot.py.

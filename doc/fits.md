@@ -2,7 +2,9 @@
 
 The sizing tool computes its currents and gate voltages from the thesis's device laws, so we fit
 those laws to ngspice sweeps of `nfet_01v8` and `pfet_01v8` from `libs.tech/combined/sky130.lib.spice`
-at tt, ss, ff, sf and fs. `python3 -m bortune fit` writes `data/fits/<corner>/nfet.json` and
+at tt, ss, ff, sf and fs. Each deck includes its corner's section of that library line by line,
+as signoff's decks do, because the `.lib` statement reads every section first and costs about
+4 s a run against 0.3 s. The fits came out byte for byte the same both ways. `python3 -m bortune fit` writes `data/fits/<corner>/nfet.json` and
 `pfet.json`. Both are generated files, with the generator named in their first key, every other
 key sorted and every number rounded to six significant digits, so a fresh run with the same kit
 gives the same bytes on any x86-64 host (`--out DIR` writes them elsewhere for comparison, and

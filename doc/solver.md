@@ -6,7 +6,8 @@
 and the committed device tables in `data/fits/<corner>/vref500_tables.json`, and runs no ngspice:
 the file says so in its `ngspice_runs` key. `make predictions-vref500` writes the same file into
 `build/predictions/vref500.json`, where the tc bench's post step reads it, and signoff's rebuilt
-check compares the two. The code is in `bortune/solver/`.
+check compares the two. `--corner NAME` (repeatable) solves only the named corners, which the
+emulated-host and fault tests use to stay short. The code is in `bortune/solver/`.
 
 ## Device tables
 
