@@ -311,8 +311,8 @@ Search review
 -------------
 
 Findings 22 to 26 came from a reading of the search's plan with the landed code, with short
-solver and ngspice runs. Only finding 24 is answered so far; the others belong to the issues of
-the tap, the catalogue, the search and the startup bench's cost.
+solver and ngspice runs. Findings 24 and 25 are answered so far; the others belong to the
+issues of the tap, the catalogue and the search.
 
 .. list-table::
    :header-rows: 1
@@ -357,9 +357,15 @@ the tap, the catalogue, the search and the startup bench's cost.
      - CI cannot hold two searching blocks: a lower bound on two cores is 44 minutes before any
        finalist or fault runs.
      - blocks landing
-     - Not fixed yet: faults build with ``views-CELL`` and ``predictions-CELL``, the finalists
-       stay out of every fault's build, and every stage is timed.
-     - doc/ci_time.md records every stage; the startup bench's cost is the next issue.
+     - Faults build with ``views-CELL`` or ``predictions-CELL``. The startup bench takes its
+       reference from an op (finding B4), every deck includes its corner's section of the
+       model library (B7), the stand-in leaves out the hysteresis runs that can't change a
+       verdict, and the emulated-host test refits on the fit's kept runs. ``make check`` of
+       vref500 with all six faults, the node-D fault among them, took 1581 s on two cores at
+       0078288, against 4109 s before without that fault; two blocks of the same cost would
+       take about 49 minutes. The search's finalists are not built yet, so their place outside
+       every fault's build is still to be kept.
+     - doc/ci_time.md (every stage, timed in the 2-core run of .ci/run at 0078288).
    * - 26
      - When no candidate meets every row, the least-violating one can trade a met row for an
        open one, and writing nothing leaves make with no sizing.

@@ -20,7 +20,7 @@ mkdir -p ~/.xschem
 make
 ```
 
-`.ci/run` does the same and then runs `make check`, which took 68 minutes on two cores
+`.ci/run` does the same and then runs `make check`, which took 26 minutes on two cores
 (doc/ci_time.md).
 The committed fits and predictions are compared byte for byte with a rebuild, so NumPy and SciPy
 are pinned, and the Makefile pins the code paths of NumPy, OpenBLAS and, for the fit and the
@@ -46,18 +46,17 @@ The stages of `make check` on two cores, with what each prints, from the run of 
 
 | Stage | Time on 2 cores | What prints |
 |---|---|---|
-| unit tests (`make test`) | 12 min | a dot per test; some tests hold the dots still for minutes |
-| views, device fits and tables (`make fits`) | 2 min | a line per finished ngspice run, then each corner's worst figures |
+| views, device fits and tables (`make fits`) | 1.5 min | a line per finished ngspice run, then each corner's worst figures |
+| unit tests | 3 min | a dot per test |
 | predictions | 1 min | a line per finished corner |
-| `signoff extract` and the stand-in | 10 min | a line per finished run, then a line per row and point, then `CONTINUATION OPEN` |
+| `signoff extract` and the stand-in | 3 min | a line per finished run, then a line per row and point, then `CONTINUATION OPEN` |
 | `signoff run`, checks before spec | under a minute | a line per check |
-| `signoff run`, spec | 39 min | nothing until the check ends |
-| `signoff run`, faults | 5 min | nothing until the check ends, then the verdict |
-| `make check` in all | 68 min | |
+| `signoff run`, spec | 12 min | nothing until the check ends |
+| `signoff run`, faults | 6 min | nothing until the check ends, then the verdict |
+| `make check` in all | 26 min | |
 
 `make` runs every stage but the unit tests. The times are from a run confined to two cores of an
-8-core machine on a day it ran slower than before (doc/ci_time.md); on all 8 cores of that machine
-`make check` took 27 minutes at an earlier commit of the same work.
+8-core machine (doc/ci_time.md).
 
 ### The verdict
 

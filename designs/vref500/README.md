@@ -6,7 +6,8 @@ output feeds, and MC compensates the loop at G (`sizing.md` gives the sizes and 
 job, `doc/scheme_study.md` the budget and the records). Every figure below is from the whole
 signoff run that `bash .ci/run` made on a clean clone at commit 9635a40, where `make check` runs
 `signoff run signoff/vref500.toml`. They are taken on the extracted netlist at the five corners
-of the specification, as signoff reported them in its `spec/table.md`.
+of the specification, as signoff reported them in its `spec/table.md`. The same run at commit
+0078288 gave the same table.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -42,9 +43,9 @@ The project adds its own rows beside the locked ones:
 The prediction rows compare the solver's VREF, box TC and supply current, worked out from the
 sizing and the committed device tables, with the tc bench's runs at each corner and supply.
 
-The startup bench has changed since that run. From commit 81f1566 on it settles VREF against the
-operating point at the run's supply, where it used to take the upward DC sweep, so the startup
-row above is the earlier bench's figure until the next whole run.
+From commit 81f1566 on, the startup bench settles VREF against the operating point at the run's
+supply, where it used to take the upward DC sweep. At 0078288 the slowest start is still 146.7
+us, and every one of the 60 settle times lies within 0.044 us of the sweep's (doc/benches.md).
 
 The dc_start rows are not judged under signoff's ngspice settings (see `signoff/pending`).
 The stand-in that the same `.ci/run` ran in ngspice's default mode measures at least 0.463 uA
