@@ -408,7 +408,11 @@ Found while building
        devices other currents (finding 24), it also solves the block in the kit's mode at five
        supplies of each point, from the sweep's node voltages, and fails where VREF parts by
        more than 2 mV or the supply current by more than 1 %. The rows stay open with a
-       'tool:' reason.
+       'tool:' reason. Deck options were tried once on the extracted dcsweep run at tt, 27 C
+       (the whole run of .ci/run at 9635a40), in the kit's mode: itl2 of 200 and 1000, no gmin
+       option, klu, pivrel 1e-2, abstol 1e-15, vntol 1e-7, reltol 1e-4 and noopiter each left
+       83 to 200 dynamic gmin steppings in the sweep, against 129 without them and 3 in the
+       default mode.
      - tests/test_continuation.py; the stand-in's rows in signoff/pending.
    * - B3
      - The tc bench first measured the overdrive of R_ref's top segment at the segment's
