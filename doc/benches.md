@@ -53,7 +53,9 @@ copy reads 631.712 mV and the segment's own device parameter 631.721 mV. With it
 
 The value that VREF must settle to is ngspice's operating point at the run's supply. It depends
 only on the corner, temperature and supply, so the 1 us and the 1000 us ramp of a point solve
-the same deck lines and get the same value. The measure step takes it as the block's working
+the same deck lines and get the same value. signoff runs every point in a folder of its own, so
+the two ramps don't hand the value from one run to the other. Each solves the op itself, which
+costs 0.3 to 0.5 s. The measure step takes it as the block's working
 point only where three things hold: VREF lies in the output window, the block draws at least
 the least current of a working block from VDD (the dc_start_current row's 0.1 uA, read from the
 locked limits), and the op converged without ngspice's transient fallback, whose end state need
