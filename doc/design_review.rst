@@ -684,8 +684,15 @@ Each row's tests fail on the code before its repair and pass after it.
        and exit 1. The op bench's copies keep the sign that ngspice reports (positive vds and
        vdsat for a conducting device of either type), so a sign that no state of the block
        can give is refused instead of being hidden by a magnitude.
-     - tests/test_solver.py and tests/test_measure.py (one test for each case, named in the
-       closing note of the repair).
+     - tests/test_solver.py
+       (test_predict_refuses_a_gate_voltage_between_known_points_that_is_unknown,
+       test_predict_refuses_empty_tables_or_temperatures,
+       test_predict_refuses_a_table_width_that_is_not_finite,
+       test_a_garbled_last_corner_fails_before_any_corner_is_solved); tests/test_measure.py
+       (test_stability_run_with_too_few_points_after_the_step_fails_in_one_line,
+       test_the_tc_post_refuses_predictions_of_another_structure_in_one_line,
+       test_op_file_with_a_reversed_pmos_fails_in_one_line,
+       test_a_flat_simulated_vref_fails_in_one_line_without_warnings).
    * - T5
      - The datasheet listed the prediction rows as not measured and drew VREF(T) at 1.8 V only.
      - a datasheet behind the block
