@@ -20,7 +20,6 @@ FIXED_MATHS = GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4
 JOBS ?=
 SIGNOFF_JOBS = $(if $(JOBS),-j $(JOBS))
 BORTUNE_JOBS = $(if $(JOBS),--jobs $(JOBS))
-FIT_RUNS = build/fit-run
 
 .PHONY: all views check test emit lock fit fits predict $(addprefix views-,$(BLOCKS)) $(addprefix signoff-,$(BLOCKS)) $(addprefix predictions-,$(BLOCKS))
 
@@ -54,13 +53,14 @@ fit: views-vref500
 fits: views-vref500
 	$(FIXED_MATHS) $(BORTUNE) fit --biases --keep --out build/fits $(BORTUNE_JOBS)
 
+# FIT_RUNS=DIR: the emulated-host test refits on the ngspice runs that a fit kept there
 test:
-	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+	BORTUNE_FIT_RUNS=$(FIT_RUNS) PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 # The fit goes first and keeps its ngspice runs, so that the emulated-host test refits on them
 # instead of running ngspice once more, and the blocks' recipes don't fit again.
 check: fits
-	BORTUNE_FIT_RUNS=$(FIT_RUNS) PYTHONPATH=. $(PYTHON) -m pytest -q tests
+	@$(MAKE) --no-print-directory test FIT_RUNS=build/fit-run
 	@status=0; for block in $(BLOCKS); do \
 		$(MAKE) --no-print-directory FITTED=yes signoff-$$block || status=1; \
 	done; exit $$status

@@ -707,15 +707,14 @@ def check(cell, root=".", jobs=None):
         modes = fill(modes, second[len(hysteresis_wanted):])
 
     outcomes = []
-    for (corner, temp), result, sweep, leg in zip(points, upward, sweeps, legs):
+    for (corner, temp), result, sweep, leg, mode in zip(points, upward, sweeps, legs, modes):
         if isinstance(leg, NotCompared):
             branches = leg
         elif sweep is None and not isinstance(result, Crash) and not isinstance(leg, Crash):
             branches = Crash("the upward run's sweep or log can't be read again")
         else:
             branches = compare(sweep, leg)
-        outcomes.append((f"{corner['name']} temp={temp}", result, branches,
-                         modes[len(outcomes)]))
+        outcomes.append((f"{corner['name']} temp={temp}", result, branches, mode))
     return judge(cell, rows, outcomes, listed)
 
 

@@ -153,18 +153,6 @@ def settle_time_us(time, vref, ramp_us, vref_dc, window):
     return max(0.0, entered * 1e6 - ramp_us)
 
 
-def working_point(vref_dc, drawn, window, least_current):
-    """Whether an operating point can be the block's working point: VREF inside the output
-    window, and at least least_current (A) drawn from VDD.
-
-    A dead state carries the core's currents at leakage level, far below the least current of a
-    working block, so it is never taken for the working point, even where leakage floats VREF
-    into the window.
-    """
-    low, high = window
-    return low <= vref_dc <= high and drawn >= least_current
-
-
 def psrr_db(frequency, vref_magnitude, vdd_magnitude=1.0):
     """-20 log10 |VREF / VDD| at 10 kHz, from an AC run with VDD as the only source."""
     frequency = np.asarray(frequency, float)
@@ -328,11 +316,13 @@ def figures(bench, folder, window, predicted=None, least_current=None):
             raise MeasureError("the transient ends before the ramp does")
         if least_current is None:
             raise MeasureError("the startup bench needs the block's least working current")
-        # ngspice's transient fallback keeps the state at the end of a short transient, which
-        # need not be a DC state at all, so such a point is no working point either
+        # The op is the working point only where the block draws a working block's least
+        # current, so that a dead state at leakage level never passes for it, even where leakage
+        # floats VREF into the window, and only without ngspice's transient fallback, whose end
+        # state need not be a DC solution. settle_time_us holds it to the window.
         fallback = TRANSIENT_OP in read_log(folder)
         settle = NOT_SETTLED_US
-        if not fallback and working_point(vref_dc, drawn, window, least_current):
+        if not fallback and drawn >= least_current:
             settle = settle_time_us(time, vref, ramp_us, vref_dc, window)
         return {"settle_us": settle, "vref_dc_mv": vref_dc * 1e3, "idd_dc_ua": drawn * 1e6,
                 "vref_end_mv": float(vref[-1]) * 1e3, "op_fallback": float(fallback)}

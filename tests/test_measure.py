@@ -265,13 +265,6 @@ def test_startup_reference_just_either_side_of_the_window(tmp_path, monkeypatch,
     assert (settle < 200) == inside
 
 
-def test_working_point_in_both_orders_of_its_two_conditions():
-    assert measure.working_point(0.5, 1e-6, (0.4, 0.6), LEAST)
-    assert not measure.working_point(0.7, 1e-6, (0.4, 0.6), LEAST)
-    assert not measure.working_point(0.5, 1e-9, (0.4, 0.6), LEAST)
-    assert not measure.working_point(0.7, 1e-9, (0.4, 0.6), LEAST)
-
-
 def test_startup_reference_of_more_than_one_point_or_without_its_vectors_fails(tmp_path,
                                                                               monkeypatch):
     startup_files(tmp_path, monkeypatch)

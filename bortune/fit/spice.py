@@ -49,8 +49,8 @@ def pwl(temps, values, offset=0.0):
 def deck(title, library, corner, body, analysis, vectors, stem):
     """A deck that runs one analysis and writes the vectors into stem_K.txt files."""
     lines = [f"* {title}", *library_lines(library, corner), *body, ".control",
-             "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", analysis]
+             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             analysis]
     files = []
     for start in range(0, len(vectors), VECTORS_PER_FILE):
         name = f"{stem}_{start // VECTORS_PER_FILE}.txt"

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from bortune import files
-from bortune.fit import FitError, read_json, write_json
+from bortune.fit import FitError, write_json
 from bortune.solver import SolverError, circuit, slope, tables
 
 GENERATOR = "python3 -m bortune predict (generated, do not edit)"
@@ -64,11 +64,7 @@ def tables_path(fits, process, cell):
 
 def load_tables(fits, process, cell):
     path = tables_path(fits, process, cell)
-    data = read_json(path)
-    for key in ("temps", "tables"):
-        if key not in data:
-            raise FitError(f"{path} has no '{key}', so it holds no device tables")
-    tables.check(data, path)
+    data = tables.load_corner(path)
     temps = data["temps"]
     if not temps[0] <= TC_TEMPS[0] or not TC_TEMPS[-1] <= temps[-1]:
         raise FitError(f"{path}: the tables cover {temps[0]:g} to {temps[-1]:g} C, not the tc "

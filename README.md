@@ -64,7 +64,7 @@ The last line that signoff prints is its verdict. SIGNOFF PASS means that the bl
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at
 the end, and SIGNOFF FAIL means that something failed that is not listed there. When every step of
 the recipe passes, the verdict is also the last line of `make`. When the stand-in or signoff fails,
-make adds a line of its own after the verdict, `make: *** [Makefile:46: signoff-vref500] Error 1`,
+make adds a line of its own after the verdict, `make: *** [Makefile:45: signoff-vref500] Error 1`,
 and `make check` adds a third, `make: *** [Makefile:64: check] Error 1`. The verdict is then the
 last line that starts with `SIGNOFF`. The stand-in runs just before `signoff run` and fails the
 recipe on its own when one of its runs crashes, when it finds a second DC solution, or when the
