@@ -397,8 +397,8 @@ def prediction_errors(predictions, corner, vdd, temps, vref, current):
     """The tc bench's three prediction figures, in percent.
 
     vref: the greatest |predicted - simulated| / simulated VREF over the sweep; tc: |predicted
-    - simulated| / simulated box TC; idd: |predicted - simulated| / simulated supply current at
-    the temperature of the greatest simulated current.
+    - simulated| / simulated box TC; idd: the greatest |predicted - simulated| / simulated
+    supply current over the sweep.
     """
     entry = predicted_supply(predictions, corner, vdd)
     temps = np.asarray(temps, float)
@@ -423,10 +423,9 @@ def prediction_errors(predictions, corner, vdd, temps, vref, current):
     if tc_sim == 0:
         raise MeasureError("the simulated VREF is flat from -40 to 125 C, so its box TC is 0 "
                            "and the TC prediction error has no meaning")
-    hottest = int(np.argmax(supply))
     return {"vref_pred_err_pct": float(np.max(np.abs(vref_pred - vref) / vref)) * 100,
             "tc_pred_err_pct": abs(tc_pred - tc_sim) / tc_sim * 100,
-            "idd_pred_err_pct": abs(idd_pred[hottest] - supply[hottest]) / supply[hottest] * 100}
+            "idd_pred_err_pct": float(np.max(np.abs(idd_pred - supply) / supply)) * 100}
 
 
 def read_log(folder):

@@ -701,14 +701,13 @@ def test_vref_error_is_the_greatest_over_the_sweep_wherever_it_lies(where):
     assert errors["vref_pred_err_pct"] == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("hottest", [0, 33])
-def test_current_error_is_taken_at_the_greatest_simulated_current(hottest):
-    vref, _ = simulated()
-    idd = np.full(len(TEMPS), 1e-6)
-    idd[hottest] = 2e-6
+@pytest.mark.parametrize("larger, smaller", [(5, 25), (25, 5)])
+def test_current_error_is_the_greatest_over_the_sweep_wherever_it_lies(larger, smaller):
+    # The simulated current is greatest at -40 C, where the prediction is exact.
+    vref, idd = simulated()
     predicted = idd.copy()
-    predicted[hottest] *= 1.03
-    predicted[33 - hottest] *= 1.5
+    predicted[larger] *= 1.03
+    predicted[smaller] *= 0.985
     errors = measure.prediction_errors(predictions(vref * 1e3, predicted * 1e6, 1.0), "tt",
                                        1.8, TEMPS, vref, -idd)
     assert errors["idd_pred_err_pct"] == pytest.approx(3.0)
