@@ -480,6 +480,13 @@ Found while building
      - tests/test_kit.py (the section read with absolute includes, the same current from the
        section and the ``.lib`` statement in ngspice, a missing or partial section);
        signoff's rebuilt check on the fits.
+   * - B8
+     - current_prediction was taken at the temperature of the greatest simulated current, not
+       over the sweep as its row reads.
+     - a figure narrower than its row
+     - The largest error over the sweep.
+     - tests/test_measure.py
+       (test_current_error_is_the_greatest_over_the_sweep_wherever_it_lies).
 
 A newcomer's trial
 ------------------

@@ -176,18 +176,21 @@ From the whole `make check` of `.ci/run` on a clean clone at the commit "CI time
 library masked for the fit and the predictions alone" (two cores), on the extracted block,
 against the predictions of that commit, from tables in the kit's mode (rows of
 signoff/vref500.limits.toml, each at most 10 %). The figures in brackets are those of the commit
-"Solver and predictions", from tables in ngspice's default mode:
+"Solver and predictions", from tables in ngspice's default mode. current_prediction, the
+largest error over the temperature sweep, is from the whole `make check` of `.ci/run` on a clean
+clone at commit 6c54613 (eight cores). That is the first commit to take it over the whole sweep,
+so the row has no figure from the default mode's tables.
 
 | Row | Worst | Where | Least |
 |---|---|---|---|
 | vref_prediction | 0.475 % (0.475 %) | sf, 1.62 V | 0.134 % |
 | tc_prediction | 2.25 % (4.96 %) | ss, 1.62 V (ss, 1.98 V) | 0.048 % |
-| current_prediction | 0.294 % (0.358 %) | sf, 1.8 V (ff, 1.62 V) | 0.013 % |
+| current_prediction | 0.759 % | sf, 1.62 V | 0.202 % |
 
 The tc error at ss halved because signoff's tc bench runs the kit's mode, in which the kit's ss
 and ff models give even single-finger devices other currents than the default mode
 (doc/continuation.md, section Mode check). A run at the commit "Fits and predictions the same on
-every host", with the maths library masked for signoff's ngspice runs too, gave 0.469 %, 2.26 %
-and 0.294 % (doc/benches.md). In that run the faults ptat_slope_sign (tc_prediction at 3041 to
-4603 %) and ptat_slope_sign_vref (vref_prediction at 105.5 to 116.9 %) were caught, with 15 of 15
-values outside the row.
+every host", with the maths library masked for signoff's ngspice runs too, gave 0.469 % and
+2.26 % on the first two rows (doc/benches.md). In that run the faults ptat_slope_sign
+(tc_prediction at 3041 to 4603 %) and ptat_slope_sign_vref (vref_prediction at 105.5 to 116.9 %)
+were caught, with 15 of 15 values outside the row.

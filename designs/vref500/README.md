@@ -6,14 +6,20 @@ output feeds, and MC compensates the loop at G (`sizing.md` gives the sizes and 
 job, `doc/scheme_study.md` the budget and the records). Every figure below is from the whole
 signoff run that `bash .ci/run` made on a clean clone at commit 9635a40, where `make check` runs
 `signoff run signoff/vref500.toml`. They are taken on the extracted netlist at the five corners
-of the specification, as signoff reported them in its `spec/table.md`. The same run at commit
-0078288 gave the same table.
+of the specification, as signoff reported them in its `spec/table.md`. The same run at commits
+0078288 and 6c54613 gave the same table, but for current_prediction. Commit 6c54613 is the
+first to take that row as the largest error over the temperature sweep, as the row reads, and
+its figure here is from that run.
 
 | Port | Direction | Range |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | 0 V |
-| VREF | output | 400 to 600 mV, 1 pF load |
+| VREF | output | 400 to 600 mV, at most 1 pF, no DC load |
+
+VREF drives at most 1 pF and no DC load. It is the top of the R_ref stack, fed through MD by
+M6's current, so a DC load moves it, and a larger capacitance slows the start-up and can take it
+past the startup row's 200 us. Every bench loads VREF with 1 pF alone.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -28,7 +34,7 @@ of the specification, as signoff reported them in its `spec/table.md`. The same 
 | area | at most 15000 um2 | 11506 um2 | layout | met |
 | vref_prediction | at most 10 % | 0.475 % | sf, 1.62 V | met |
 | tc_prediction | at most 10 % | 2.25 % | ss, 1.62 V | met |
-| current_prediction | at most 10 % | 0.294 % | sf, 1.8 V | met |
+| current_prediction | at most 10 % | 0.759 % | sf, 1.62 V | met |
 | vref_sigma (stretch) | at most 0.015 | 0.045 | tt, 30 mismatch samples | missed |
 | psrr (stretch) | at least 40 dB | 2.96 dB | ss, 125 C, 1.98 V | missed |
 
