@@ -393,12 +393,15 @@ def predicted_supply(predictions, corner, vdd):
     raise MeasureError(f"the predictions at {corner} hold no supply of {vdd:g} V")
 
 
+def largest_error_pct(predicted, simulated):
+    return float(np.max(np.abs(predicted - simulated) / simulated)) * 100
+
+
 def prediction_errors(predictions, corner, vdd, temps, vref, current):
     """The tc bench's three prediction figures, in percent.
 
-    vref: the greatest |predicted - simulated| / simulated VREF over the sweep; tc: |predicted
-    - simulated| / simulated box TC; idd: the greatest |predicted - simulated| / simulated
-    supply current over the sweep.
+    vref and idd: the greatest |predicted - simulated| / simulated VREF or supply current over
+    the sweep; tc: |predicted - simulated| / simulated box TC.
     """
     entry = predicted_supply(predictions, corner, vdd)
     temps = np.asarray(temps, float)
@@ -423,9 +426,9 @@ def prediction_errors(predictions, corner, vdd, temps, vref, current):
     if tc_sim == 0:
         raise MeasureError("the simulated VREF is flat from -40 to 125 C, so its box TC is 0 "
                            "and the TC prediction error has no meaning")
-    return {"vref_pred_err_pct": float(np.max(np.abs(vref_pred - vref) / vref)) * 100,
+    return {"vref_pred_err_pct": largest_error_pct(vref_pred, vref),
             "tc_pred_err_pct": abs(tc_pred - tc_sim) / tc_sim * 100,
-            "idd_pred_err_pct": float(np.max(np.abs(idd_pred - supply) / supply)) * 100}
+            "idd_pred_err_pct": largest_error_pct(idd_pred, supply)}
 
 
 def read_log(folder):

@@ -464,8 +464,8 @@ Found while building
      - Not fixed yet. Masking the variants for signoff's runs would hold every CI host to one
        path, but costs about 16 % of ngspice's time, which CI's hour can't hold, so signoff's
        runs take the host's own. A bench with a tighter reltol would shrink the spread itself,
-       at a cost in run time that has not been measured. Pending row
-       bortune:case:bench_tolerance.
+       at a cost in run time that has not been measured. No row fails on the spread, so it
+       has no pending row.
      - Not yet covered by a test; the two spec runs are in doc/benches.md.
 
    * - B7

@@ -146,5 +146,5 @@ would. Masking the variants for signoff's runs too would hold every CI host to o
 ngspice runs about 16 % slower on them (a tc run at tt: 7.8 to 8.3 s against 9.1 to 9.6 s), and
 the 2-core CI run of the commit "Benches: how far the figures move" ran over its hour with it.
 signoff's runs therefore take the host's own variants. A tighter reltol in the benches would
-shrink the spread itself, and its cost in run time has not been measured (pending row
-bortune:case:bench_tolerance).
+shrink the spread itself, and its cost in run time has not been measured. No test holds the
+spread, and no row fails on it.

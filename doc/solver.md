@@ -178,8 +178,7 @@ against the predictions of that commit, from tables in the kit's mode (rows of
 signoff/vref500.limits.toml, each at most 10 %). The figures in brackets are those of the commit
 "Solver and predictions", from tables in ngspice's default mode. current_prediction, the
 largest error over the temperature sweep, is from the whole `make check` of `.ci/run` on a clean
-clone at commit 6c54613 (eight cores). That is the first commit to take it over the whole sweep,
-so the row has no figure from the default mode's tables.
+clone at commit 6c54613 (eight cores), and has no bracketed figure.
 
 | Row | Worst | Where | Least |
 |---|---|---|---|

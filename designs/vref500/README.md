@@ -7,9 +7,8 @@ job, `doc/scheme_study.md` the budget and the records). Every figure below is fr
 signoff run that `bash .ci/run` made on a clean clone at commit 9635a40, where `make check` runs
 `signoff run signoff/vref500.toml`. They are taken on the extracted netlist at the five corners
 of the specification, as signoff reported them in its `spec/table.md`. The same run at commits
-0078288 and 6c54613 gave the same table, but for current_prediction. Commit 6c54613 is the
-first to take that row as the largest error over the temperature sweep, as the row reads, and
-its figure here is from that run.
+0078288 and 6c54613 gave the same table. current_prediction, the largest error over the
+temperature sweep, is from the run at 6c54613.
 
 | Port | Direction | Range |
 |---|---|---|
